@@ -1,0 +1,50 @@
+* md_mirror_p regulated cascode source
+
+.subckt md_mirror_p vdd vss in out copy vbn
+
+* input cascoded diode
+* 10 units of 6.4u x 1.1u, gm/I 5.6, area for 0.4 % ratio sigma
+xm3 a in vdd vdd sg13_hv_pmos w=64u l=1.1u ng=10
+* 10x xm2bb density, high gm keeps vds(xm3) steady with signal
+xm2 in vc2 a vdd sg13_hv_pmos w=200u l=0.4u ng=20
+
+* output device and cascode
+* 50 units, ratio 5
+xm4 x in vdd vdd sg13_hv_pmos w=320u l=1.1u ng=50
+* 50 units of 10 uA, Vdsat 0.17 V
+xm5 out g5 x vdd sg13_hv_pmos w=400u l=0.4u ng=50
+
+* copy device and cascode
+* 9 units, ratio 0.9
+xm4c xc in vdd vdd sg13_hv_pmos w=57.6u l=1.1u ng=9
+* 9 units, xm5 density so that xc tracks x
+xm5c copy g5 xc vdd sg13_hv_pmos w=72u l=0.4u ng=9
+
+* regulation amplifier
+* weak inversion at 10 uA
+xm6 g5 x vdd vdd sg13_hv_pmos w=72u l=0.6u ng=6
+* 10 uA load
+xm6l g5 vbn vss vss sg13_hv_nmos w=8u l=2u ng=2
+
+* balancing stack
+* same size and current as xm6
+xm6bb b b vdd vdd sg13_hv_pmos w=72u l=0.6u ng=6
+* xm2 density at 10 uA
+xm2bb vc2 vc2 b vdd sg13_hv_pmos w=20u l=0.4u ng=2
+* 10 uA feed
+xm2bbl vc2 vbn vss vss sg13_hv_nmos w=8u l=2u ng=2
+
+* cascode gate clamp
+* The two diodes hold g5 within about 2 Vth of x when the output clips, so
+* vsg(xm5) stays below 3.3 V. They leak below 0.1 nA in normal operation.
+xmc1 c c x vdd sg13_hv_pmos w=8u l=1u ng=1
+xmc2 g5 g5 c vdd sg13_hv_pmos w=8u l=1u ng=1
+
+* wire loads
+xcw1 x vss cparasitic c=30f
+xcw2 g5 vss cparasitic c=20f
+xcw3 in vss cparasitic c=30f
+xcw4 out vss cparasitic c=40f
+xcw5 xc vss cparasitic c=10f
+
+.ends md_mirror_p
