@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan of mallard-drive was reviewed before any circuit was drawn. The
+reviewers had only the specification and the plan, worked concrete cases by hand
+from the kit's process specification and model files, and reported a fault only
+with its failing case. A second reading of the plan later added four cases
+(R8 to R11). Nothing in either review was simulated. The last column names the
+row or run that now covers each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The transconductance was written B/(R_deg + 2/gm1). With R_deg between
+       the sources and split tails the pair gives 2 v_id/(R_deg + 2/gm1), so
+       B = 5 and 3.3 kOhm give about 2 mS and 805 uA peak-to-peak at the
+       nominal input.
+     - blocking
+     - Gm = (B + k B_n)/(R_deg + 2/gm1), with R_deg near 7.9 kOhm.
+     - rows function_typical and function_corners (bench drive)
+   * - R2
+     - The NMOS mirror took a unit copy plus the quiescent CMFB current, so the
+       N side sank 750 uA against 500 uA sourced and the loop could balance
+       only by starving the correction, about 1 V of CM error.
+     - blocking
+     - Copy ratio k = 0.9 and a small injection device beside each NMOS output
+       device, under its regulated cascode, carrying 50 uA at balance.
+     - rows cm_error, idd and function_typical; drive prints the output CM
+   * - R3
+     - The correction entered the 900 um2 gate node of the NMOS mirror, a pole
+       near 34 MHz against a 20 to 28 MHz CM crossover, so the margin was 35
+       to 46 degrees at 1 pF.
+     - serious
+     - Correction at the regulated node (R2), a DDA with low-impedance loads,
+       crossover computed at the smallest load capacitance.
+     - row cm_pm at every corner with 1 pF and 10 pF (bench cm_loop)
+   * - R4
+     - The differential DC gain is above 10^4. A bench with only 1 pF on each
+       output has no differential DC path, so a 3 uA mismatch drives both
+       outputs to compliance and the CM figure is that of clipped outputs.
+     - serious
+     - Every bench keeps a DC path across the outputs: the row's load, or a
+       1 GH inductor where the row measures without load.
+     - decks of cm_error, zout and cm_loop
+   * - R5
+     - At ss_cold a weak-inversion regulation device needs about 0.79 V of
+       Vgs. With 0.15 V of cascode Vdsat the 5 kOhm swing (1.0 V to 2.0 V)
+       kept at most 0.05 V, and the CMFB sense tails ran out at 1.0 V.
+     - serious
+     - Cascode Vdsat 0.10 V, sense tails at 0.15 V, headroom recomputed with
+       the slow-corner thresholds.
+     - row thd_5k at -40 C and 85 C on the slow corner
+   * - R6
+     - At 3.6 V the trim inverters put the whole supply on a gate, and a
+       clipped output pulled a regulation gate to about 3.45 V of Vgs, above
+       the 3.3 V rating.
+     - serious
+     - Inverter-free pass tree with taps near VDD/2, each cascode gate clamped
+       to its source by two diode-connected devices, long gates where a gate
+       can swing over 2 V.
+     - row gate_stress (bench overstress, open outputs at ff_hot); row startup
+   * - R7
+     - With VDD/2 - 0.15 V of input common mode and 0.3 V differential, the
+       pair sources sat about 0.22 V above vss at ss_cold and the tails left
+       saturation.
+     - minor
+     - Input common mode limited to VDD/2 -0.05 V to +0.15 V, tails at a Vdsat
+       of 0.15 V.
+     - bench drive at ss_cold; port table of the README
+   * - R8
+     - A load behind a DC-blocking capacitor (1 kOhm with 1 uF of electrode)
+       has no DC path. A 2 uA mismatch current charges it at 2 V/s, so the
+       outputs reach compliance in about half a second, and no bench sees it
+       because every deck has a resistive path.
+     - serious
+     - The port table states that the load must conduct DC, or that the
+       system nulls the differential DC current through an input offset. The
+       DC current and the offset that nulls it are measured over mismatch. The
+       driver itself has no differential DC servo, so this case stays listed.
+     - row dm_dc (bench dm_error, 30 samples); pending key dc_blocked_load
+   * - R9
+     - The step row can't show that the regulation loops are stable, because a
+       cascode passes its mirror's current while its loop rings. A loop with
+       almost no margin disturbs the load current by about 2 %.
+     - serious
+     - Loop gain of the NMOS and PMOS regulation loops, opened at the
+       regulation device's gate without moving the operating point, with
+       200 Ohm and 5 kOhm loads.
+     - rows reg_pm_n and reg_pm_p at every corner (bench reg_loop)
+   * - R10
+     - The start-up row times the settling to the common mode's own final
+       value, so outputs stuck near a rail pass it.
+     - serious
+     - Rows on the final output common mode and the final supply current of
+       the start-up run.
+     - rows startup_cm and startup_idd at every corner (bench startup)
+   * - R11
+     - Every bench ties the trim pins to code 4, so swapped trim bits, a wrong
+       tap or a dead switch on any other path go unseen.
+     - serious
+     - A bench steps through all eight codes and holds each step to VDD/160.
+       A planted fault swaps the trim0 and trim1 gates.
+     - rows trim_step and trim_code4 at every corner (bench trim); fault
+       swapped_trim_bits
