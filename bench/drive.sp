@@ -18,10 +18,10 @@ vsense load outn 0
 save i(vsense) v(outp) v(outn)
 tran 10n 50u
 meas tran iout_pp pp i(vsense) from=30u to=50u
-meas tran out_cm avg v(outp) from=30u to=50u
-meas tran outn_cm avg v(outn) from=30u to=50u
+meas tran outp_avg avg v(outp) from=30u to=50u
+meas tran outn_avg avg v(outn) from=30u to=50u
 let iout_pp_ua = iout_pp*1e6
-let out_cm_v = (out_cm + outn_cm)/2
+let out_cm_v = (outp_avg + outn_avg)/2
 print iout_pp_ua out_cm_v
 .endc
 .end
