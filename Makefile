@@ -3,9 +3,11 @@
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/md_*.py))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all venv demo test pytest signoff clean
+.PHONY: all venv demo layout test pytest signoff clean
 
 all: test
 
@@ -22,6 +24,13 @@ demo: venv
 	signoff sim signoff/mallard_drive.toml drive --corner tt
 	signoff sim signoff/mallard_drive.toml thd_100k --corner tt
 
+# drawn mirrors, one KLayout script a cell
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	klayout -zz -rd output=$@ -r $<
+
 # measurement tests, every sign-off configuration, then the open list
 test: pytest signoff
 	@echo "== signoff/pending"
@@ -31,7 +40,7 @@ pytest: venv
 	$(PYTHON) -m pytest -v tests
 
 # Run every configuration even when one fails, then fail at the end.
-signoff: venv
+signoff: venv layout
 	@failed=""; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

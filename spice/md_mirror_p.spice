@@ -17,8 +17,8 @@ xm5 out g5 x vdd sg13_hv_pmos w=400u l=0.4u ng=50
 * copy device and cascode
 * 9 units, ratio 0.9
 xm4c xc in vdd vdd sg13_hv_pmos w=57.6u l=1.1u ng=9
-* 9 units, xm5 density so that xc tracks x
-xm5c copy g5 xc vdd sg13_hv_pmos w=72u l=0.4u ng=9
+* 9 units at xm2bb density on the still vc2, so xc sits at the level of x and a
+xm5c copy vc2 xc vdd sg13_hv_pmos w=180u l=0.4u ng=9
 
 * regulation amplifier
 * weak inversion at 10 uA
