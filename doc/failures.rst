@@ -22,7 +22,35 @@ The PMOS copy ratios add 2.25 uA, the PMOS output ratios 1.56 uA, the NMOS ratio
 1.06 uA and the injection devices 0.34 uA. Even with a zero mean the row would
 miss on spread alone.
 
-Fix. None yet, so the row is listed in signoff/pending. The input stage and the
-copy devices must be cured first, since a larger area in the mirrors alone can't
-bring 3 sigma under 10 uA. The port table tells the user that the load must
-conduct DC, or that the system nulls this current through an input offset.
+Fix. The kit draws a mismatch of W and L of 3 nm (one sigma) for a whole
+device besides its threshold and mobility terms, so every short mirror or pair
+device carries a ratio error that no area removes. Three attempts were made,
+each one run of ``signoff sim signoff/mallard_drive.toml dm_error --corner tt``
+(30 samples, schematic) on 2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Sigma
+     - Row figure
+   * - 1
+     - Split tails 160u/4u (four times the area at the same W/L)
+     - 4.31 uA
+     - 15.3 uA, missed
+   * - 2
+     - Also the input pair 320u/1u, so dl is 0.3 % of L
+     - 3.60 uA
+     - 12.5 uA, missed
+   * - 3
+     - Also the PMOS mirror and copy units 6.4u/2.2u
+     - 2.16 uA
+     - 7.50 uA, met
+
+After attempt 3 the degeneration was shortened from 27.5 um to 26.5 um a
+resistor, to bring the transconductance back to 1.0 mS (it had fallen to
+0.97 mS with the longer pair), which left the row at 7.50 uA. The output
+current at tt went from 388 uA back to 400 uA. The port table still tells the
+user that the load must conduct DC, since the remaining current charges a
+DC-blocking capacitor all the same.

@@ -1,12 +1,9 @@
 # mallard measurement package
 
 
-class MallardError(Exception):
-    """Raised when a raw file or a measurement cannot be trusted."""
-
-
-from mallard.rawfile import RawPlot, read_raw, resolve_path  # noqa: E402
-from mallard.measures import (  # noqa: E402
+from mallard.errors import MallardError
+from mallard.rawfile import RawPlot, read_raw, resolve_path
+from mallard.measures import (
     EdgeResult,
     ThdResult,
     impedance,

@@ -6,7 +6,7 @@ import math
 import re
 import sys
 
-from mallard import MallardError
+from mallard.errors import MallardError
 from mallard.measures import impedance, impedance_at, step_overshoot, thd, worst
 from mallard.rawfile import read_raw
 

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from mallard import MallardError
+from mallard.errors import MallardError
 
 SAMPLES_PER_PERIOD = 256
 

@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from mallard import MallardError
+from mallard.errors import MallardError
 
 try:
     from spicelib import RawRead

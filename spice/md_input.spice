@@ -3,16 +3,18 @@
 .subckt md_input vss inp inn da db vbn
 
 * pair, gm/I near 9 at 100 uA, gm1 R/2 near 3
-xm1a da inp sa vss sg13_hv_nmos w=160u l=0.5u ng=16
-xm1b db inn sb vss sg13_hv_nmos w=160u l=0.5u ng=16
+* 1 um long because the kit's 3 nm dl mismatch is 0.6 % of beta at 0.5 um
+xm1a da inp sa vss sg13_hv_nmos w=320u l=1u ng=32
+xm1b db inn sb vss sg13_hv_nmos w=320u l=1u ng=32
 
-* degeneration, 2 x 3.6 kOhm in series between the sources
-xrda sa sm vss rppd w=2u l=27.5u
-xrdb sm sb vss rppd w=2u l=27.5u
+* degeneration, 2 x 3.5 kOhm in series between the sources, sets Gm to 1 mS
+xrda sa sm vss rppd w=2u l=26.5u
+xrdb sm sb vss rppd w=2u l=26.5u
 
-* split tails, 5 x the reference diode, 100 uA each at Vdsat near 0.2 V
-xm2a sa vbn vss vss sg13_hv_nmos w=80u l=2u ng=10
-xm2b sb vbn vss vss sg13_hv_nmos w=80u l=2u ng=10
+* split tails, 100 uA each at Vdsat near 0.2 V
+* 4 x the reference diode's length, so the tail mismatch stays below 0.3 %
+xm2a sa vbn vss vss sg13_hv_nmos w=160u l=4u ng=20
+xm2b sb vbn vss vss sg13_hv_nmos w=160u l=4u ng=20
 
 * wire loads
 xcw0 sa vss cparasitic c=15f

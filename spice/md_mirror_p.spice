@@ -3,20 +3,20 @@
 .subckt md_mirror_p vdd vss in out copy vbn
 
 * input cascoded diode
-* 10 units of 6.4u x 1.1u, gm/I 5.6, area for 0.4 % ratio sigma
-xm3 a in vdd vdd sg13_hv_pmos w=64u l=1.1u ng=10
+* 10 units of 6.4u x 2.2u, long so that the kit's dl mismatch stays near 0.14 %
+xm3 a in vdd vdd sg13_hv_pmos w=64u l=2.2u ng=10
 * 10x xm2bb density, high gm keeps vds(xm3) steady with signal
 xm2 in vc2 a vdd sg13_hv_pmos w=200u l=0.4u ng=20
 
 * output device and cascode
 * 50 units, ratio 5
-xm4 x in vdd vdd sg13_hv_pmos w=320u l=1.1u ng=50
+xm4 x in vdd vdd sg13_hv_pmos w=320u l=2.2u ng=50
 * 50 units of 10 uA, Vdsat 0.17 V
 xm5 out g5 x vdd sg13_hv_pmos w=400u l=0.4u ng=50
 
 * copy device and cascode
 * 9 units, ratio 0.9
-xm4c xc in vdd vdd sg13_hv_pmos w=57.6u l=1.1u ng=9
+xm4c xc in vdd vdd sg13_hv_pmos w=57.6u l=2.2u ng=9
 * 9 units at xm2bb density on the still vc2, so xc sits at the level of x and a
 xm5c copy vc2 xc vdd sg13_hv_pmos w=180u l=0.4u ng=9
 

@@ -22,7 +22,7 @@ BAD_CASES = {
     "nan_value.raw": "NaN",
     "time_backwards.raw": "goes backwards",
 }
-PROMISED_BYTES = {"truncated_whole_rows.raw": 57600, "extra_rows.raw": 48000}
+PROMISED_BYTES = {"truncated_whole_rows.raw": 4800, "extra_rows.raw": 3840}
 
 
 def test_generator_reproduces_cases(tmp_path):
@@ -45,7 +45,7 @@ def test_binary_and_ascii_agree(case):
     binary = read_raw(case("thd_binary.raw"))
     ascii = read_raw(case("thd_ascii.raw"))
     assert binary.names == ascii.names == ["time", "i(vsensep)", "i(vsensen)"]
-    assert binary.points == ascii.points == 2400
+    assert binary.points == ascii.points == 1715
     for name in binary.names:
         assert np.allclose(binary.vector(name), ascii.vector(name), rtol=1e-14, atol=0)
 

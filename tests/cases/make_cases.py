@@ -16,6 +16,10 @@ THD_FUNDAMENTAL = 200e-6
 THD_PHASE_DEG = 30.0
 THD_HARMONICS = {2: (-46.0, 0.0), 3: (-52.0, 40.0), 5: (-60.0, -75.0)}
 THD_STOP = 60e-6
+THD_STEP = 35e-9
+
+# damaged copies are cut from the first points of the thd case
+BAD_POINTS = 200
 
 # impedance case, R parallel C between outp and outn with a 1 A test current
 Z_RESISTANCE = 10e3
@@ -102,7 +106,7 @@ def uneven_time(stop, base_step, swing, rate):
 
 
 def thd_case():
-    time = uneven_time(THD_STOP, 25e-9, 0.6, 0.37)
+    time = uneven_time(THD_STOP, THD_STEP, 0.6, 0.37)
     omega = 2 * math.pi * THD_FREQ
     differential = THD_FUNDAMENTAL * cos(omega * time + math.radians(THD_PHASE_DEG))
     for order, (level, phase) in THD_HARMONICS.items():
@@ -145,9 +149,9 @@ def second_order(elapsed, overshoot_pct):
 
 def step_case():
     # use fine steps for 1.5 us after each edge and coarse ones elsewhere
-    pieces = [np.arange(0.0, STEP_STOP, 50e-9)]
+    pieces = [np.arange(0.0, STEP_STOP, 100e-9)]
     for edge in STEP_EDGES:
-        pieces.append(edge + uneven_time(1.5e-6, 2e-9, 0.5, 0.41))
+        pieces.append(edge + uneven_time(1.5e-6, 4e-9, 0.5, 0.41))
     time = np.unique(np.concatenate(pieces + [[STEP_STOP]]))
 
     fast = np.full_like(time, STEP_LOW)
@@ -186,7 +190,7 @@ def bad_cases(thd_binary, thd_ascii):
         "truncated_half.raw": thd_binary[: len(thd_binary) // 2],
         "truncated_whole_rows.raw": thd_binary[: start + row * (points // 2)],
         "truncated_ascii.raw": thd_ascii[:ascii_cut],
-        "extra_rows.raw": thd_binary.replace(b"No. Points: 2400", b"No. Points: 2000"),
+        "extra_rows.raw": thd_binary.replace(b"No. Points: 200\n", b"No. Points: 160\n"),
         "garbled_count.raw": thd_binary.replace(b"No. Variables: 3", b"No. Variables: three"),
         "garbled_variables.raw": thd_binary.replace(b"\t1\ti(vsensep)\tcurrent\n", b"\t1 i(vsensep\n"),
         "garbled_noise.raw": b"Title: * mallard thd case\n\x8b\x1f\xfe\x00" + thd_binary[start:],
@@ -208,7 +212,9 @@ def main():
         "impedance_ascii.raw": raw_bytes("* mallard impedance case", "AC Analysis", impedance_case(), False),
         "step_ascii.raw": raw_bytes("* mallard step case", "Transient Analysis", step_case(), False),
     }
-    files.update(bad_cases(files["thd_binary.raw"], files["thd_ascii.raw"]))
+    short = {name: values[:BAD_POINTS] for name, values in thd.items()}
+    files.update(bad_cases(raw_bytes("* mallard thd case", "Transient Analysis", short, True),
+                           raw_bytes("* mallard thd case", "Transient Analysis", short, False)))
 
     # write them
     for name, blob in files.items():
