@@ -5,8 +5,9 @@ The plan of mallard-drive was reviewed before any circuit was drawn. The
 reviewers had only the specification and the plan, worked concrete cases by hand
 from the kit's process specification and model files, and reported a fault only
 with its failing case. A second reading of the plan later added four cases
-(R8 to R11). Nothing in either review was simulated. The last column names the
-row or run that now covers each case.
+(R8 to R11). Nothing in either review of the plan was simulated. A reading of
+the first cut's schematic added R12, which a diagnosis run at tt confirmed. The
+last column names the row or run that now covers each case.
 
 .. list-table::
    :header-rows: 1
@@ -109,3 +110,14 @@ row or run that now covers each case.
        A planted fault swaps the trim0 and trim1 gates.
      - rows trim_step and trim_code4 at every corner (bench trim); fault
        swapped_trim_bits
+   * - R12
+     - The PMOS copy cascode xm5c shared its gate g5 with the regulated output
+       cascode, so the output voltage moved the copy current, and the other
+       side's NMOS mirror turned that into a differential output conductance.
+       With g5 held still for xm5c alone, the differential Zout at 1 kHz rose
+       from 34 MOhm to 167 MOhm at tt.
+     - minor
+     - xm5c takes its gate from vc2 of the balancing stack, which only the
+       supply moves, at the density of xm2bb, so xc sits at the level of x
+       and a and the copy pair keeps equal Vds.
+     - row zout_1k (166.8 MOhm at tt on the schematic after the change)
