@@ -37,10 +37,4 @@ xm2bbl vc2 vbp vdd vdd sg13_hv_pmos w=23u l=2u ng=2
 xmc1 g5 g5 c vss sg13_hv_nmos w=2u l=1u ng=1
 xmc2 c c x vss sg13_hv_nmos w=2u l=1u ng=1
 
-* wire loads
-xcw1 x vss cparasitic c=30f
-xcw2 g5 vss cparasitic c=20f
-xcw3 in vss cparasitic c=30f
-xcw4 out vss cparasitic c=40f
-
 .ends md_mirror_n

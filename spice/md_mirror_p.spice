@@ -40,11 +40,4 @@ xm2bbl vc2 vbn vss vss sg13_hv_nmos w=8u l=2u ng=2
 xmc1 c c x vdd sg13_hv_pmos w=8u l=1u ng=1
 xmc2 g5 g5 c vdd sg13_hv_pmos w=8u l=1u ng=1
 
-* wire loads
-xcw1 x vss cparasitic c=30f
-xcw2 g5 vss cparasitic c=20f
-xcw3 in vss cparasitic c=30f
-xcw4 out vss cparasitic c=40f
-xcw5 xc vss cparasitic c=10f
-
 .ends md_mirror_p
