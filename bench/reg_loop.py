@@ -57,23 +57,28 @@ def on_net(node, net):
 def opened(lines, cell):
     body = subcircuit(lines, cell)
 
-    # find the regulation device by its nets
+    # find the regulation device by its nets, every finger of it once extracted
     found = []
     for n, line in enumerate(body):
         words = [word for word in line.split() if "=" not in word]
         if len(words) == 6 and re.match(r"(?i)[mx]", words[0]) and re.search(r"(?i)[np]mos", words[5]):
-            if on_net(words[2], "x") and on_net(words[1], "g5"):
+            if on_net(words[2], "x") and (on_net(words[1], "g5") or on_net(words[3], "g5")):
                 found.append(n)
-    if len(found) != 1:
-        fail(f"{cell} has {len(found)} MOS devices with gate x and drain g5, not exactly one")
+    if not found:
+        fail(f"{cell} has no MOS device with gate x and drain g5")
     if any(GATE in line.split() for line in body):
         fail(f"{cell} already has a net {GATE}")
 
-    # move its gate onto the injection node
-    words = body[found[0]].split()
-    tapped, words[2] = words[2], GATE
-    say(f"opening {cell} at {words[0]} between {tapped} and {GATE}")
-    body[found[0]] = " ".join(words)
+    # move its gates onto the injection node
+    tapped = {body[n].split()[2] for n in found}
+    if len(tapped) != 1:
+        fail(f"{cell} has its regulation gates on {len(tapped)} pieces of net x")
+    tapped = tapped.pop()
+    for n in found:
+        words = body[n].split()
+        words[2] = GATE
+        body[n] = " ".join(words)
+    say(f"opening {cell} at {len(found)} device(s) between {tapped} and {GATE}")
     head = body[0].split()
     head[1] = cell + "_open"
     text = [" ".join(head), *body[1:-1],
