@@ -24,6 +24,23 @@ demo: venv
 	signoff sim signoff/mallard_drive.toml drive --corner tt
 	signoff sim signoff/mallard_drive.toml thd_100k --corner tt
 
+# shortest bench of each block at the crossings of the ranges, schematic, outside CI
+# The start-up variants run at the locked corners. iref steps in at 110 us, 100 us after
+# the 10 us supply ramp.
+.PHONY: crossings
+crossings: venv
+	@failed=""; \
+	echo "== crossings of process, supply, temperature and passives"; \
+	signoff sim bench/crossings.toml mirror_n mirror_p idd drive cm_loop startup --schematic -j 3 \
+	  --corner ff_3v0_hot,ss_3v6_cold,tt_wcs,tt_bcs --out build/signoff/crossings || failed="$$failed crossings"; \
+	echo "== start-up with a 1 ms supply ramp"; \
+	signoff sim bench/crossings.toml startup --schematic -j 3 --corner tt,ss_cold,ff_hot \
+	  --at ramp=1m --out build/signoff/crossings.ramp || failed="$$failed ramp"; \
+	echo "== start-up with iref 100 us after the supply"; \
+	signoff sim bench/crossings.toml startup --schematic -j 3 --corner tt,ss_cold,ff_hot \
+	  --at iref_at=110u --out build/signoff/crossings.iref || failed="$$failed iref"; \
+	if [ -n "$$failed" ]; then echo "crossings missed rows:$$failed"; exit 1; fi
+
 # drawn mirrors, one KLayout script a cell
 layout: $(LAYOUTS)
 

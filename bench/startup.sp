@@ -1,9 +1,14 @@
 mallard-drive start-up bench
 .include spice/mallard_drive.spice
 
-* supply ramp over 10 us with the reference present
-vdd vdd 0 pwl(0 0 10u {vdd})
-iref vdd iref 20u
+* supply ramp time, and the time at which iref steps in (0: present from the start)
+.param ramp=10u iref_at=0
+.param iref_start={iref_at > 0 ? 0 : 20u}
+.csparam ramp={ramp} iref_at={iref_at}
+
+* supply ramp, then the reference
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+iref vdd iref pwl(0 {iref_start} {iref_at + 1n} {iref_start} {iref_at + 1u} 20u)
 rtrim2 trim2 vdd 10k
 rtrim1 trim1 0 10k
 rtrim0 trim0 0 10k
@@ -11,8 +16,8 @@ cpadp outp 0 1p
 cpadn outn 0 1p
 
 * inputs follow the mid-supply of the source
-vsp sp 0 pwl(0 0 10u {vdd/2})
-vsn sn 0 pwl(0 0 10u {vdd/2})
+vsp sp 0 pwl(0 0 {ramp} {vdd/2})
+vsn sn 0 pwl(0 0 {ramp} {vdd/2})
 rsp sp inp 1k
 rsn sn inn 1k
 
@@ -23,16 +28,24 @@ rload outp outn 1k
 
 .control
 save v(outp) v(outn) v(vdd) i(vdd)
-tran 10n 40u
-let cm = (v(outp) + v(outn))/2
-meas tran cm_final avg cm from=38u to=40u
-meas tran idd_final avg i(vdd) from=38u to=40u
-meas tran supply avg v(vdd) from=38u to=40u
 
-* last time after the ramp that the common mode is more than 10 mV off its final value
-let late = time gt 10u
+* run 30 us past the later of the ramp's end and the reference's arrival
+let start = ramp
+if iref_at > ramp
+  let start = iref_at
+end
+let stop = start + 30u
+let final = stop - 2u
+tran 10n $&stop
+let cm = (v(outp) + v(outn))/2
+meas tran cm_final avg cm from=$&final to=$&stop
+meas tran idd_final avg i(vdd) from=$&final to=$&stop
+meas tran supply avg v(vdd) from=$&final to=$&stop
+
+* last time after that start that the common mode is more than 10 mV off its final value
+let late = time gt start
 let off = abs(cm - cm_final) gt 0.01
-let settle_us = 1e6*(vecmax(late*off*time) - 10u)
+let settle_us = 1e6*(vecmax(late*off*time) - start)
 if settle_us < 0
   let settle_us = 0
 end

@@ -66,7 +66,8 @@ last column names the row or run that now covers each case.
      - Inverter-free pass tree with taps near VDD/2, each cascode gate clamped
        to its source by two diode-connected devices, long gates where a gate
        can swing over 2 V.
-     - row gate_stress (bench overstress, open outputs at ff_hot); row startup
+     - row gate_stress at every corner (bench overstress, open outputs, every
+       device); row startup
    * - R7
      - With VDD/2 - 0.15 V of input common mode and 0.3 V differential, the
        pair sources sat about 0.22 V above vss at ss_cold and the tails left

@@ -48,9 +48,16 @@ each one run of ``signoff sim signoff/mallard_drive.toml dm_error --corner tt``
      - 2.16 uA
      - 7.50 uA, met
 
+Operating-point runs of the whole driver at tt, ss_cold and ff_hot then showed
+that the 4 um tails of attempt 1 carried 104 to 110 uA instead of 100 uA, because
+their length differs from that of the 2 um reference diode in md_bias. Each tail
+is now two 2 um devices of 160u in series, which carry 99.1 to 100.8 uA at the
+three corners with the same area. The row then reads 6.43 uA (sigma 1.91 uA) in
+the same kind of run.
+
 After attempt 3 the degeneration was shortened from 27.5 um to 26.5 um a
 resistor, to bring the transconductance back to 1.0 mS (it had fallen to
 0.97 mS with the longer pair), which left the row at 7.50 uA. The output
-current at tt went from 388 uA back to 400 uA. The port table still tells the
+current at tt went from 388 uA back to 400 uA (398 uA with the stacked tails). The port table still tells the
 user that the load must conduct DC, since the remaining current charges a
 DC-blocking capacitor all the same.

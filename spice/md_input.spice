@@ -12,9 +12,12 @@ xrda sa sm vss rppd w=2u l=26.5u
 xrdb sm sb vss rppd w=2u l=26.5u
 
 * split tails, 100 uA each at Vdsat near 0.2 V
-* 4 x the reference diode's length, so the tail mismatch stays below 0.3 %
-xm2a sa vbn vss vss sg13_hv_nmos w=160u l=4u ng=20
-xm2b sb vbn vss vss sg13_hv_nmos w=160u l=4u ng=20
+* Each tail is two 2 um devices in series, so every part matches the reference
+* diode in length while the area grows four times for 0.3 % tail mismatch.
+xm2a sa vbn ta vss sg13_hv_nmos w=160u l=2u ng=20
+xm2as ta vbn vss vss sg13_hv_nmos w=160u l=2u ng=20
+xm2b sb vbn tb vss sg13_hv_nmos w=160u l=2u ng=20
+xm2bs tb vbn vss vss sg13_hv_nmos w=160u l=2u ng=20
 
 * wire loads
 xcw0 sa vss cparasitic c=15f

@@ -1,0 +1,271 @@
+Crossings
+=========
+
+The locked corners pair the slow process with the lowest supply and the cold end,
+and the fast process with the highest supply and the hot end. The crossings pair
+them the other way, and hold the typical MOS against both ends of the resistors
+and capacitors. Each block is run once at each crossing with the shortest bench
+that exercises it, and the start-up bench is run with a slow supply and a late
+reference at the locked corners.
+
+Running the crossings
+---------------------
+
+You run every crossing with ``make crossings``. It is not part of CI and takes
+about five minutes on three cores. The target runs ``signoff sim`` on
+``bench/crossings.toml``, which includes ``signoff/mallard_drive.toml`` and adds
+the four corners below and the two mirror benches. That file sits in ``bench/``
+because CI runs every configuration in ``signoff/``. Every run uses
+``--schematic``. The logs and the tables are left in ``build/signoff/crossings``,
+``build/signoff/crossings.ramp`` and ``build/signoff/crossings.iref``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Supply
+     - Temperature
+     - Resistors, capacitors
+   * - ff_3v0_hot
+     - ff
+     - 3.0 V
+     - 85 C
+     - bcs
+   * - ss_3v6_cold
+     - ss
+     - 3.6 V
+     - -40 C
+     - wcs
+   * - tt_wcs
+     - tt
+     - 3.3 V
+     - 27 C
+     - wcs
+   * - tt_bcs
+     - tt
+     - 3.3 V
+     - 27 C
+     - bcs
+
+The resistor and capacitor ends of the two process crossings follow the locked
+corner of the same process.
+
+The start-up bench (``bench/startup.sp``) has two deck parameters, ``ramp``
+(supply ramp time, 10 us by default) and ``iref_at`` (the time at which the
+20 uA reference steps in over 1 us, 0 for a reference present from the start).
+The settling time is counted from the later of the ramp's end and the
+reference's arrival. The target sets ``--at ramp=1m`` for the slow supply and
+``--at iref_at=110u`` for a reference that arrives 100 us after the 10 us ramp.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Bench
+     - Why
+   * - md_mirror_n
+     - mirror_n (``bench/mirror_n.sp``)
+     - one NMOS mirror alone, biased from md_bias, output held at mid-supply
+   * - md_mirror_p
+     - mirror_p (``bench/mirror_p.sp``)
+     - one PMOS mirror alone, fed by a branch of md_input
+   * - md_bias
+     - idd, and startup
+     - a 10 us transient whose supply current follows every bias copy, and the
+       only bench that starts the bias from zero
+   * - md_input
+     - drive
+     - the output current follows the pair's transconductance
+   * - md_cmfb
+     - cm_loop
+     - two AC runs that give the CM loop's phase margin at 1 pF and 10 pF
+
+Results
+-------
+
+All figures come from the schematic (extracted layouts were not used), from the
+``make crossings`` run of 2026-12-22, 19:24 UTC. The last column names the row
+that judges the figure, from ``signoff/mallard_drive.limits.toml``, the
+project's rows in ``signoff/mallard_drive.toml`` or the mirrors' locked limits.
+signoff judged each driver row at every crossing, even where the row names fewer
+corners. The mirror figures were compared by hand with the 150 kOhm of the
+mirrors' locked row, because ``bench/crossings.toml`` does not include those
+limits. No figure misses a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_3v0_hot
+     - ss_3v6_cold
+     - tt_wcs
+     - tt_bcs
+     - Row
+   * - mirror_n.zout_1meg_kohm
+     - 909
+     - 997
+     - 980
+     - 980
+     - mirror_zout_1meg, at least 150
+   * - mirror_n.zout_1k_mohm
+     - 67.6
+     - 160
+     - 131
+     - 131
+     - none
+   * - mirror_n.iout_ua
+     - 496
+     - 504
+     - 500
+     - 500
+     - none
+   * - mirror_n.iin_ua
+     - 89.6
+     - 90.9
+     - 90.2
+     - 90.2
+     - none
+   * - mirror_p.zout_1meg_kohm
+     - 1172
+     - 1286
+     - 1267
+     - 1267
+     - mirror_zout_1meg, at least 150
+   * - mirror_p.zout_1k_mohm
+     - 649
+     - 1243
+     - 1158
+     - 1158
+     - none
+   * - mirror_p.iout_ua
+     - 542
+     - 520
+     - 533
+     - 532
+     - none
+   * - mirror_p.iin_ua
+     - 108
+     - 104
+     - 107
+     - 106
+     - none
+   * - idd.idd_ma
+     - 1.88
+     - 1.81
+     - 1.85
+     - 1.85
+     - idd, at most 3.0
+   * - drive.iout_pp_ua
+     - 428
+     - 376
+     - 368
+     - 438
+     - function_corners, 280 to 520 (function_typical, 360 to 440)
+   * - drive.out_cm_v
+     - 1.511
+     - 1.805
+     - 1.659
+     - 1.658
+     - none
+   * - cm_loop.phase_margin_deg, 1 pF
+     - 67.4
+     - 71.2
+     - 70.4
+     - 67.9
+     - cm_pm, at least 50
+   * - cm_loop.phase_margin_deg, 10 pF
+     - 85.5
+     - 86.7
+     - 86.5
+     - 85.7
+     - cm_pm, at least 50
+   * - cm_loop.unity_mhz, 1 pF
+     - 41.5
+     - 41.5
+     - 39.3
+     - 45.2
+     - none
+   * - startup.settle_us
+     - 0
+     - 0
+     - 0
+     - 0
+     - startup, at most 20
+   * - startup.cm_final_error_mv
+     - 10.9
+     - 4.6
+     - 8.8
+     - 7.6
+     - startup_cm, -30 to 30
+   * - startup.idd_final_ma
+     - 1.90
+     - 1.83
+     - 1.87
+     - 1.87
+     - startup_idd, 1.38 to 2.06
+
+The start-up variants ran in the same ``make crossings`` run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Variant
+     - tt
+     - ss_cold
+     - ff_hot
+     - Row
+   * - startup.settle_us
+     - 1 ms ramp
+     - 0
+     - 0
+     - 0
+     - startup, at most 20
+   * - startup.cm_final_error_mv
+     - 1 ms ramp
+     - 8.2
+     - 7.4
+     - 8.5
+     - startup_cm, -30 to 30
+   * - startup.idd_final_ma
+     - 1 ms ramp
+     - 1.87
+     - 1.81
+     - 1.91
+     - startup_idd, 1.38 to 2.06
+   * - startup.settle_us
+     - iref at 110 us
+     - 0.54
+     - 0.55
+     - 0.57
+     - startup, at most 20
+   * - startup.cm_final_error_mv
+     - iref at 110 us
+     - 8.2
+     - 7.4
+     - 8.5
+     - startup_cm, -30 to 30
+   * - startup.idd_final_ma
+     - iref at 110 us
+     - 1.87
+     - 1.81
+     - 1.91
+     - startup_idd, 1.38 to 2.06
+
+Margins to watch
+----------------
+
+The output current at tt_bcs (438 uA) is 0.5 % inside the typical row's 440 uA,
+because the degeneration resistor is at its low end. That row judges the
+tt corner alone, but the system's calibration must cover the resistor spread.
+
+md_input's tail delivers 104 uA to 108 uA into the PMOS mirror, not 100 uA, so
+every PMOS output stage runs 4 % to 8 % above its 500 uA design point. The supply
+current stays within the start-up row.
+
+The two tt crossings of mirror_n agree exactly, because the bench's only
+resistor is the pin resistor of md_bias, which sets no current.
