@@ -7,7 +7,10 @@ from the kit's process specification and model files, and reported a fault only
 with its failing case. A second reading of the plan later added four cases
 (R8 to R11). Nothing in either review of the plan was simulated. A reading of
 the first cut's schematic added R12, which a diagnosis run at tt confirmed. The
-last column names the row or run that now covers each case.
+later changes to the input stage and the PMOS mirror (longer devices, the copy
+cascode's gate, the drawn mirrors) were reviewed in the same way, by hand and
+from logged runs, and added R13 and R14. The last column names the row or run
+that now covers each case.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +125,24 @@ last column names the row or run that now covers each case.
        supply moves, at the density of xm2bb, so xc sits at the level of x
        and a and the copy pair keeps equal Vds.
      - row zout_1k (166.8 MOhm at tt on the schematic after the change)
+   * - R13
+     - The split tails of 160u/4u copied the 16u/2u reference diode, so their
+       length terms gave 103 to 109 uA instead of 100 uA. The PMOS outputs then
+       sourced about 533 uA against 480 uA of NMOS copy, the injection had to
+       carry 53 uA where the CMFB balances at 50 uA, and the output CM moved
+       by 8 to 13 mV.
+     - minor
+     - Each tail is two 160u/2u devices in series, every part at the diode's
+       own length, which gives 99.1 to 100.8 uA at the three corners.
+     - rows cm_error, startup_cm, startup_idd and function_typical; the
+       mirror_p bench prints its input current
+   * - R14
+     - The copy cascode xm5c (20 um fingers) and the regulation and balancing
+       devices xm6 and xm6bb of both mirrors (12 um fingers) lay outside the
+       0.3 um to 10 um finger width over which the kit's MOS model is fitted.
+       The width terms move their Vgs by less than 1 mV, so no row moves.
+     - minor
+     - Fingers of 10 um (xm5c, 18 fingers), 9 um (PMOS xm6 and xm6bb, 8
+       fingers) and 8 um (NMOS xm6 and xm6bb, 6 fingers), drawn so in both
+       mirror layouts.
+     - the mirror configurations' DRC and LVS

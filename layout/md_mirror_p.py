@@ -9,8 +9,8 @@ ARRAY = ["DBBABBBCBBBABBBCBBBABBCBD",
          "DBCBBABBBCBBBABBBCBBBABBD"]
 M2_W, M2_L, M2_NG = 10.0, 0.4, 20
 M5_W, M5_L, M5_NG = 8.0, 0.4, 50
-M5C_W, M5C_L, M5C_NG = 20.0, 0.4, 9
-M6_W, M6_L, M6_NG = 12.0, 0.6, 6
+M5C_W, M5C_L, M5C_NG = 10.0, 0.4, 18
+M6_W, M6_L, M6_NG = 9.0, 0.6, 8
 M6L_W, M6L_L, M6L_NG = 4.0, 2.0, 2
 M2BB_W, M2BB_L, M2BB_NG = 10.0, 0.4, 2
 CLAMP_W, CLAMP_L = 8.0, 1.0
@@ -220,7 +220,7 @@ label("copy", 1, band("copy", xm5c.stripes(1), d0, d1))
 xm5c_gate = xm5c.gate("vc2")
 
 # tie the well beside the cascodes
-side_tie = ntap(xm5c.right + 1.0, base, M5C_W)
+side_tie = ntap(xm5c.right + 1.0, base, xm5[1].top - base)
 
 # place the regulation, clamp and balancing devices
 x6 = side_tie.right + 1.1
@@ -245,7 +245,7 @@ band("c", [xmc1.stripe(1), xmc2.stripe(0)], base + 4.4, base + 5.8)
 band("x", [xmc1.stripe(0)], base + 4.4, base + 5.8)
 
 # place the nmos loads outside the well, with a substrate tie
-well_right = xm2bb.right + 0.62
+well_right = max(xm2bb.right, array_right) + 0.62
 xm6l = Device("nmosHV", M6L_W, M6L_L, M6L_NG, well_right + 1.7, base + 2.0)
 xm2bbl = Device("nmosHV", M6L_W, M6L_L, M6L_NG, well_right + 1.7, base + 8.0)
 tie_x = xm6l.right + 1.2
@@ -262,7 +262,7 @@ label("vbn", 0, xm2bbl.gate("vbn"))
 
 # run the gate lines across the top
 g5_y = xm5[1].top + 1.2
-vc2_y = (xm5c_gate.top + xm5c_gate.bottom) / 2
+vc2_y = xm5[1].top + 3.1
 wire("g5", 1, xm5[0].right - 1.1, g5_y - 0.3, xm6l.stripe(1) + 0.1, g5_y + 0.3)
 wire("vc2", 1, xm2.right - 1.0, vc2_y - 0.3, xm2bbl.right, vc2_y + 0.3)
 
@@ -303,6 +303,8 @@ vc2_x = xm2.right - 0.7
 trunk("vc2", vc2_x, xm2_gate.bottom - 0.05, vc2_y + 0.3)
 pad("vc2", vc2_x, xm2_gate.center().y)
 trunk("vc2", xm2bb.stripe(1), base + 2.4, vc2_y + 0.3)
+trunk("vc2", xm5c.right - 0.7, xm5c_gate.bottom - 0.05, vc2_y + 0.3)
+pad("vc2", xm5c.right - 0.7, xm5c_gate.center().y)
 trunk("vc2", xm2bbl.right - 0.9, xm2bbl.y + 2.2, vc2_y + 0.3)
 
 vbn_x = xm6l.x + 1.0
@@ -319,8 +321,8 @@ for net, metals in nets.items():
                     fill(via, lower & upper)
 
 # cover the pmos with nwell and the whole cell with thick oxide
-shape(NWELL, -0.62, tie_below.bottom - 0.72, array_right + 0.62, tie_above.top + 0.72)
-shape(NWELL, -0.62, tie_above.top, well_right, xm5c.top + 0.62)
+shape(NWELL, -0.62, tie_below.bottom - 0.72, well_right, tie_above.top + 0.72)
+shape(NWELL, -0.62, tie_above.top, well_right, max(xm5[1].top, xm5c.top) + 0.62)
 outline = top.dbbox()
 shape(TGO, outline.left - 0.3, outline.bottom - 0.3, outline.right + 0.3, outline.top + 0.3)
 

@@ -19,13 +19,13 @@ xminj x vcmc vss vss sg13_hv_nmos w=16u l=1u ng=2
 
 * regulation amplifier
 * weak inversion at 10 uA
-xm6 g5 x vss vss sg13_hv_nmos w=48u l=0.6u ng=4
+xm6 g5 x vss vss sg13_hv_nmos w=48u l=0.6u ng=6
 * 10 uA load
 xm6l g5 vbp vdd vdd sg13_hv_pmos w=23u l=2u ng=2
 
 * balancing stack
 * same size and current as xm6
-xm6bb b b vss vss sg13_hv_nmos w=48u l=0.6u ng=4
+xm6bb b b vss vss sg13_hv_nmos w=48u l=0.6u ng=6
 * xm2 density at 10 uA
 xm2bb vc2 vc2 b vss sg13_hv_nmos w=8u l=0.45u ng=2
 * 10 uA feed

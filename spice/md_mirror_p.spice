@@ -18,17 +18,17 @@ xm5 out g5 x vdd sg13_hv_pmos w=400u l=0.4u ng=50
 * 9 units, ratio 0.9
 xm4c xc in vdd vdd sg13_hv_pmos w=57.6u l=2.2u ng=9
 * 9 units at xm2bb density on the still vc2, so xc sits at the level of x and a
-xm5c copy vc2 xc vdd sg13_hv_pmos w=180u l=0.4u ng=9
+xm5c copy vc2 xc vdd sg13_hv_pmos w=180u l=0.4u ng=18
 
 * regulation amplifier
 * weak inversion at 10 uA
-xm6 g5 x vdd vdd sg13_hv_pmos w=72u l=0.6u ng=6
+xm6 g5 x vdd vdd sg13_hv_pmos w=72u l=0.6u ng=8
 * 10 uA load
 xm6l g5 vbn vss vss sg13_hv_nmos w=8u l=2u ng=2
 
 * balancing stack
 * same size and current as xm6
-xm6bb b b vdd vdd sg13_hv_pmos w=72u l=0.6u ng=6
+xm6bb b b vdd vdd sg13_hv_pmos w=72u l=0.6u ng=8
 * xm2 density at 10 uA
 xm2bb vc2 vc2 b vdd sg13_hv_pmos w=20u l=0.4u ng=2
 * 10 uA feed
