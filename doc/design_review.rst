@@ -138,9 +138,10 @@ that now covers each case.
        mirror_p bench prints its input current
    * - R14
      - The copy cascode xm5c (20 um fingers) and the regulation and balancing
-       devices xm6 and xm6bb of both mirrors (12 um fingers) lay outside the
-       0.3 um to 10 um finger width over which the kit's MOS model is fitted.
-       The width terms move their Vgs by less than 1 mV, so no row moves.
+       devices xm6 and xm6bb of both mirrors (12 um fingers) may lie outside
+       the finger width over which the kit's MOS model was fitted, taken as
+       10 um at most. The kit's files on this machine state no limit either
+       way. The width terms move their Vgs by less than 1 mV, so no row moves.
      - minor
      - Fingers of 10 um (xm5c, 18 fingers), 9 um (PMOS xm6 and xm6bb, 8
        fingers) and 8 um (NMOS xm6 and xm6bb, 6 fingers), drawn so in both
