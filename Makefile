@@ -7,7 +7,7 @@ LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/md_*.py))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all venv demo layout test pytest signoff clean
+.PHONY: all venv demo schematic layout test pytest signoff clean
 
 all: test
 
@@ -23,6 +23,11 @@ $(VENV)/done: requirements.txt
 demo: venv
 	signoff sim signoff/mallard_drive.toml drive --corner tt
 	signoff sim signoff/mallard_drive.toml thd_100k --corner tt
+
+# every bench of the driver on the schematic mirrors, for the README's side-by-side table
+BENCHES := $(shell awk '/^\[\[/ {bench = ($$0 == "[[bench]]")} bench && /^name = / {gsub(/"/, "", $$3); print $$3}' signoff/mallard_drive.toml)
+schematic: venv layout
+	signoff sim signoff/mallard_drive.toml $(BENCHES) --schematic -j 4 --out build/signoff/schematic
 
 # shortest bench of each block at the crossings of the ranges, schematic, outside CI
 # The start-up variants run at the locked corners. iref steps in at 110 us, 100 us after

@@ -88,13 +88,14 @@ Results
 -------
 
 All figures come from the schematic (extracted layouts were not used), from the
-``make crossings`` run of 2026-12-22, 19:24 UTC. The last column names the row
-that judges the figure, from ``signoff/mallard_drive.limits.toml``, the
-project's rows in ``signoff/mallard_drive.toml`` or the mirrors' locked limits.
-signoff judged each driver row at every crossing, even where the row names fewer
-corners. The mirror figures were compared by hand with the 150 kOhm of the
-mirrors' locked row, because ``bench/crossings.toml`` does not include those
-limits. No figure misses a row.
+``make crossings`` run of 2026-12-22 that ended at 20:29 UTC, after the stacked tails
+and the narrower fingers went in. The last column names the row that judges the
+figure, from ``signoff/mallard_drive.limits.toml``, the project's rows in
+``signoff/mallard_drive.toml`` or the mirrors' locked limits. signoff judged each
+driver row at every crossing, even where the row names fewer corners. The mirror
+figures were compared by hand with the 150 kOhm of the mirrors' locked row,
+because ``bench/crossings.toml`` does not include those limits. No figure misses
+a row.
 
 .. list-table::
    :header-rows: 1
@@ -107,18 +108,18 @@ limits. No figure misses a row.
      - Row
    * - mirror_n.zout_1meg_kohm
      - 909
-     - 997
+     - 998
      - 980
      - 980
      - mirror_zout_1meg, at least 150
    * - mirror_n.zout_1k_mohm
-     - 67.6
+     - 66.7
      - 160
      - 131
      - 131
      - none
    * - mirror_n.iout_ua
-     - 496
+     - 497
      - 504
      - 500
      - 500
@@ -130,64 +131,64 @@ limits. No figure misses a row.
      - 90.2
      - none
    * - mirror_p.zout_1meg_kohm
-     - 1172
-     - 1286
-     - 1267
-     - 1267
+     - 1200
+     - 1288
+     - 1272
+     - 1272
      - mirror_zout_1meg, at least 150
    * - mirror_p.zout_1k_mohm
-     - 649
-     - 1243
-     - 1158
-     - 1158
+     - 775
+     - 1249
+     - 1185
+     - 1185
      - none
    * - mirror_p.iout_ua
-     - 542
-     - 520
-     - 533
-     - 532
+     - 496
+     - 495
+     - 496
+     - 495
      - none
    * - mirror_p.iin_ua
-     - 108
-     - 104
-     - 107
-     - 106
+     - 99.2
+     - 99.0
+     - 99.1
+     - 99.0
      - none
    * - idd.idd_ma
-     - 1.88
-     - 1.81
-     - 1.85
-     - 1.85
+     - 1.75
+     - 1.74
+     - 1.74
+     - 1.74
      - idd, at most 3.0
    * - drive.iout_pp_ua
-     - 428
-     - 376
-     - 368
-     - 438
+     - 424
+     - 375
+     - 366
+     - 435
      - function_corners, 280 to 520 (function_typical, 360 to 440)
    * - drive.out_cm_v
-     - 1.511
-     - 1.805
-     - 1.659
-     - 1.658
+     - 1.500
+     - 1.798
+     - 1.649
+     - 1.649
      - none
    * - cm_loop.phase_margin_deg, 1 pF
-     - 67.4
-     - 71.2
-     - 70.4
-     - 67.9
+     - 66.7
+     - 70.9
+     - 69.9
+     - 67.3
      - cm_pm, at least 50
    * - cm_loop.phase_margin_deg, 10 pF
-     - 85.5
+     - 85.4
      - 86.7
-     - 86.5
-     - 85.7
+     - 86.4
+     - 85.6
      - cm_pm, at least 50
    * - cm_loop.unity_mhz, 1 pF
-     - 41.5
-     - 41.5
-     - 39.3
-     - 45.2
+     - 41.7
+     - 41.4
+     - 39.2
+     - 45.1
      - none
    * - startup.settle_us
      - 0
@@ -196,16 +197,16 @@ limits. No figure misses a row.
      - 0
      - startup, at most 20
    * - startup.cm_final_error_mv
-     - 10.9
-     - 4.6
-     - 8.8
-     - 7.6
+     - -0.2
+     - -1.8
+     - -1.3
+     - -1.1
      - startup_cm, -30 to 30
    * - startup.idd_final_ma
-     - 1.90
-     - 1.83
-     - 1.87
-     - 1.87
+     - 1.77
+     - 1.76
+     - 1.76
+     - 1.76
      - startup_idd, 1.38 to 2.06
 
 The start-up variants ran in the same ``make crossings`` run.
@@ -227,45 +228,42 @@ The start-up variants ran in the same ``make crossings`` run.
      - startup, at most 20
    * - startup.cm_final_error_mv
      - 1 ms ramp
-     - 8.2
-     - 7.4
-     - 8.5
+     - -1.2
+     - 0.8
+     - -2.4
      - startup_cm, -30 to 30
    * - startup.idd_final_ma
      - 1 ms ramp
-     - 1.87
-     - 1.81
-     - 1.91
+     - 1.76
+     - 1.74
+     - 1.78
      - startup_idd, 1.38 to 2.06
    * - startup.settle_us
      - iref at 110 us
-     - 0.54
      - 0.55
-     - 0.57
+     - 0.55
+     - 0.56
      - startup, at most 20
    * - startup.cm_final_error_mv
      - iref at 110 us
-     - 8.2
-     - 7.4
-     - 8.5
+     - -1.2
+     - 0.8
+     - -2.4
      - startup_cm, -30 to 30
    * - startup.idd_final_ma
      - iref at 110 us
-     - 1.87
-     - 1.81
-     - 1.91
+     - 1.76
+     - 1.74
+     - 1.78
      - startup_idd, 1.38 to 2.06
 
 Margins to watch
 ----------------
 
-The output current at tt_bcs (438 uA) is 0.5 % inside the typical row's 440 uA,
-because the degeneration resistor is at its low end. That row judges the
-tt corner alone, but the system's calibration must cover the resistor spread.
-
-md_input's tail delivers 104 uA to 108 uA into the PMOS mirror, not 100 uA, so
-every PMOS output stage runs 4 % to 8 % above its 500 uA design point. The supply
-current stays within the start-up row.
+The output current at tt_bcs (435 uA) is 1.1 % inside the typical row's 440 uA,
+because the degeneration resistor is at its low end. That row judges the tt
+corner alone, but the system's calibration must cover the resistor spread
+(366 uA to 435 uA between tt_wcs and tt_bcs).
 
 The two tt crossings of mirror_n agree exactly, because the bench's only
 resistor is the pin resistor of md_bias, which sets no current.

@@ -61,3 +61,43 @@ resistor, to bring the transconductance back to 1.0 mS (it had fallen to
 current at tt went from 388 uA back to 400 uA (398 uA with the stacked tails). The port table still tells the
 user that the load must conduct DC, since the remaining current charges a
 DC-blocking capacitor all the same.
+
+Regulation loop bench on the extracted mirrors
+----------------------------------------------
+
+The first ``signoff sim signoff/mallard_drive.toml reg_loop --corner ss_cold``
+on the drawn mirrors failed with "md_mirror_n has 2 MOS devices with gate x and
+drain g5". The extraction lists every finger as its own device, and some with
+source and drain swapped. The bench now moves the gate of every device that has
+gate x and g5 on either side onto the injection node, and fails when it finds
+none or finds them on more than one piece of net x.
+
+Mirror benches with the 1 GH output inductor
+--------------------------------------------
+
+With the output held at mid-supply through 1 GH, the mirror benches' DC
+transient stopped at its first step with "timestep too small". The decks now use
+1 mH for the transient, which is equally a short at DC, and switch back to 1 GH
+for the AC run.
+
+Gate stress run on the extracted mirrors
+----------------------------------------
+
+The open-load transient of bench overstress stopped at ss_cold with a 50 ns step
+limit once the mirrors were extracted. The step limit is now 20 ns, and the run
+takes about two minutes a corner. In the ``signoff sim`` runs of that bench on
+2026-12-22 the worst device was the PMOS output cascode (2.63 V at tt and
+ss_cold, 2.91 V at the ss, 3.6 V, -40 C crossing), not a device at ff_hot, so the row gate_stress now runs at every
+corner.
+
+Mirror layouts
+--------------
+
+PMOS units drawn 0.42 um apart left 0.06 um gaps in their pSD, which broke
+pSD.b, so the script draws its own pSD over the array and over each device
+group. After the copy cascode was redrawn with 10 um fingers, the vc2 line
+crossed gate straps of its own net and the via filler placed overlapping vias
+(V1.a, V2.a), and the two NWell boxes ended 0.22 um apart at the right edge,
+a notch that broke NBL.b. The vc2 line now runs above the output cascode, and
+both NWell boxes share one right edge. Each fix was checked with
+``signoff run signoff/md_mirror_p.toml --only drc,lvs,pex``.
