@@ -121,7 +121,7 @@ pass the kit's DRC with zero errors and match their schematics in LVS.
 
 ## Using it
 
-You need a Linux machine with ngspice 45, the IHP SG13G2 kit under $PDK_ROOT,
+You need a Linux machine with ngspice 45, KLayout, the IHP SG13G2 kit under $PDK_ROOT,
 Python 3.11 with venv, make, and the `signoff` command installed. `signoff` is the
 project's sign-off: it runs the benches at every corner and holds each figure to
 the specification's limits. Its last line is the verdict, and only
