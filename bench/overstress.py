@@ -1,12 +1,10 @@
 # Gate stress over every device
 
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from command_bench import ROOT, Bench, figures, lines_of
+
 TOP = "mallard_drive"
 INSTANCE = "xdut"
 MOS = re.compile(r"(?i)sg13_(hv|lv)_(nmos|pmos)$")
@@ -15,32 +13,8 @@ GROUND = {"0", "gnd"}
 # bench nets of the top-cell ports, in port order
 PORTS = ["vdd", "0", "inp", "inn", "outp", "outn", "iref", "trim2", "trim1", "trim0"]
 
-
-def say(text):
-    print(f"overstress: {text}", file=sys.stderr, flush=True)
-
-
-def fail(text):
-    say(text)
-    sys.exit(1)
-
-
-def setting(name):
-    value = os.environ.get(name, "")
-    if not value:
-        fail(f"{name} is not set, so run this bench under signoff")
-    return value
-
-
-def lines_of(text):
-    joined = []
-    for line in text.splitlines():
-        line = line.split(";")[0].rstrip()
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            joined.append(line.strip())
-    return joined
+bench = Bench("overstress")
+say, fail, setting = bench.say, bench.fail, bench.setting
 
 
 def subcircuits(lines):
@@ -92,24 +66,13 @@ def voltage(net):
     return "0" if net == "0" else f"v({net})"
 
 
-def top_cell():
-    lines = lines_of((ROOT / "spice" / f"{TOP}.spice").read_text())
-    start = next((n for n, line in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{TOP}\s", line)), None)
-    if start is None:
-        fail(f"spice/{TOP}.spice holds no subcircuit {TOP}")
-    end = next((n for n in range(start, len(lines)) if re.match(r"(?i)\.ends\b", lines[n])), None)
-    if end is None:
-        fail(f"the subcircuit {TOP} has no .ends")
-    return lines[start:end + 1]
-
-
 def main():
     header = setting("SIGNOFF_HEADER")
     netlist = setting("SIGNOFF_NETLIST")
     folder = Path(setting("SIGNOFF_DIR"))
 
     # find every MOS device below the driver
-    top = top_cell()
+    top = bench.top_cell()
     cells = subcircuits(lines_of(Path(netlist).read_text()) + top)
     ports = cells[TOP][0]
     if len(ports) != len(PORTS):
@@ -165,22 +128,12 @@ meas tran outn_max_v max v(outn)
         *measures,
         ".endc",
         ".end", ""])
-    (folder / "overstress.sp").write_text(deck)
 
     # run ngspice
-    say(f"running ngspice in {folder}")
-    log = folder / "overstress.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", "overstress.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        fail(f"ngspice exited with {done.returncode}, see {log}")
-    trouble = re.findall(r"(?im)^.*(?:error|failed|too small|aborted|no such vector).*$", text)
-    if trouble:
-        fail(f"ngspice reported: {trouble[0].strip()} (see {log})")
+    text, log = bench.run(folder, deck, trouble="no such vector")
 
     # read the figures
-    found = {name.lower(): float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+.\deE]+)", text)}
+    found = figures(text)
     missing = [f"{kind}_{number}" for number in range(len(devices)) for kind in ("vgs", "vgd")
                if f"{kind}_{number}" not in found]
     swing = ["outp_min_v", "outp_max_v", "outn_min_v", "outn_max_v"]

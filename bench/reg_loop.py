@@ -1,52 +1,16 @@
 # Regulation loop stability
 
 import math
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from command_bench import ROOT, Bench, figures, lines_of
+
 GATE = "tian_gate"
 LOW = 10
 SWEEP = f"ac dec 40 {LOW} 10g"
-
-
-def say(text):
-    print(f"reg_loop: {text}", file=sys.stderr, flush=True)
-
-
-def fail(text):
-    say(text)
-    sys.exit(1)
-
-
-def setting(name):
-    value = os.environ.get(name, "")
-    if not value:
-        fail(f"{name} is not set, so run this bench under signoff")
-    return value
-
-
-def lines_of(text):
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    return joined
-
-
-def subcircuit(lines, name):
-    start = next((n for n, line in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{name}\s", line)), None)
-    if start is None:
-        fail(f"the netlist holds no subcircuit {name}")
-    end = next((n for n in range(start, len(lines)) if re.match(r"(?i)\.ends\b", lines[n])), None)
-    if end is None:
-        fail(f"the subcircuit {name} has no .ends")
-    return lines[start:end + 1]
+bench = Bench("reg_loop")
+say, fail, setting = bench.say, bench.fail, bench.setting
 
 
 def on_net(node, net):
@@ -55,7 +19,7 @@ def on_net(node, net):
 
 
 def opened(lines, cell):
-    body = subcircuit(lines, cell)
+    body = bench.subcircuit(lines, cell)
 
     # find the regulation device by its nets, every finger of it once extracted
     found = []
@@ -90,7 +54,7 @@ def opened(lines, cell):
 
 
 def top_cell():
-    lines = subcircuit(lines_of((ROOT / "spice/mallard_drive.spice").read_text()), "mallard_drive")
+    lines = bench.top_cell()
     for instance, cell in (("xmna", "md_mirror_n"), ("xmpa", "md_mirror_p")):
         hits = [n for n, line in enumerate(lines) if line.split()[:1] == [instance] and line.split()[-1] == cell]
         if len(hits) != 1:
@@ -162,24 +126,14 @@ save v(xdut.xmna.{tapped_n}) v.xdut.xmna.vtian#branch v(xdut.xmpa.{tapped_p}) v.
 .endc
 .end
 """])
-    (folder / "reg_loop.sp").write_text(deck)
 
     # run ngspice
-    say(f"running ngspice in {folder} at rload {rload}")
-    log = folder / "reg_loop.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", "reg_loop.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        fail(f"ngspice exited with {done.returncode}, see {log}")
     # A transient fallback for the operating point can leave the loops in a wrong state, so it fails too.
-    trouble = re.findall(r"(?im)^.*(?:error|failed|too small|aborted|transient op).*$", text)
-    if trouble:
-        fail(f"ngspice reported: {trouble[0].strip()} (see {log})")
+    text, log = bench.run(folder, deck, trouble="transient op")
 
     # read the figures
-    found = {name.lower(): float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+.\deE]+)\s", text)}
-    figures = {}
+    found = figures(text)
+    results = {}
     for side in "np":
         names = [f"unity_{side}_hz", f"phase_{side}_deg", f"gain_{side}"]
         missing = [name for name in names if name not in found]
@@ -188,15 +142,15 @@ save v(xdut.xmna.{tapped_n}) v.xdut.xmna.vtian#branch v(xdut.xmpa.{tapped_p}) v.
         unity, phase, gain = (found[name] for name in names)
         # Wrap the margin into one turn, so that a loop that starts inverted reads negative.
         margin = (180 + phase) % 360
-        figures[f"pm_{side}_deg"] = margin - 360 if margin > 180 else margin
-        figures[f"unity_{side}_mhz"] = unity / 1e6
-        figures[f"gain_{side}_db"] = 20 * math.log10(gain) if gain > 0 else math.nan
+        results[f"pm_{side}_deg"] = margin - 360 if margin > 180 else margin
+        results[f"unity_{side}_mhz"] = unity / 1e6
+        results[f"gain_{side}_db"] = 20 * math.log10(gain) if gain > 0 else math.nan
 
     # print the figures
-    bad = [name for name, value in figures.items() if not math.isfinite(value)]
+    bad = [name for name, value in results.items() if not math.isfinite(value)]
     if bad:
         fail(f"figures not finite: {', '.join(bad)}")
-    for name, value in figures.items():
+    for name, value in results.items():
         print(f"{name} = {value:.5g}")
 
 
