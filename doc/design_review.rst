@@ -127,7 +127,8 @@ that now covers each case.
      - row zout_1k (166.8 MOhm at tt on the schematic after the change)
    * - R13
      - The split tails of 160u/4u copied the 16u/2u reference diode, so their
-       length terms gave 103 to 109 uA instead of 100 uA. The PMOS outputs then
+       length terms gave 103 to 109 uA instead of 100 uA (``signoff sim`` of
+       the mirror_p bench at the three corners, extracted mirror). The PMOS outputs then
        sourced about 533 uA against 480 uA of NMOS copy, the injection had to
        carry 53 uA where the CMFB balances at 50 uA, and the output CM moved
        by 8 to 13 mV.

@@ -48,12 +48,15 @@ each one run of ``signoff sim signoff/mallard_drive.toml dm_error --corner tt``
      - 2.16 uA
      - 7.50 uA, met
 
-Operating-point runs of the whole driver at tt, ss_cold and ff_hot then showed
+Operating-point runs of the whole driver (schematic) at tt, ss_cold and ff_hot, made
+outside CI on 2026-12-22, then showed
 that the 4 um tails of attempt 1 carried 104 to 110 uA instead of 100 uA, because
 their length differs from that of the 2 um reference diode in md_bias. Each tail
 is now two 2 um devices of 160u in series, which carry 99.1 to 100.8 uA at the
 three corners with the same area. The row then reads 6.43 uA (sigma 1.91 uA) in
-the same kind of run.
+the same kind of run. With the narrower mirror fingers that came later, the
+``make schematic`` run of 2026-12-22 gives 7.49 uA on the schematic, and the
+``signoff sim`` run of every bench on the extracted mirrors gives 8.32 uA.
 
 After attempt 3 the degeneration was shortened from 27.5 um to 26.5 um a
 resistor, to bring the transconductance back to 1.0 mS (it had fallen to
@@ -61,6 +64,16 @@ resistor, to bring the transconductance back to 1.0 mS (it had fallen to
 current at tt went from 388 uA back to 400 uA (398 uA with the stacked tails). The port table still tells the
 user that the load must conduct DC, since the remaining current charges a
 DC-blocking capacitor all the same.
+
+Copy cascode on the regulated gate
+----------------------------------
+
+In the first cut the PMOS copy cascode xm5c shared gate g5 with the output
+cascode, so the output voltage moved the copy current and the differential Zout
+at 1 kHz was only 34 MOhm (make test run of the first cut, schematic). xm5c now
+takes its gate from vc2 of the balancing stack, sized at xm2bb's density, which
+gave 166.8 MOhm at tt in ``signoff sim signoff/mallard_drive.toml zout --corner
+tt`` on the schematic.
 
 Regulation loop bench on the extracted mirrors
 ----------------------------------------------
@@ -86,7 +99,8 @@ Gate stress run on the extracted mirrors
 The open-load transient of bench overstress stopped at ss_cold with a 50 ns step
 limit once the mirrors were extracted. The step limit is now 20 ns, and the run
 takes about two minutes a corner. In the ``signoff sim`` runs of that bench on
-2026-12-22 the worst device was the PMOS output cascode (2.63 V at tt and
+2026-12-22, with the mirrors extracted, the worst device was the PMOS output
+cascode (2.63 V at tt and
 ss_cold, 2.91 V at the ss, 3.6 V, -40 C crossing), not a device at ff_hot, so the row gate_stress now runs at every
 corner.
 
