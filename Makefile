@@ -7,7 +7,7 @@ LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/md_*.py))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all venv demo schematic layout test pytest signoff clean
+.PHONY: all venv demo schematic layout model test pytest signoff clean
 
 all: test
 
@@ -53,8 +53,14 @@ build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
 	klayout -zz -rd output=$@ -r $<
 
-# measurement tests, every sign-off configuration, then the open list
-test: pytest signoff
+# real-number model testbench in Icarus
+model:
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -o build/model/mallard_drive_tb.vvp model/mallard_drive.sv model/mallard_drive_tb.sv
+	vvp -n build/model/mallard_drive_tb.vvp
+
+# measurement tests, the model testbench, every sign-off configuration, then the open list
+test: pytest model signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

@@ -1,0 +1,238 @@
+# Real-number model fit and check
+
+import cmath
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from command_bench import ROOT, Bench
+
+sys.path.insert(0, str(ROOT))
+from mallard.errors import MallardError  # noqa: E402
+from mallard.fit import compliance, odd_cubic, output_range, output_shunt, transconductance  # noqa: E402
+from mallard.measures import thd  # noqa: E402
+from mallard.rawfile import read_raw  # noqa: E402
+
+FREQ = 100e3
+IOUT_PEAK = 200e-6
+RLOAD = 1e3
+GM_AT = 1e3
+R_AT, C_AT = 1e3, 1e6
+INPUT_SPAN = 0.3
+PERIODS, SETTLE = 4, 2
+RUNNER = "mallard_drive_run"
+
+bench = Bench("model")
+say, fail, setting = bench.say, bench.fail, bench.setting
+
+
+def deck(title, header, netlist, body):
+    return "\n".join([
+        f"mallard-drive model bench, {title}",
+        f".include {header}",
+        f".include {netlist}",
+        *bench.top_cell(), "",
+        f".include {ROOT}/bench/supply.inc",
+        body, ".end", ""])
+
+
+def ac_runs(folder, header, netlist):
+    body = """
+* inputs at mid-supply through the source resistance, 1 V differential AC
+vsp sp 0 dc {vdd/2} ac 0.5
+vsn sn 0 dc {vdd/2} ac 0.5 180
+rsp sp inp 1k
+rsn sn inn 1k
+
+xdut vdd 0 inp inn outp outn iref trim2 trim1 trim0 mallard_drive
+
+* DC path for the differential mode, open above 1 Hz
+ldc outp outn 1G
+
+* 1 A differential test current into outp
+itest outn outp dc 0 ac 0
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+
+* open-circuit voltage, then output impedance
+ac dec 20 100 10meg
+write open.raw v(outp) v(outn)
+alter vsp acmag=0
+alter vsn acmag=0
+alter itest acmag=1
+ac dec 20 100 10meg
+write zout.raw v(outp) v(outn)
+.endc"""
+    bench.run(folder, deck("AC", header, netlist, body))
+    opened, shunted = read_raw(folder / "open.raw"), read_raw(folder / "zout.raw")
+    freq = opened.vector("frequency").real
+    v_open = opened.vector("v(outp)") - opened.vector("v(outn)")
+    z_diff = shunted.vector("v(outp)") - shunted.vector("v(outn)")
+    if not np.array_equal(freq, shunted.vector("frequency").real):
+        fail("the two AC sweeps differ in frequency")
+    gm = transconductance(freq, v_open, z_diff, GM_AT)
+    rout, cout = output_shunt(freq, z_diff, R_AT, C_AT)
+    return gm, rout, cout
+
+
+def dc_runs(folder, header, netlist, vdd, vin_peak):
+    half = vdd / 2
+    span = INPUT_SPAN + 0.05
+    body = f"""
+* inn follows inp around mid-supply, so one sweep sets the differential input
+vsp sp 0 dc {half}
+bsn sn 0 v = {vdd} - v(sp)
+rsp sp inp 1k
+rsn sn inn 1k
+
+xdut vdd 0 inp inn outp outn iref trim2 trim1 trim0 mallard_drive
+
+* differential output voltage, zero for the transfer sweep
+vforce outp outn dc 0
+
+.control
+set num_threads=1
+save v(sp) v(outp) v(outn) i(vforce)
+
+* transfer with the outputs shorted
+dc vsp {half - span / 2:.6g} {half + span / 2:.6g} 0.005
+write transfer.raw v(sp) v(outp) v(outn) i(vforce)
+
+* compliance at the nominal peak current, each polarity
+alter vsp dc = {half + vin_peak / 2:.6g}
+dc vforce 0 {vdd:.6g} 0.01
+write rising.raw v(outp) v(outn) i(vforce)
+alter vsp dc = {half - vin_peak / 2:.6g}
+dc vforce 0 {-vdd:.6g} -0.01
+write falling.raw v(outp) v(outn) i(vforce)
+.endc"""
+    bench.run(folder, deck("DC", header, netlist, body))
+
+    # third-order term and the output common mode
+    transfer = read_raw(folder / "transfer.raw")
+    vin = 2 * transfer.vector("v(sp)").real - vdd
+    iout = transfer.vector("i(vforce)").real
+    a1, a3 = odd_cubic(vin, iout, INPUT_SPAN)
+    middle = int(np.argmin(np.abs(vin)))
+    vcm = float((transfer.vector("v(outp)").real[middle] + transfer.vector("v(outn)").real[middle]) / 2)
+
+    # compliance of each output, from both polarities
+    limits = []
+    for name in ("rising", "falling"):
+        sweep = read_raw(folder / f"{name}.raw")
+        vdiff = sweep.vector("v-sweep").real
+        limits.append(compliance(vdiff, sweep.vector("i(vforce)").real,
+                                 sweep.vector("v(outp)").real, sweep.vector("v(outn)").real))
+    vout_min, vout_max = output_range(limits)
+    return a1, a3, vcm, vout_min, vout_max
+
+
+def transient(folder, header, netlist, vin_peak):
+    body = f"""
+* {2e6 * IOUT_PEAK:.0f} uA peak-to-peak at {FREQ / 1e3:.0f} kHz, 1 kOhm source each side
+vsp sp 0 sin({{vdd/2}} {vin_peak / 2:.6g} {FREQ:.6g})
+vsn sn 0 sin({{vdd/2}} {-vin_peak / 2:.6g} {FREQ:.6g})
+rsp sp inp 1k
+rsn sn inn 1k
+
+xdut vdd 0 inp inn outp outn iref trim2 trim1 trim0 mallard_drive
+
+* tissue load
+rload outp load {RLOAD:g}
+vsense load outn 0
+
+.control
+set num_threads=1
+save i(vsense)
+tran 5n {(SETTLE + PERIODS) / FREQ:.6g} 0 5n
+write tran.raw i(vsense)
+.endc"""
+    bench.run(folder, deck("transient", header, netlist, body))
+    plot = read_raw(folder / "tran.raw")
+    return thd(plot.vector("time").real, plot.vector("i(vsense)").real, FREQ, periods=PERIODS)
+
+
+def icarus(folder, parameters, vin_peak):
+    # write the parameters for Icarus, then compile and run the sine
+    stimulus = {"freq_hz": FREQ, "amp_v": vin_peak, "rload_ohm": RLOAD,
+                "settle_periods": SETTLE, "periods": PERIODS}
+    lines = [f"# model parameters at corner {setting('SIGNOFF_CORNER')}, written by bench/model.py"]
+    lines += [f"+parameter+{RUNNER}.{name}={value:.9g}" for name, value in parameters.items()]
+    (folder / "model.cf").write_text("\n".join(lines) + "\n")
+    stimulus_lines = [f"+parameter+{RUNNER}.{name}={value:.9g}" for name, value in stimulus.items()]
+    (folder / "stimulus.cf").write_text("\n".join(stimulus_lines) + "\n")
+    commands = [
+        ["iverilog", "-g2012", "-o", "model.vvp", "-c", "model.cf", "-c", "stimulus.cf",
+         str(ROOT / "model" / "mallard_drive.sv"), str(ROOT / "model" / "mallard_drive_run.sv")],
+        ["vvp", "-n", "model.vvp", "+out=model.txt"],
+    ]
+    log = folder / "icarus.log"
+    with open(log, "w") as stream:
+        for command in commands:
+            say(f"running {command[0]} in {folder}")
+            try:
+                done = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+            except FileNotFoundError:
+                fail(f"{command[0]} is not installed")
+            if done.returncode != 0:
+                fail(f"{command[0]} exited with {done.returncode}, see {log}")
+    samples = np.loadtxt(folder / "model.txt", comments="#", ndmin=2)
+    if samples.shape[1] != 5 or samples.shape[0] < 100:
+        fail(f"model.txt holds {samples.shape[0]} rows of {samples.shape[1]} columns")
+    return thd(samples[:, 0], samples[:, 2], FREQ, periods=PERIODS)
+
+
+def main():
+    header = setting("SIGNOFF_HEADER")
+    netlist = setting("SIGNOFF_NETLIST")
+    folder = Path(setting("SIGNOFF_DIR"))
+    vdd = float(setting("SIGNOFF_VDD"))
+
+    try:
+        # block runs for the parameters
+        gm, rout, cout = ac_runs(folder, header, netlist)
+        vin_peak = IOUT_PEAK / gm
+        say(f"Gm {gm * 1e3:.4f} mS, so {vin_peak * 1e3:.2f} mV peak for {2e6 * IOUT_PEAK:.0f} uA peak-to-peak")
+        a1, a3, vcm, vout_min, vout_max = dc_runs(folder, header, netlist, vdd, vin_peak)
+        parameters = {"gm_s": gm, "g3_a_per_v3": a3, "rout_ohm": rout, "cout_f": cout,
+                      "vcm_v": vcm, "vout_min_v": vout_min, "vout_max_v": vout_max}
+
+        # transistor transient, never used in the fit, then the model
+        transistors = transient(folder, header, netlist, vin_peak)
+        model = icarus(folder, parameters, vin_peak)
+    except MallardError as error:
+        fail(str(error))
+
+    # compare the two as phasors, so a swapped sign or a lag counts too
+    gm_transistors = cmath.rect(transistors.fundamental / vin_peak, math.radians(transistors.phase_deg))
+    gm_model = cmath.rect(model.fundamental / vin_peak, math.radians(model.phase_deg))
+    phase_error = math.degrees(cmath.phase(gm_model / gm_transistors))
+    results = {
+        "gm_error_pct": 100 * abs(gm_model - gm_transistors) / abs(gm_transistors),
+        "gm_ms": gm * 1e3,
+        "gm_dc_ms": a1 * 1e3,
+        "gm_transistors_ms": abs(gm_transistors) * 1e3,
+        "gm_model_ms": abs(gm_model) * 1e3,
+        "phase_error_deg": phase_error,
+        "g3_ma_per_v3": a3 * 1e3,
+        "rout_mohm": rout / 1e6,
+        "cout_pf": cout * 1e12,
+        "vcm_v": vcm,
+        "vout_min_v": vout_min,
+        "vout_max_v": vout_max,
+        "thd_transistors_dbc": transistors.thd_dbc,
+        "thd_model_dbc": model.thd_dbc,
+    }
+    bad = [name for name, value in results.items() if not math.isfinite(value)]
+    if bad:
+        fail(f"figures not finite: {', '.join(bad)}")
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+
+
+main()

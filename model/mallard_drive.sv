@@ -1,0 +1,61 @@
+// mallard-drive real-number model
+
+`timescale 1ns / 1fs
+
+module mallard_drive #(
+  parameter real gm_s = 1.0e-3,
+  parameter real g3_a_per_v3 = 0.0,
+  parameter real rout_ohm = 100.0e6,
+  parameter real cout_f = 1.3e-12,
+  parameter real vcm_v = 1.65,
+  parameter real vout_min_v = 0.4,
+  parameter real vout_max_v = 2.9,
+  parameter real step_s = 1.0e-9
+) (
+  input  real vin_v,
+  input  real rload_ohm,
+  output real voutp_v,
+  output real voutn_v,
+  output real iout_a
+);
+
+  real icore_a, gtotal_s, vfinal_v, vdiff_v, vlimit_v;
+
+  // differential swing that keeps both outputs inside compliance
+  initial begin
+    vlimit_v = 2.0 * ((vout_max_v - vcm_v < vcm_v - vout_min_v) ? vout_max_v - vcm_v : vcm_v - vout_min_v);
+    if (vlimit_v <= 0.0 || step_s <= 0.0 || rout_ohm <= 0.0 || cout_f <= 0.0)
+      $fatal(1, "mallard_drive: compliance, step, rout or cout leaves no valid output");
+    vdiff_v = 0.0;
+    voutp_v = vcm_v;
+    voutn_v = vcm_v;
+    iout_a = 0.0;
+  end
+
+  always begin
+    #(step_s * 1.0e9);
+
+    // transconductance with its third-order term
+    icore_a = gm_s * vin_v + g3_a_per_v3 * vin_v * vin_v * vin_v;
+
+    // A load of zero ohms or less is a short, so the core current flows through it whole.
+    if (rload_ohm <= 0.0) begin
+      vdiff_v = 0.0;
+      iout_a = icore_a;
+    end else begin
+      // output node: each output's R || C in series, so 2 R || C/2 across the load
+      gtotal_s = 1.0 / (2.0 * rout_ohm) + 1.0 / rload_ohm;
+      vfinal_v = icore_a / gtotal_s;
+      vdiff_v = vfinal_v + (vdiff_v - vfinal_v) * $exp(-step_s * gtotal_s / (cout_f / 2.0));
+
+      // compliance clipping
+      if (vdiff_v > vlimit_v) vdiff_v = vlimit_v;
+      if (vdiff_v < -vlimit_v) vdiff_v = -vlimit_v;
+      iout_a = vdiff_v / rload_ohm;
+    end
+
+    voutp_v = vcm_v + vdiff_v / 2.0;
+    voutn_v = vcm_v - vdiff_v / 2.0;
+  end
+
+endmodule
