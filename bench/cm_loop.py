@@ -1,0 +1,105 @@
+# Common-mode loop stability
+
+import re
+from pathlib import Path
+
+from command_bench import ROOT, Bench, figures
+
+BREAK = "vcmc_gate"
+INJECTION_GATES = ("xmna", "xmnb")
+bench = Bench("cm_loop")
+say, fail, setting = bench.say, bench.fail, bench.setting
+
+
+def opened_top():
+    # move the gates of the NMOS mirrors' injection devices from vcmc onto the break
+    lines = bench.top_cell()
+    if any(BREAK in line.split() for line in lines):
+        fail(f"mallard_drive already has a net {BREAK}")
+    for instance in INJECTION_GATES:
+        hits = [n for n, line in enumerate(lines) if line.split()[:1] == [instance]]
+        if len(hits) != 1 or lines[hits[0]].split()[-1] != "md_mirror_n":
+            fail(f"mallard_drive has no single instance {instance} of md_mirror_n")
+        words = lines[hits[0]].split()
+        if words.count("vcmc") != 1:
+            fail(f"{instance} does not take vcmc on exactly one pin")
+        words[words.index("vcmc")] = BREAK
+        lines[hits[0]] = " ".join(words)
+    say(f"opened vcmc at {', '.join(INJECTION_GATES)}")
+    return lines
+
+
+def main():
+    header = setting("SIGNOFF_HEADER")
+    netlist = setting("SIGNOFF_NETLIST")
+    folder = Path(setting("SIGNOFF_DIR"))
+    cload = setting("SIGNOFF_CLOAD")
+    if not re.fullmatch(r"[\d.]+[pf]?", cload):
+        fail(f"cload '{cload}' is not a capacitance")
+
+    # write the deck
+    deck = "\n".join([
+        "mallard-drive common-mode loop bench",
+        f".include {header}",
+        f".include {netlist}",
+        *opened_top(), "",
+        f"""
+* supply, reference and trim code 4
+vdd vdd 0 {{vdd}}
+iref vdd iref 20u
+rtrim2 trim2 vdd 10k
+rtrim1 trim1 0 10k
+rtrim0 trim0 0 10k
+
+* inputs held at mid-supply through the source resistance
+vsp sp 0 {{vdd/2}}
+vsn sn 0 {{vdd/2}}
+rsp sp inp 1k
+rsn sn inn 1k
+
+xdut vdd 0 inp inn outp outn iref trim2 trim1 trim0 mallard_drive
+
+* Tian injection at the break, zero at DC so the operating point stays
+vinject xdut.vcmc xdut.{BREAK} dc 0 ac 1
+iinject 0 xdut.vcmc dc 0 ac 0
+
+* output load under test, DC path for the differential mode
+cloadp outp 0 {cload}
+cloadn outn 0 {cload}
+ldc outp outn 1G
+
+.control
+set num_threads=1
+save v(xdut.vcmc) vinject#branch
+ac dec 40 1k 1g
+let vx1 = v(xdut.vcmc)
+let ix1 = vinject#branch
+alter vinject acmag=0
+alter iinject acmag=1
+ac dec 40 1k 1g
+let vx2 = v(xdut.vcmc)
+let ix2 = vinject#branch
+
+* loop gain by Tian's two injections
+let loop = -1/(1 - 1/(2*(ac1.ix1*vx2 - ac1.vx1*ix2) + ac1.vx1 + ix2))
+let loop_mag = mag(loop)
+let loop_phase = cph(loop)*180/pi
+meas ac unity_hz when loop_mag=1 fall=1
+meas ac phase_unity find loop_phase at=unity_hz
+meas ac dc_gain find loop_mag at=1e3
+.endc
+.end
+"""])
+    text, log = bench.run(folder, deck)
+
+    # read the figures
+    found = figures(text)
+    missing = [name for name in ("unity_hz", "phase_unity", "dc_gain") if name not in found]
+    if missing:
+        fail(f"ngspice printed no {', '.join(missing)}, see {log}")
+    print(f"phase_margin_deg = {180 + found['phase_unity']:.5g}")
+    print(f"unity_mhz = {found['unity_hz'] / 1e6:.5g}")
+    print(f"dc_gain = {found['dc_gain']:.5g}")
+
+
+main()
