@@ -12,7 +12,7 @@ from command_bench import ROOT, Bench
 
 sys.path.insert(0, str(ROOT))
 from mallard.errors import MallardError  # noqa: E402
-from mallard.fit import compliance, odd_cubic, output_range, output_shunt, transconductance  # noqa: E402
+from mallard.fit import compliance, delay, odd_cubic, output_range, output_shunt, transconductance  # noqa: E402
 from mallard.measures import thd  # noqa: E402
 from mallard.rawfile import read_raw  # noqa: E402
 
@@ -20,6 +20,7 @@ FREQ = 100e3
 IOUT_PEAK = 200e-6
 RLOAD = 1e3
 GM_AT = 1e3
+DELAY_AT = 1e6
 R_AT, C_AT = 1e3, 1e6
 INPUT_SPAN = 0.3
 PERIODS, SETTLE = 4, 2
@@ -76,8 +77,9 @@ write zout.raw v(outp) v(outn)
     if not np.array_equal(freq, shunted.vector("frequency").real):
         fail("the two AC sweeps differ in frequency")
     gm = transconductance(freq, v_open, z_diff, GM_AT)
+    lag = delay(freq, v_open, z_diff, DELAY_AT)
     rout, cout = output_shunt(freq, z_diff, R_AT, C_AT)
-    return gm, rout, cout
+    return gm, lag, rout, cout
 
 
 def dc_runs(folder, header, netlist, vdd, vin_peak):
@@ -195,11 +197,11 @@ def main():
 
     try:
         # block runs for the parameters
-        gm, rout, cout = ac_runs(folder, header, netlist)
+        gm, lag, rout, cout = ac_runs(folder, header, netlist)
         vin_peak = IOUT_PEAK / gm
         say(f"Gm {gm * 1e3:.4f} mS, so {vin_peak * 1e3:.2f} mV peak for {2e6 * IOUT_PEAK:.0f} uA peak-to-peak")
         a1, a3, vcm, vout_min, vout_max = dc_runs(folder, header, netlist, vdd, vin_peak)
-        parameters = {"gm_s": gm, "g3_a_per_v3": a3, "rout_ohm": rout, "cout_f": cout,
+        parameters = {"gm_s": gm, "g3_a_per_v3": a3, "delay_s": lag, "rout_ohm": rout, "cout_f": cout,
                       "vcm_v": vcm, "vout_min_v": vout_min, "vout_max_v": vout_max}
 
         # transistor transient, never used in the fit, then the model
@@ -220,6 +222,7 @@ def main():
         "gm_model_ms": abs(gm_model) * 1e3,
         "phase_error_deg": phase_error,
         "g3_ma_per_v3": a3 * 1e3,
+        "delay_ns": lag * 1e9,
         "rout_mohm": rout / 1e6,
         "cout_pf": cout * 1e12,
         "vcm_v": vcm,

@@ -115,3 +115,39 @@ crossed gate straps of its own net and the via filler placed overlapping vias
 a notch that broke NBL.b. The vc2 line now runs above the output cascode, and
 both NWell boxes share one right edge. Each fix was checked with
 ``signoff run signoff/md_mirror_p.toml --only drc,lvs,pex``.
+
+Model timing against the transistors
+------------------------------------
+
+The model's update first held the input at its value at the end of each step.
+The output node's time constant (under 1 ns at 1 kOhm) is far below the step of
+10 ns that the model bench uses at 100 kHz, so the output followed the input
+with a lead of half a step, 0.18 degrees at 100 kHz. The make sweeps run of
+2026-12-22 (ended 22:14 UTC) showed it as half the expected phase lag at 1 MHz.
+Averaging the input over the step, the second attempt, turned this into a lag of
+half a step (-0.18 degrees in the model bench's own Icarus run at tt, in a run of
+``signoff sim signoff/mallard_drive.toml model -j 3`` that ended before 22:24 UTC).
+The update now ramps the output's final value linearly across the step, which is
+the exact solution for a linear input, and a separate Icarus run at tt with 5 kOhm
+gave the R || C lag of the parameters to within 0.0001 degrees at 100 kHz and
+1 MHz.
+
+With the timing exact, model_gm read 0.65 % to 0.84 % over the three corners
+(``signoff sim signoff/mallard_drive.toml model -j 3``, started 22:24 UTC), all of it
+phase: the transistors' short-circuit transconductance lags by 0.42 degrees at
+100 kHz and 4.2 degrees at 1 MHz, a delay of about 12 ns through the input pair
+and the mirrors. The model now carries that delay as delay_s, fitted from the
+phase of the AC run at 1 MHz, and model_gm reads 0.02 % to 0.21 % (the same
+command, ended 22:30 UTC).
+
+Compliance with a fixed common mode
+-----------------------------------
+
+The first model clipped the differential voltage at twice the narrower side of
+vcm_v, assuming that the common-mode loop holds the outputs centred up to the
+limit. The compliance sweeps of the model bench at tt show otherwise: at the 1 %
+point the outputs sat at 2.507 V and 0.595 V, whose centre is 1.551 V against
+1.649 V at zero input. The first model therefore clipped at 1.72 V differential,
+against 1.91 V on the transistors. The model now lets the common mode give way
+once one output reaches its limit, so it clips with one output at each limit, as
+the transistors do.

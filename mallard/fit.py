@@ -1,5 +1,6 @@
 # Model parameter fits
 
+import cmath
 import math
 
 import numpy as np
@@ -23,12 +24,24 @@ def _at(freq, values, at):
     return complex(np.interp(math.log(at), axis, values.real), np.interp(math.log(at), axis, values.imag))
 
 
-def transconductance(freq, v_open, z_out, at):
-    """Short-circuit Gm at one frequency, from the open-circuit voltage per input volt and Zout."""
+def _short_circuit(freq, v_open, z_out, at):
     v_open, z_out = _finite("open-circuit voltage", v_open), _finite("output impedance", z_out)
     if v_open.shape != z_out.shape or v_open.shape != np.shape(freq):
         raise MallardError("frequency, open-circuit voltage and impedance differ in length")
-    return abs(_at(freq, v_open, at) / _at(freq, z_out, at))
+    return _at(freq, v_open, at) / _at(freq, z_out, at)
+
+
+def transconductance(freq, v_open, z_out, at):
+    """Short-circuit Gm at one frequency, from the open-circuit voltage per input volt and Zout."""
+    return abs(_short_circuit(freq, v_open, z_out, at))
+
+
+def delay(freq, v_open, z_out, at):
+    """Delay of the short-circuit Gm, from its phase lag at one frequency."""
+    lag = -cmath.phase(_short_circuit(freq, v_open, z_out, at))
+    if not 0 <= lag < math.pi / 2:
+        raise MallardError(f"Gm at {at:g} Hz has a phase of {-math.degrees(lag):.3g} deg, not a lag below 90 deg")
+    return lag / (2.0 * math.pi * at)
 
 
 def output_shunt(freq, z_diff, low, high):

@@ -5,6 +5,7 @@
 module mallard_drive #(
   parameter real gm_s = 1.0e-3,
   parameter real g3_a_per_v3 = 0.0,
+  parameter real delay_s = 0.0,
   parameter real rout_ohm = 100.0e6,
   parameter real cout_f = 1.3e-12,
   parameter real vcm_v = 1.65,
@@ -19,34 +20,47 @@ module mallard_drive #(
   output real iout_a
 );
 
-  real icore_a, gtotal_s, vfinal_v, vdiff_v, vlimit_v;
+  real vdelayed_v, vcore_v, icore_a, gtotal_s, vfinal_v, vlast_v, decay, vdiff_v, vlimit_v, vhalf_v, vshift_v;
 
-  // differential swing that keeps both outputs inside compliance
+  // largest differential swing, one output at each limit
   initial begin
-    vlimit_v = 2.0 * ((vout_max_v - vcm_v < vcm_v - vout_min_v) ? vout_max_v - vcm_v : vcm_v - vout_min_v);
-    if (vlimit_v <= 0.0 || step_s <= 0.0 || rout_ohm <= 0.0 || cout_f <= 0.0)
+    vlimit_v = vout_max_v - vout_min_v;
+    if (vcm_v <= vout_min_v || vcm_v >= vout_max_v || step_s <= 0.0 || delay_s < 0.0 || rout_ohm <= 0.0 ||
+        cout_f <= 0.0)
       $fatal(1, "mallard_drive: compliance, step, rout or cout leaves no valid output");
+    vdelayed_v = 0.0;
+    vlast_v = 0.0;
     vdiff_v = 0.0;
     voutp_v = vcm_v;
     voutn_v = vcm_v;
     iout_a = 0.0;
   end
 
+  // input delay, transport so that every sample is kept
+  always @(vin_v) vdelayed_v <= #(delay_s * 1.0e9) vin_v;
+
   always begin
     #(step_s * 1.0e9);
 
     // transconductance with its third-order term
-    icore_a = gm_s * vin_v + g3_a_per_v3 * vin_v * vin_v * vin_v;
+    vcore_v = (delay_s > 0.0) ? vdelayed_v : vin_v;
+    icore_a = gm_s * vcore_v + g3_a_per_v3 * vcore_v * vcore_v * vcore_v;
 
     // A load of zero ohms or less is a short, so the core current flows through it whole.
     if (rload_ohm <= 0.0) begin
       vdiff_v = 0.0;
+      vlast_v = 0.0;
       iout_a = icore_a;
     end else begin
       // output node: each output's R || C in series, so 2 R || C/2 across the load
       gtotal_s = 1.0 / (2.0 * rout_ohm) + 1.0 / rload_ohm;
       vfinal_v = icore_a / gtotal_s;
-      vdiff_v = vfinal_v + (vdiff_v - vfinal_v) * $exp(-step_s * gtotal_s / (cout_f / 2.0));
+
+      // The final value ramps across the step, so the output neither leads nor lags the input.
+      decay = $exp(-step_s * gtotal_s / (cout_f / 2.0));
+      vdiff_v = decay * vdiff_v + (1.0 - decay) * vlast_v
+                + (vfinal_v - vlast_v) * (1.0 - (1.0 - decay) * (cout_f / 2.0) / (step_s * gtotal_s));
+      vlast_v = vfinal_v;
 
       // compliance clipping
       if (vdiff_v > vlimit_v) vdiff_v = vlimit_v;
@@ -54,8 +68,13 @@ module mallard_drive #(
       iout_a = vdiff_v / rload_ohm;
     end
 
-    voutp_v = vcm_v + vdiff_v / 2.0;
-    voutn_v = vcm_v - vdiff_v / 2.0;
+    // The common mode gives way once one output sits at its limit.
+    vhalf_v = (vdiff_v < 0.0 ? -vdiff_v : vdiff_v) / 2.0;
+    vshift_v = 0.0;
+    if (vcm_v + vhalf_v > vout_max_v) vshift_v = vout_max_v - vcm_v - vhalf_v;
+    if (vcm_v - vhalf_v < vout_min_v) vshift_v = vout_min_v - vcm_v + vhalf_v;
+    voutp_v = vcm_v + vshift_v + vdiff_v / 2.0;
+    voutn_v = vcm_v + vshift_v - vdiff_v / 2.0;
   end
 
 endmodule

@@ -5,6 +5,7 @@
 module mallard_drive_run #(
   parameter real gm_s = 1.0e-3,
   parameter real g3_a_per_v3 = 0.0,
+  parameter real delay_s = 0.0,
   parameter real rout_ohm = 100.0e6,
   parameter real cout_f = 1.3e-12,
   parameter real vcm_v = 1.65,
@@ -25,8 +26,8 @@ module mallard_drive_run #(
   integer out, sample;
   string path;
 
-  mallard_drive #(.gm_s(gm_s), .g3_a_per_v3(g3_a_per_v3), .rout_ohm(rout_ohm), .cout_f(cout_f),
-                  .vcm_v(vcm_v), .vout_min_v(vout_min_v), .vout_max_v(vout_max_v), .step_s(STEP_S))
+  mallard_drive #(.gm_s(gm_s), .g3_a_per_v3(g3_a_per_v3), .delay_s(delay_s), .rout_ohm(rout_ohm),
+                  .cout_f(cout_f), .vcm_v(vcm_v), .vout_min_v(vout_min_v), .vout_max_v(vout_max_v), .step_s(STEP_S))
     dut (.vin_v(vin_v), .rload_ohm(rload_ohm), .voutp_v(voutp_v), .voutn_v(voutn_v), .iout_a(iout_a));
 
   // Update the input half a step ahead of the model, so it never samples on the same edge.

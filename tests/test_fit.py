@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from mallard import MallardError
-from mallard.fit import compliance, odd_cubic, output_range, output_shunt, transconductance
+from mallard.fit import compliance, delay, odd_cubic, output_range, output_shunt, transconductance
 
 # a driver with known parameters
 GM = 1.0e-3
@@ -57,6 +57,21 @@ def test_odd_cubic_rejects_nan():
 def test_transconductance_from_norton():
     z = z_diff()
     assert transconductance(FREQ, GM * z, z, 1e3) == pytest.approx(GM, rel=TOLERANCE)
+
+
+def test_delay_known_lag():
+    z = z_diff()
+    lagging = GM * np.exp(-2j * math.pi * FREQ * 12e-9) * z
+    assert delay(FREQ, lagging, z, 1e6) == pytest.approx(12e-9, rel=TOLERANCE)
+    assert transconductance(FREQ, lagging, z, 1e6) == pytest.approx(GM, rel=1e-4)
+
+
+def test_delay_rejects_lead_and_swapped_sign():
+    z = z_diff()
+    with pytest.raises(MallardError):
+        delay(FREQ, GM * np.exp(2j * math.pi * FREQ * 12e-9) * z, z, 1e6)
+    with pytest.raises(MallardError):
+        delay(FREQ, -GM * z, z, 1e6)
 
 
 def test_transconductance_outside_sweep():
