@@ -46,6 +46,11 @@ crossings: venv
 	  --at iref_at=110u --out build/signoff/crossings.iref || failed="$$failed iref"; \
 	if [ -n "$$failed" ]; then echo "crossings missed rows:$$failed"; exit 1; fi
 
+# THD, Gm and current-error sweeps on the model, output impedance sweep on the extracted mirrors, outside CI
+.PHONY: sweeps
+sweeps: venv layout
+	$(PYTHON) bench/sweeps.py
+
 # drawn mirrors, one KLayout script a cell
 layout: $(LAYOUTS)
 
