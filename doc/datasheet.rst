@@ -1,0 +1,829 @@
+mallard-drive datasheet
+=======================
+
+mallard-drive is the excitation current driver of the impedance-measurement
+peripheral on IHP SG13G2. It turns a differential sine voltage into a
+differential current with a transconductance of 1 mS, so the nominal input of
+400 mV peak-to-peak gives 400 uA peak-to-peak in an electrode and tissue load of
+200 Ohm to 5 kOhm, from 1 kHz to 1 MHz, on 3.0 V to 3.6 V and -40 C to 85 C. The
+circuit is the symmetrical fully differential OTA of *Wideband Fully
+Differential Current Driver with Optimized Output Impedance for Bioimpedance
+Measurements*, Section II. A degenerated sg13_hv input pair drives four output
+mirrors built as improved regulated cascodes (Section II.B). Their regulation
+devices run in weak inversion, so an output keeps its current down to about two
+saturation voltages from a rail, and a balancing pair holds the drain-source
+voltage of each mirror's input device at that of its output device. The high
+output impedance that results keeps the load current nearly independent of the
+load up to 1 MHz.
+
+Error budget
+------------
+
+The table gives each error of the load current, the row that bounds it and its
+figure at the worst corner. Every figure but the last comes from transistors
+with the two output mirrors extracted, in the sign-off run
+``signoff run signoff/mallard_drive.toml`` (2026-12-22, ended 22:19 UTC,
+SIGNOFF PASS, run *extracted* under Results). The model's agreement comes from
+``signoff sim signoff/mallard_drive.toml model -j 3`` (2026-12-22, ended
+22:30 UTC, run *model*), after the model gained its delay term.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Row
+     - Worst figure
+     - Corner
+     - Netlist
+     - Error in the load current
+   * - Load over output impedance, 5 kOhm at 1 MHz
+     - zout_1meg
+     - Zdiff 242.1 kOhm
+     - ss_cold
+     - extracted mirrors
+     - 2.07 % (5 kOhm / 242.1 kOhm)
+   * - Load over output impedance, 5 kOhm at 1 kHz
+     - zout_1k (stretch)
+     - Zdiff 175.4 MOhm
+     - tt
+     - extracted mirrors
+     - 0.003 %
+   * - Transconductance droop, 10 kHz to 1 MHz, 1 kOhm
+     - gm_flat
+     - 0.209 %
+     - ff_hot
+     - extracted mirrors
+     - 0.21 %
+   * - Distortion, 100 kHz, 1 kOhm
+     - thd_100k
+     - -71.1 dBc
+     - tt
+     - extracted mirrors
+     - 0.028 % of the fundamental
+   * - Distortion, 10 kHz, 5 kOhm, slow, 3.0 V
+     - thd_5k
+     - -71.2 dBc
+     - ss_cold at 85 C
+     - extracted mirrors
+     - 0.028 % of the fundamental
+   * - Output common-mode error before trim, 30 samples
+     - cm_error
+     - 22.1 mV
+     - tt
+     - extracted mirrors
+     - none in a floating load, see below
+   * - Differential DC current, 30 samples
+     - dm_dc
+     - 8.3 uA
+     - tt
+     - extracted mirrors
+     - DC, 4.2 % of the 200 uA peak
+   * - Model against transistors, 100 kHz, 1 kOhm
+     - model_gm
+     - 0.21 %
+     - ff_hot
+     - model against extracted mirrors
+     - 0.21 % in a system simulation that uses the model
+
+The current error from the load is Rload / Zdiff, so you can scale it to your
+own load. At 200 Ohm and 1 MHz it is 0.08 %. At 1 MHz, Zdiff is almost a pure
+capacitance (phase -90.0 degrees in the zout runs of run *extracted*), set by
+the 1 pF pad on each output and about 0.3 pF of the driver's own. The 2.07 %
+therefore appears as a phase lag of 1.2 degrees in the load current, and its
+magnitude falls by only 0.02 %. Capacitance that you add at the outputs (cable,
+electrode shield) lowers Zdiff at 1 MHz in inverse proportion to the total, so
+count it in your own budget.
+
+The mismatch rows are |mean| + 3 sigma of 30 fixed-seed samples. The output
+common-mode error (mean -1.1 mV, sigma 7.0 mV) moves both outputs together, so
+it drives no current through a floating load, but it shifts the compliance
+window, and the trim removes it in steps of VDD/160. The differential DC
+current (mean -0.53 uA, sigma 2.60 uA) flows through every load that conducts
+DC, and the rule for a DC-blocked load is given under Ports.
+
+The absolute transconductance is not part of the budget, because the system
+calibrates it against a reference impedance. Before calibration the output
+current at the nominal input is 371.6 uA to 429.2 uA peak-to-peak over the three
+corners (row function_corners).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 3.0 V to 3.6 V, 0 V
+     - vss is the substrate
+   * - inp, inn
+     - in
+     - common mode VDD/2 - 0.05 V to VDD/2 + 0.15 V, differential +-0.3 V
+     - signal, from a source of up to 1 kOhm on each side
+   * - outp, outn
+     - out
+     - 0.7 V to VDD - 0.95 V, common mode VDD/2
+     - current outputs, the load must conduct DC
+   * - iref
+     - in
+     - about 1 V
+     - 20 uA reference current, sunk into an NMOS diode
+   * - trim2, trim1, trim0
+     - in
+     - static, vdd or vss
+     - output common-mode trim, code 4 (100) is VDD/2
+
+A positive differential input (inp above inn) drives current out of outp,
+through the load and into outn.
+
+The load must conduct DC. Nothing senses the differential output at DC, so
+mirror mismatch alone sets a differential DC current of a few microamperes
+(row dm_dc). Behind a DC-blocking capacitor that current charges the capacitor
+until an output reaches its compliance limit, for example at 2 V/s with 2 uA
+into 1 uF. If your electrodes block DC, the system must null the current with a
+differential input offset of I/Gm. Bench dm_error prints that offset
+(null_offset_mv) for each mismatch sample. Over the 30 samples of run
+*extracted* at tt it ranged from -3.6 mV to +5.7 mV, and the offset that your
+system applies must cover at least that range.
+
+Trim
+----
+
+The three trim pins select a tap of the rhigh string that sets the output common
+mode. Each code above 4 raises it by VDD/160 (20.6 mV at 3.3 V), and each code
+below 4 lowers it by the same. The measured columns give the output common mode
+from VDD/2 at each code, from bench trim in run *extracted*
+(``signoff run signoff/mallard_drive.toml``, 2026-12-22, ended 22:19 UTC).
+The trim bench runs without mismatch. In the pin
+columns 1 is vdd and 0 is vss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - trim2 trim1 trim0
+     - Nominal output CM
+     - Nominal at 3.3 V, from VDD/2 (mV)
+     - tt, 3.3 V (mV)
+     - ss_cold, 3.0 V (mV)
+     - ff_hot, 3.6 V (mV)
+   * - 0
+     - 0 0 0
+     - VDD/2 - 4 VDD/160
+     - -82.5
+     - -83.3
+     - -73.6
+     - -92.0
+   * - 1
+     - 0 0 1
+     - VDD/2 - 3 VDD/160
+     - -61.9
+     - -62.8
+     - -55.0
+     - -69.6
+   * - 2
+     - 0 1 0
+     - VDD/2 - 2 VDD/160
+     - -41.3
+     - -42.3
+     - -36.4
+     - -47.2
+   * - 3
+     - 0 1 1
+     - VDD/2 - VDD/160
+     - -20.6
+     - -21.7
+     - -17.8
+     - -24.8
+   * - 4
+     - 1 0 0
+     - VDD/2
+     - 0
+     - -1.2
+     - 0.8
+     - -2.4
+   * - 5
+     - 1 0 1
+     - VDD/2 + VDD/160
+     - 20.6
+     - 19.3
+     - 19.4
+     - 20.1
+   * - 6
+     - 1 1 0
+     - VDD/2 + 2 VDD/160
+     - 41.3
+     - 39.8
+     - 38.0
+     - 42.5
+   * - 7
+     - 1 1 1
+     - VDD/2 + 3 VDD/160
+     - 61.9
+     - 60.3
+     - 56.6
+     - 64.9
+
+At tt the output common mode at code 4 is 1.649 V. Every step lies within
+0.82 % of VDD/160 (row trim_step). To trim, measure the output common mode at
+code 4 and choose the code that brings it closest to VDD/2. The residual is then
+about half a step or less, 10 mV at 3.3 V, against the 22.1 mV of the cm_error
+row before trim.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+     - In the benches
+   * - Supply vdd
+     - 3.0 V to 3.6 V
+     - 3.3 V (tt), 3.0 V (ss_cold), 3.6 V (ff_hot)
+   * - Temperature
+     - -40 C to 85 C
+     - 27 C (tt), -40 C (ss_cold), 85 C (ff_hot), and 85 C on the slow
+       process for thd_5k
+   * - Load
+     - 200 Ohm to 5 kOhm differential, with a DC path
+     - 1 kOhm, and 200 Ohm and 5 kOhm where a row names them
+   * - Capacitance on each output
+     - 1 pF to 10 pF to vss for a stable common-mode loop
+     - 1 pF (pad and ESD) in every bench, 10 pF also for cm_pm
+   * - Frequency
+     - 1 kHz to 1 MHz
+     - THD at 10 kHz and 100 kHz, AC sweeps from 100 Hz to 10 MHz
+   * - Output current
+     - 400 uA peak-to-peak differential, nominal
+     - 400 uA peak-to-peak for the THD rows
+   * - Input common mode
+     - VDD/2 - 0.05 V to VDD/2 + 0.15 V
+     - VDD/2
+   * - Input differential
+     - +-0.3 V
+     - +-0.2 V nominal, +-0.3 V for the model's cubic fit
+   * - Source impedance
+     - up to 1 kOhm on each side
+     - 1 kOhm on each side
+   * - Reference current iref
+     - 20 uA, sunk by the driver
+     - 20 uA from vdd
+   * - Trim pins
+     - static, tied to vdd or vss
+     - through 10 kOhm, code 4 unless the bench steps the code
+
+Results
+-------
+
+The tables of this datasheet come from the runs below, all on 2026-12-22. The
+corners are tt (3.3 V, 27 C), ss_cold (slow, 3.0 V, -40 C) and ff_hot (fast,
+3.6 V, 85 C). The verdict of ``make test`` is the sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Ended (UTC)
+     - Netlist
+   * - extracted
+     - ``signoff run signoff/mallard_drive.toml``, every row at every corner
+       and both planted faults, verdict SIGNOFF PASS
+     - 22:19
+     - md_mirror_n and md_mirror_p extracted (capacitance only), md_bias,
+       md_input and md_cmfb schematic
+   * - schematic
+     - ``make schematic``, into build/signoff/schematic
+     - 20:28
+     - every cell schematic
+   * - model
+     - ``signoff sim signoff/mallard_drive.toml model -j 3 --out
+       build/signoff/model_corners``, at every corner
+     - 22:30
+     - transistors with the mirrors extracted, then the real-number model
+   * - mirror_n
+     - ``signoff sim signoff/md_mirror_n.toml mirror``, into
+       build/signoff/mirror_n.extracted
+     - 20:51
+     - md_mirror_n extracted
+   * - mirror_p
+     - ``signoff sim signoff/md_mirror_p.toml mirror``, into
+       build/signoff/mirror_p.extracted
+     - 20:51
+     - md_mirror_p extracted
+
+Kind *spec* marks a row of the specification's locked limits, *stretch* a
+stretch row, which is printed and gates nothing, and *project* a row that the
+project added. An empty cell is a corner that the row does not judge. The
+mismatch rows give |mean| + 3 sigma of 30 fixed-seed samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Kind
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Run
+   * - function_typical, output current at 400 mV peak-to-peak, 100 kHz, 1 kOhm
+     - spec
+     - 360 to 440 uA pp
+     - 397.7
+     -
+     -
+     - extracted
+   * - function_corners, the same
+     - spec
+     - 280 to 520 uA pp
+     - 397.7
+     - 371.6
+     - 429.2
+     - extracted
+   * - zout_1meg, differential output impedance at 1 MHz
+     - spec
+     - at least 100 kOhm
+     - 243.9
+     - 242.1
+     - 243.6
+     - extracted
+   * - zout_1k, the same at 1 kHz
+     - stretch
+     - at least 20 MOhm
+     - 175.4
+     -
+     -
+     - extracted
+   * - gm_flat, transconductance change from 10 kHz to 1 MHz, 1 kOhm
+     - spec
+     - at most 2 %
+     - 0.163
+     - 0.125
+     - 0.209
+     - extracted
+   * - thd_100k, THD at 400 uA pp, 100 kHz, 1 kOhm
+     - spec
+     - at most -50 dBc
+     - -71.1
+     - -73.1
+     - -72.1
+     - extracted
+   * - thd_5k, THD at 400 uA pp, 10 kHz, 5 kOhm, at -40 C
+     - spec
+     - at most -40 dBc
+     -
+     - -73.2
+     -
+     - extracted
+   * - thd_5k, the same at 85 C on the slow process, 3.0 V
+     - spec
+     - at most -40 dBc
+     -
+     - -71.2
+     -
+     - extracted
+   * - thd_10k, THD at 400 uA pp, 10 kHz, 1 kOhm
+     - stretch
+     - at most -60 dBc
+     - -71.2
+     -
+     -
+     - extracted
+   * - cm_error, output common-mode error before trim
+     - spec
+     - within 60 mV
+     - 22.1
+     -
+     -
+     - extracted
+   * - cm_pm, common-mode loop phase margin, 1 pF
+     - spec
+     - at least 50 deg
+     - 67.7
+     - 70.2
+     - 65.5
+     - extracted
+   * - cm_pm, the same with 10 pF
+     - spec
+     - at least 50 deg
+     - 86.0
+     - 86.5
+     - 85.4
+     - extracted
+   * - idd, supply current at the vdd pin
+     - spec
+     - at most 3.0 mA
+     - 1.74
+     -
+     -
+     - extracted
+   * - step_overshoot, output current overshoot for a +-100 mV step
+     - spec
+     - at most 10 %
+     - below 0.001
+     - below 0.001
+     - below 0.001
+     - extracted
+   * - startup, settling after a 10 us supply ramp
+     - spec
+     - at most 20 us
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - reg_pm_n, NMOS regulation loop phase margin, 200 Ohm
+     - project
+     - at least 50 deg
+     - 85.0
+     - 84.2
+     - 85.6
+     - extracted
+   * - reg_pm_n, the same with 5 kOhm
+     - project
+     - at least 50 deg
+     - 85.7
+     - 84.9
+     - 86.5
+     - extracted
+   * - reg_pm_p, PMOS regulation loop phase margin, 200 Ohm
+     - project
+     - at least 50 deg
+     - 82.9
+     - 82.0
+     - 83.6
+     - extracted
+   * - reg_pm_p, the same with 5 kOhm
+     - project
+     - at least 50 deg
+     - 82.8
+     - 81.9
+     - 83.6
+     - extracted
+   * - trim_step, worst step against VDD/160
+     - project
+     - at most 10 %
+     - 0.55
+     - 0.82
+     - 0.40
+     - extracted
+   * - trim_code4, output CM from VDD/2 at code 4
+     - project
+     - within 60 mV
+     - -1.2
+     - 0.8
+     - -2.4
+     - extracted
+   * - dm_dc, differential DC current at zero input, 1 kOhm
+     - project
+     - within 10 uA
+     - 8.3
+     -
+     -
+     - extracted
+   * - gate_stress, largest gate voltage of any device, outputs open
+     - project
+     - at most 3.3 V
+     - 2.63
+     - 2.63
+     - 2.44
+     - extracted
+   * - startup_cm, output CM from VDD/2 after start-up
+     - project
+     - within 30 mV
+     - -1.2
+     - 0.8
+     - -2.4
+     - extracted
+   * - startup_idd, supply current after start-up, with iref
+     - project
+     - 1.38 to 2.06 mA
+     - 1.76
+     - 1.74
+     - 1.78
+     - extracted
+   * - model_gm, model against transistors at 100 kHz
+     - spec
+     - at most 2 %
+     - 0.11
+     - 0.02
+     - 0.21
+     - model
+   * - model_gm_fit, transconductance that the model carries
+     - project
+     - 0.7 to 1.3 mS
+     - 0.995
+     - 0.930
+     - 1.074
+     - model
+   * - mirror_zout_1meg, one NMOS mirror alone at 1 MHz
+     - spec
+     - at least 150 kOhm
+     - 1024
+     - 1009
+     - 983
+     - mirror_n
+   * - mirror_zout_1meg, one PMOS mirror alone at 1 MHz
+     - spec
+     - at least 150 kOhm
+     - 1704
+     - 1635
+     - 1720
+     - mirror_p
+
+Every row meets its limit in these runs.
+
+Compliance and supply current
+-----------------------------
+
+The model bench measures the compliance of the outputs with the input held at
+the nominal peak (200 uA) and the differential output voltage swept by a
+source, for both polarities. The limit is the point at which the current has
+fallen by 1 %. There one output sits at its upper limit and the other at its
+lower limit, and the common mode has moved away from its value at zero input,
+because the common-mode loop loses its hold once one output leaves saturation.
+The figures come from run *model* (2026-12-22, ended 22:30 UTC), transistors with
+the mirrors extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 3.3 V
+     - ss_cold, 3.0 V
+     - ff_hot, 3.6 V
+   * - Lowest output voltage
+     - 0.595 V
+     - 0.688 V
+     - 0.502 V
+   * - Highest output voltage
+     - 2.507 V (VDD - 0.793 V)
+     - 2.282 V (VDD - 0.718 V)
+     - 2.656 V (VDD - 0.944 V)
+   * - Output common mode at zero input
+     - 1.649 V
+     - 1.501 V
+     - 1.798 V
+   * - Largest differential peak voltage
+     - 1.91 V
+     - 1.59 V
+     - 2.15 V
+   * - Largest load at 200 uA peak
+     - 9.6 kOhm
+     - 8.0 kOhm
+     - 10.8 kOhm
+
+The port table's range of 0.7 V to VDD - 0.95 V lies inside these limits at
+every corner. Note that the upper limit is closest to VDD at ff_hot, not at
+ss_cold. The 5 kOhm load of row thd_5k needs 1.0 V peak differential, 0.5 V on
+each output around the common mode, and gives -71.2 dBc at 3.0 V on the slow
+process.
+
+The driver is class A, and its supply current is set by the bias. Bench idd
+measures the vdd pin alone at zero input with 1 kOhm, without the 20 uA
+reference. The start-up bench measures the whole supply with the reference
+after a 10 us ramp. Both come from run *extracted*
+(``signoff run signoff/mallard_drive.toml``, 2026-12-22, ended 22:19 UTC).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Row
+   * - vdd pin, without iref
+     - 1.74 mA
+     -
+     -
+     - idd, at most 3.0 mA
+   * - vdd with iref, after start-up
+     - 1.76 mA
+     - 1.74 mA
+     - 1.78 mA
+     - startup_idd, 1.38 to 2.06 mA
+
+Model
+-----
+
+model/mallard_drive.sv is a real-number SystemVerilog model of the driver for
+chip verification in Icarus Verilog (``iverilog -g2012``). Its equations are:
+
+* core current i = gm v + g3 v^3, with v the differential input delayed by
+  delay_s
+* output node, each output R parallel to C, so the load sees 2 R parallel to C/2
+  and the differential output voltage settles towards i / (1/(2 R) + 1/Rload)
+* compliance, where the differential output voltage is held within
+  vout_max_v - vout_min_v and the outputs stay centred on vcm_v until one of
+  them reaches its limit, after which the common mode gives way
+
+It carries no mismatch (so no differential DC current and no common-mode error),
+no noise, no trim, no common-mode loop, no start-up and no current limit beyond
+compliance. The third-order term is fitted over +-0.3 V of input, so do not
+drive the model beyond that range. Each parameter set holds for one corner. The
+model updates every step_s with the exact solution of the output node for an
+input that moves linearly across the step, so it neither leads nor lags.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Unit
+     - Function
+   * - vin_v
+     - in, real
+     - V
+     - differential input voltage, inp - inn
+   * - rload_ohm
+     - in, real
+     - Ohm
+     - differential load, 0 or less is a short
+   * - voutp_v, voutn_v
+     - out, real
+     - V
+     - output voltages
+   * - iout_a
+     - out, real
+     - A
+     - load current, positive out of outp through the load
+
+The model bench (bench/model.py) takes every parameter from transistor runs at
+the corner, with the mirrors extracted. Two AC runs give the open-circuit
+differential voltage and the differential output impedance. A DC sweep with the
+outputs shorted gives the transfer, and two DC sweeps of the output voltage give
+the compliance. The figures are from run *model* (2026-12-22, ended 22:30 UTC).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Taken from
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gm_s (S)
+     - open-circuit differential voltage over differential output impedance at
+       1 kHz, which is the short-circuit value
+     - 0.9952e-3
+     - 0.9298e-3
+     - 1.0743e-3
+   * - g3_a_per_v3 (A/V^3)
+     - least-squares fit of a1 v + a3 v^3 to the odd part of the shorted
+       transfer over +-0.3 V
+     - -28.0e-6
+     - -18.1e-6
+     - -31.7e-6
+   * - delay_s (s)
+     - phase lag of the short-circuit transconductance at 1 MHz
+     - 11.7e-9
+     - 10.3e-9
+     - 13.3e-9
+   * - rout_ohm (Ohm)
+     - half the inverse of the real part of the differential output
+       admittance at 1 kHz
+     - 126.2e6
+     - 152.7e6
+     - 61.0e6
+   * - cout_f (F), with the 1 pF pad of the benches
+     - twice the imaginary part of the differential output admittance at
+       1 MHz, over 2 pi f
+     - 1.305e-12
+     - 1.315e-12
+     - 1.307e-12
+   * - vcm_v (V)
+     - the shorted transfer at zero input
+     - 1.649
+     - 1.501
+     - 1.798
+   * - vout_min_v, vout_max_v (V)
+     - output voltage sweeps at the nominal peak input, where the current falls
+       by 1 %
+     - 0.595, 2.507
+     - 0.688, 2.282
+     - 0.502, 2.656
+   * - step_s (s)
+     - set by your testbench, 1 ns by default
+     - 10e-9 in the bench
+     - 10e-9
+     - 10e-9
+
+The bench writes the corner's parameters as Icarus parameter overrides to
+model.cf in its run folder (for run *model* at tt,
+build/signoff/model_corners/spec/model/tt/model.cf). They name the bench's own
+top module, mallard_drive_run, so change the hierarchy to that of your
+testbench. For another corner, run ``signoff sim signoff/mallard_drive.toml model
+--corner CORNER``.
+
+The bench then runs the transistors and the model with the same sine of
+400 uA peak-to-peak at 100 kHz into 1 kOhm, and compares the fundamentals as
+phasors, so a wrong sign or a lag counts as well as the magnitude. The transistor
+run is not used in the fit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at 100 kHz, 400 uA peak-to-peak
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Transconductance, transistors
+     - 0.9944 mS
+     - 0.9291 mS
+     - 1.0735 mS
+   * - Transconductance, model
+     - 0.9944 mS
+     - 0.9291 mS
+     - 1.0735 mS
+   * - Phase of the model against the transistors
+     - +0.064 deg
+     - +0.014 deg
+     - +0.120 deg
+   * - THD, transistors
+     - -71.1 dBc
+     - -73.1 dBc
+     - -72.1 dBc
+   * - THD, model
+     - -70.9 dBc
+     - -73.0 dBc
+     - -71.8 dBc
+   * - Row model_gm, phasor error
+     - 0.11 %
+     - 0.02 %
+     - 0.21 %
+
+The magnitudes agree within 0.01 %, and what remains is phase. Without the delay
+term the error was 0.65 % to 0.84 % (doc/failures.rst, *Model timing against
+the transistors*).
+
+Curves
+------
+
+doc/sweeps.rst also holds the model's transconductance and THD against
+frequency and its current error against load, with their CSV files.
+
+.. figure:: sweep_zout.png
+
+   Differential output impedance against frequency, transistors with the
+   mirrors extracted, at tt, ss_cold and ff_hot, from the ``make sweeps`` run
+   of 2026-12-22 (ended 22:32 UTC, recorded in doc/sweeps.rst).
+
+.. figure:: sweep_thd_amplitude.png
+
+   THD of the load current against amplitude, from the real-number model with
+   the parameters of the model bench at tt, from the same ``make sweeps`` run.
+   The shaded part lies beyond the +-0.3 V input range over which the
+   third-order term was fitted, so the clipping at 1 kOhm there is an
+   extrapolation.
+
+.. figure:: md_mirror_n.png
+
+   md_mirror_n as drawn by ``make layout`` (61.0 um x 44.0 um), written from
+   build/gds by layout/png.py.
+
+.. figure:: md_mirror_p.png
+
+   md_mirror_p as drawn by ``make layout`` (93.4 um x 48.3 um), written from
+   build/gds by layout/png.py.
+
+Netlists, stretch rows and open items
+-------------------------------------
+
+The two mirror cells, md_mirror_n and md_mirror_p, are drawn, pass DRC and LVS,
+and are extracted with capacitance only. Every run of the driver's configuration
+and of the two mirror configurations simulates them extracted, unless it is
+given ``--schematic``. md_bias, md_input and md_cmfb are simulated as schematics
+with junction areas and estimated wire loads. Every row in the results table is
+therefore a transistor figure with the mirrors extracted, except model_gm, which
+compares the model with those transistors. Run *schematic* shows what extraction
+changed in the budget rows: zout_1meg went from 235.9 kOhm to 242.1 kOhm,
+gm_flat from 0.218 % to 0.209 %, cm_error from 31.6 mV to 22.1 mV and dm_dc
+from 7.5 uA to 8.3 uA. The mismatch rows draw different samples on the two
+netlists, because the extraction lists every finger as its own device.
+
+The two stretch rows, zout_1k and thd_10k, are printed and gate nothing. Both
+are met, with 175.4 MOhm and -71.2 dBc.
+
+The open list, signoff/pending, holds these items. ``make test`` prints it at
+its end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Reason
+   * - dc_blocked_load
+     - The driver has no differential DC servo, so a load behind a DC-blocking
+       capacitor drifts to compliance unless the system nulls the current with
+       an input offset (Ports).
+   * - rppd_vmax
+     - Every run logs the kit's warning that the rppd resistors of the
+       degeneration, bias and CMFB exceed their vmax. The warning has not yet
+       been checked against the process specification.

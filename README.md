@@ -40,13 +40,18 @@ on a tap of an rhigh string, and corrects at the regulated node of each NMOS
 mirror through a small injection device under its cascode, so the common-mode loop
 keeps one dominant pole at the outputs.
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the place to start if you
+integrate the driver: it opens with the error budget and gives the ports, the trim
+codes, the results at every corner, the compliance range and the real-number
+model.
+
 ## Ports
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | vdd, vss | supply | 3.0 V to 3.6 V, 0 V | vss is the substrate |
 | inp, inn | in | common mode VDD/2 -0.05 V to +0.15 V, differential +-0.3 V | signal, from a source of up to 1 kOhm each side |
-| outp, outn | out | 0.9 V to VDD - 0.9 V, common mode VDD/2 | current outputs; see the DC rule below |
+| outp, outn | out | 0.7 V to VDD - 0.95 V, common mode VDD/2 | current outputs; see the DC rule below |
 | iref | in | about 1 V | 20 uA reference, sunk into an NMOS diode |
 | trim2, trim1, trim0 | in | static, vdd or vss | output common-mode trim; code 4 (100) is VDD/2, each code step raises it by VDD/160 |
 
@@ -65,9 +70,13 @@ mirror cells extracted (capacitance only) and the other three cells as
 schematics with wire loads. The table gives the worst figure over the row's
 corners twice: on the schematic mirrors, from the `make schematic` run of
 2026-12-22 (ended 20:28 UTC), and on the extracted mirrors, from
-`signoff sim signoff/mallard_drive.toml` with every bench on 2026-12-22
-(ended 20:47 UTC). The mirror rows come from `signoff sim` of each mirror
-configuration, with and without `--schematic`, on the same day. The corners are
+`signoff run signoff/mallard_drive.toml` on 2026-12-22 (ended 22:19 UTC,
+SIGNOFF PASS), whose figures equal those of the earlier `signoff sim` run of every
+bench (ended 20:47 UTC). The model rows come from
+`signoff sim signoff/mallard_drive.toml model -j 3` on the extracted mirrors
+(ended 22:30 UTC) and with `--schematic` (ended 22:30 UTC), after the
+model gained its delay term. The mirror rows come from `signoff sim` of each
+mirror configuration, with and without `--schematic`, on the same day. The corners are
 tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 85 C). The verdict
 of `make test` is the sign-off.
 
@@ -93,7 +102,8 @@ of `make test` is the sign-off.
 | gate_stress: largest gate voltage of any device, outputs open | at most 3.3 V | 2.63 V | 2.63 V | tt, PMOS output cascode |
 | dm_dc: differential DC current, \|mean\| + 3 sigma, 30 samples | within 10 uA | 7.5 uA | 8.3 uA | tt |
 | mirror_zout_1meg: one NMOS or PMOS mirror alone at 1 MHz | at least 150 kOhm | 941 kOhm (N), 1227 kOhm (P) | 983 kOhm (N), 1635 kOhm (P) | ff_hot (N), ss_cold (P) |
-| model_gm: model against transistors | within 2 % | not built | not built | listed |
+| model_gm: model transconductance against transistors, 100 kHz, 400 uA pp | within 2 % | 0.22 % | 0.21 % | ff_hot |
+| model_gm_fit: transconductance that the model carries | 0.7 to 1.3 mS | 0.930 to 1.074 mS | 0.930 to 1.074 mS | ss_cold, ff_hot |
 
 The rows from reg_pm_n onwards, except mirror_zout_1meg and model_gm, are the
 project's own. The mismatch rows (cm_error, dm_dc) draw different samples on the
@@ -121,7 +131,7 @@ pass the kit's DRC with zero errors and match their schematics in LVS.
 
 ## Using it
 
-You need a Linux machine with ngspice 45, KLayout, the IHP SG13G2 kit under $PDK_ROOT,
+You need a Linux machine with ngspice 45, KLayout, Icarus Verilog, the IHP SG13G2 kit under $PDK_ROOT,
 Python 3.11 with venv, make, and the `signoff` command installed. `signoff` is the
 project's sign-off: it runs the benches at every corner and holds each figure to
 the specification's limits. Its last line is the verdict, and only
@@ -134,7 +144,9 @@ on the open list in signoff/pending.
 | `make layout` | draws the two output mirrors into build/gds |
 | `make schematic` | runs every bench of the driver on the schematic mirrors, outside CI |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI |
-| `make test` | sets up build/venv, runs the pytest cases of the measurement package, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make model` | compiles the real-number model with its self-checking testbench in Icarus and runs it |
+| `make sweeps` | fits the model at tt, sweeps THD, Gm and current error on it, and sweeps Zout on the transistors at every corner, into doc/ (outside CI; doc/sweeps.rst records the run) |
+| `make test` | sets up build/venv, runs the pytest cases, the model testbench, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
 CI runs `bash .ci/run`, which installs what is missing and calls `make test`.
 
@@ -144,11 +156,12 @@ CI runs `bash .ci/run`, which installs what is missing and calls `make test`.
 |---|---|
 | spice/ | one cell a file (md_bias, md_input, md_mirror_p, md_mirror_n, md_cmfb) and the top cell mallard_drive.spice |
 | layout/ | the KLayout scripts of the two mirrors and the PNG writer |
-| bench/ | one ngspice deck a bench, the regulation-loop and gate-stress bench scripts, and the crossings configuration |
-| mallard/ | the THD and impedance extraction that the benches' post scripts run |
+| bench/ | one ngspice deck a bench, the scripts of the common-mode loop, regulation-loop, gate-stress and model benches, the sweeps, and the crossings configuration |
+| model/ | the real-number SystemVerilog model, its testbench and the sine runner that the model bench and the sweeps use |
+| mallard/ | the THD, impedance and model-fit measures that the benches run |
 | tests/ | pytest cases; cases/ holds inputs written here, faults/ the planted faults |
 | signoff/ | configurations, the locked limits and the open list |
-| doc/ | design review, design failure notes, crossings record and layout plots |
+| doc/ | datasheet, design review, design failure notes, crossings and sweep records, curves and layout plots |
 
 md_bias, md_input and md_cmfb are simulated as schematics with junction areas from
 the kit's models and cparasitic wire loads. The two mirror cells are simulated
