@@ -97,9 +97,8 @@ meas ac dc_gain find loop_mag at=1e3
     missing = [name for name in ("unity_hz", "phase_unity", "dc_gain") if name not in found]
     if missing:
         fail(f"ngspice printed no {', '.join(missing)}, see {log}")
-    print(f"phase_margin_deg = {180 + found['phase_unity']:.5g}")
-    print(f"unity_mhz = {found['unity_hz'] / 1e6:.5g}")
-    print(f"dc_gain = {found['dc_gain']:.5g}")
+    bench.report({"phase_margin_deg": 180 + found["phase_unity"], "unity_mhz": found["unity_hz"] / 1e6,
+                  "dc_gain": found["dc_gain"]})
 
 
 main()

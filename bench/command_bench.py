@@ -1,5 +1,6 @@
 # Shared pieces of the command benches
 
+import math
 import os
 import re
 import subprocess
@@ -55,6 +56,14 @@ class Bench:
         if found:
             self.fail(f"ngspice reported: {found[0].strip()} (see {log})")
         return text, log
+
+    def report(self, results, digits=5):
+        # print every figure once all are known to be finite
+        bad = [name for name, value in results.items() if not math.isfinite(value)]
+        if bad:
+            self.fail(f"figures not finite: {', '.join(bad)}")
+        for name, value in results.items():
+            print(f"{name} = {value:.{digits}g}")
 
 
 def lines_of(text):

@@ -2,13 +2,13 @@
 
 import cmath
 import math
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from command_bench import ROOT, Bench
+from model_runner import IcarusError, overrides, run_sine
 
 sys.path.insert(0, str(ROOT))
 from mallard.errors import MallardError  # noqa: E402
@@ -24,7 +24,7 @@ DELAY_AT = 1e6
 R_AT, C_AT = 1e3, 1e6
 INPUT_SPAN = 0.3
 PERIODS, SETTLE = 4, 2
-RUNNER = "mallard_drive_run"
+SAMPLES_PER_PERIOD = 1000
 
 bench = Bench("model")
 say, fail, setting = bench.say, bench.fail, bench.setting
@@ -160,32 +160,13 @@ write tran.raw i(vsense)
 
 
 def icarus(folder, parameters, vin_peak):
-    # write the parameters for Icarus, then compile and run the sine
-    stimulus = {"freq_hz": FREQ, "amp_v": vin_peak, "rload_ohm": RLOAD,
-                "settle_periods": SETTLE, "periods": PERIODS}
+    # write the parameters for Icarus, then run the sine
     lines = [f"# model parameters at corner {setting('SIGNOFF_CORNER')}, written by bench/model.py"]
-    lines += [f"+parameter+{RUNNER}.{name}={value:.9g}" for name, value in parameters.items()]
-    (folder / "model.cf").write_text("\n".join(lines) + "\n")
-    stimulus_lines = [f"+parameter+{RUNNER}.{name}={value:.9g}" for name, value in stimulus.items()]
-    (folder / "stimulus.cf").write_text("\n".join(stimulus_lines) + "\n")
-    commands = [
-        ["iverilog", "-g2012", "-o", "model.vvp", "-c", "model.cf", "-c", "stimulus.cf",
-         str(ROOT / "model" / "mallard_drive.sv"), str(ROOT / "model" / "mallard_drive_run.sv")],
-        ["vvp", "-n", "model.vvp", "+out=model.txt"],
-    ]
-    log = folder / "icarus.log"
-    with open(log, "w") as stream:
-        for command in commands:
-            say(f"running {command[0]} in {folder}")
-            try:
-                done = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-            except FileNotFoundError:
-                fail(f"{command[0]} is not installed")
-            if done.returncode != 0:
-                fail(f"{command[0]} exited with {done.returncode}, see {log}")
-    samples = np.loadtxt(folder / "model.txt", comments="#", ndmin=2)
-    if samples.shape[1] != 5 or samples.shape[0] < 100:
-        fail(f"model.txt holds {samples.shape[0]} rows of {samples.shape[1]} columns")
+    (folder / "model.cf").write_text("\n".join(lines + overrides(parameters)) + "\n")
+    stimulus = {"freq_hz": FREQ, "amp_v": vin_peak, "rload_ohm": RLOAD, "settle_periods": SETTLE,
+                "periods": PERIODS, "samples_per_period": SAMPLES_PER_PERIOD}
+    say(f"running Icarus in {folder}")
+    samples = run_sine(folder, stimulus)
     return thd(samples[:, 0], samples[:, 2], FREQ, periods=PERIODS)
 
 
@@ -207,7 +188,7 @@ def main():
         # transistor transient, never used in the fit, then the model
         transistors = transient(folder, header, netlist, vin_peak)
         model = icarus(folder, parameters, vin_peak)
-    except MallardError as error:
+    except (MallardError, IcarusError) as error:
         fail(str(error))
 
     # compare the two as phasors, so a swapped sign or a lag counts too
@@ -231,11 +212,7 @@ def main():
         "thd_transistors_dbc": transistors.thd_dbc,
         "thd_model_dbc": model.thd_dbc,
     }
-    bad = [name for name, value in results.items() if not math.isfinite(value)]
-    if bad:
-        fail(f"figures not finite: {', '.join(bad)}")
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    bench.report(results, digits=6)
 
 
 main()

@@ -146,12 +146,7 @@ save v(xdut.xmna.{tapped_n}) v.xdut.xmna.vtian#branch v(xdut.xmpa.{tapped_p}) v.
         results[f"unity_{side}_mhz"] = unity / 1e6
         results[f"gain_{side}_db"] = 20 * math.log10(gain) if gain > 0 else math.nan
 
-    # print the figures
-    bad = [name for name, value in results.items() if not math.isfinite(value)]
-    if bad:
-        fail(f"figures not finite: {', '.join(bad)}")
-    for name, value in results.items():
-        print(f"{name} = {value:.5g}")
+    bench.report(results)
 
 
 main()

@@ -24,6 +24,7 @@ sys.path.insert(0, str(ROOT))
 from mallard.errors import MallardError  # noqa: E402
 from mallard.measures import impedance_at, thd  # noqa: E402
 from mallard.rawfile import read_raw  # noqa: E402
+from model_runner import RUNNER, IcarusError, run_sine  # noqa: E402
 
 CONFIG = "signoff/mallard_drive.toml"
 MODEL_RUN = "build/signoff/sweeps.model"
@@ -32,8 +33,6 @@ ZOUT_RUN = "build/signoff/sweeps.zout"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 WORK = ROOT / "build" / "sweeps"
 DOC = ROOT / "doc"
-RUNNER = "mallard_drive_run"
-SOURCES = ("model/mallard_drive.sv", "model/mallard_drive_run.sv")
 PARAMETERS = ("gm_s", "g3_a_per_v3", "delay_s", "rout_ohm", "cout_f", "vcm_v", "vout_min_v", "vout_max_v")
 WORKERS = 3
 
@@ -151,33 +150,10 @@ def run_point(folder, model_cf, stimulus):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(model_cf, folder / "model.cf")
-    lines = [f"+parameter+{RUNNER}.{name}={value:.9g}" for name, value in stimulus.items()]
-    (folder / "stimulus.cf").write_text("\n".join(lines) + "\n")
-    commands = [
-        ["iverilog", "-g2012", "-o", "model.vvp", "-c", "model.cf", "-c", "stimulus.cf",
-         *(str(ROOT / source) for source in SOURCES)],
-        ["vvp", "-n", "model.vvp", "+out=model.txt"],
-    ]
-    log = folder / "icarus.log"
-    with open(log, "w") as stream:
-        for command in commands:
-            try:
-                done = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-            except FileNotFoundError:
-                raise SweepError(f"{command[0]} is not installed")
-            if done.returncode != 0:
-                raise SweepError(f"{command[0]} exited with {done.returncode}, see {relative(log)}")
-
-    # check the record before measuring it
-    output = folder / "model.txt"
-    if not output.exists():
-        raise SweepError(f"{relative(output)} is missing")
-    samples = np.loadtxt(output, comments="#", ndmin=2)
-    rows = stimulus["periods"] * stimulus["samples_per_period"] + 1
-    if samples.shape != (rows, 5):
-        raise SweepError(f"{relative(output)} holds {samples.shape[0]} rows of {samples.shape[1]} columns, "
-                         f"{rows} rows of 5 expected")
-    return finite(samples, f"a sample in {relative(output)}")
+    try:
+        return run_sine(folder, stimulus)
+    except IcarusError as error:
+        raise SweepError(str(error)) from None
 
 
 def measure_point(folder, model_cf, stimulus):

@@ -1,0 +1,51 @@
+# Icarus runs of the model's sine runner
+
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNNER = "mallard_drive_run"
+SOURCES = [ROOT / "model" / "mallard_drive.sv", ROOT / "model" / "mallard_drive_run.sv"]
+
+
+class IcarusError(Exception):
+    pass
+
+
+def overrides(values):
+    return [f"+parameter+{RUNNER}.{name}={value:.9g}" for name, value in values.items()]
+
+
+def run_sine(folder, stimulus):
+    """Compile and run the sine runner in folder, whose model.cf holds the parameters."""
+    if not (folder / "model.cf").exists():
+        raise IcarusError(f"{folder / 'model.cf'} is missing")
+    (folder / "stimulus.cf").write_text("\n".join(overrides(stimulus)) + "\n")
+    commands = [
+        ["iverilog", "-g2012", "-o", "model.vvp", "-c", "model.cf", "-c", "stimulus.cf", *map(str, SOURCES)],
+        ["vvp", "-n", "model.vvp", "+out=model.txt"],
+    ]
+    log = folder / "icarus.log"
+    with open(log, "w") as stream:
+        for command in commands:
+            try:
+                done = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+            except FileNotFoundError:
+                raise IcarusError(f"{command[0]} is not installed") from None
+            if done.returncode != 0:
+                raise IcarusError(f"{command[0]} exited with {done.returncode}, see {log}")
+
+    # check the record: one line a step over the measured periods, every value finite
+    output = folder / "model.txt"
+    if not output.exists():
+        raise IcarusError(f"{output} is missing")
+    samples = np.loadtxt(output, comments="#", ndmin=2)
+    rows = stimulus["periods"] * stimulus["samples_per_period"] + 1
+    if samples.shape != (rows, 5):
+        raise IcarusError(f"{output} holds {samples.shape[0]} rows of {samples.shape[1]} columns, "
+                          f"{rows} rows of 5 expected")
+    if not np.all(np.isfinite(samples)):
+        raise IcarusError(f"{output} holds a value that is not finite")
+    return samples
