@@ -773,7 +773,7 @@ frequency and its current error against load, with their CSV files.
 
    Differential output impedance against frequency, transistors with the
    mirrors extracted, at tt, ss_cold and ff_hot, from the ``make sweeps`` run
-   of 2026-12-22 (ended 22:32 UTC, recorded in doc/sweeps.rst).
+   of 2026-12-22 (ended 23:00 UTC, recorded in doc/sweeps.rst).
 
 .. figure:: sweep_thd_amplitude.png
 
