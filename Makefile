@@ -20,7 +20,7 @@ $(VENV)/done: requirements.txt
 	touch $@
 
 # whole driver at the typical corner: output current, output common mode, THD
-demo: venv
+demo: venv layout
 	signoff sim signoff/mallard_drive.toml drive --corner tt
 	signoff sim signoff/mallard_drive.toml thd_100k --corner tt
 
@@ -50,6 +50,11 @@ crossings: venv
 .PHONY: sweeps
 sweeps: venv layout
 	$(PYTHON) bench/sweeps.py
+
+# power-down and wake curves at the three locked corners for the datasheet, outside CI
+.PHONY: mode-curves
+mode-curves: venv layout
+	$(PYTHON) bench/mode_curves.py
 
 # drawn mirrors, one KLayout script a cell
 layout: $(LAYOUTS)

@@ -50,6 +50,7 @@ iref vdd iref 20u
 rtrim2 trim2 vdd 10k
 rtrim1 trim1 0 10k
 rtrim0 trim0 0 10k
+ren en vdd 10k
 
 * inputs held at mid-supply through the source resistance
 vsp sp 0 {{vdd/2}}
@@ -57,7 +58,7 @@ vsn sn 0 {{vdd/2}}
 rsp sp inp 1k
 rsn sn inn 1k
 
-xdut vdd 0 inp inn outp outn iref trim2 trim1 trim0 mallard_drive
+xdut vdd 0 inp inn outp outn iref trim2 trim1 trim0 en mallard_drive
 
 * Tian injection at the break, zero at DC so the operating point stays
 vinject xdut.vcmc xdut.{BREAK} dc 0 ac 1

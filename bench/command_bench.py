@@ -40,7 +40,7 @@ class Bench:
     def top_cell(self):
         return self.subcircuit(lines_of((ROOT / "spice" / "mallard_drive.spice").read_text()), "mallard_drive")
 
-    def run(self, folder, deck, trouble=""):
+    def run(self, folder, deck, trouble="", allow=""):
         # write the deck, run ngspice on it, and return its log
         name = f"{self.name}.sp"
         (folder / name).write_text(deck)
@@ -53,6 +53,8 @@ class Bench:
             self.fail(f"ngspice exited with {done.returncode}, see {log}")
         words = TROUBLE + (f"|{trouble}" if trouble else "")
         found = re.findall(rf"(?im)^.*(?:{words}).*$", text)
+        if allow:
+            found = [line for line in found if not re.search(allow, line, re.I)]
         if found:
             self.fail(f"ngspice reported: {found[0].strip()} (see {log})")
         return text, log

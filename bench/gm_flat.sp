@@ -8,7 +8,7 @@ vsn sn 0 dc {vdd/2} ac 0.5 180
 rsp sp inp 1k
 rsn sn inn 1k
 
-xdut vdd 0 inp inn outp outn iref trim2 trim1 trim0 mallard_drive
+xdut vdd 0 inp inn outp outn iref trim2 trim1 trim0 en mallard_drive
 
 * tissue load
 rload outp load 1k

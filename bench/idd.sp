@@ -10,7 +10,7 @@ rsn sn inn 1k
 
 * driver supply pin alone, without the bench's reference current
 vpin vdd vdd_pin 0
-xdut vdd_pin 0 inp inn outp outn iref trim2 trim1 trim0 mallard_drive
+xdut vdd_pin 0 inp inn outp outn iref trim2 trim1 trim0 en mallard_drive
 
 * tissue load
 rload outp outn 1k

@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 
 * reference, 20 uA into md_bias as in the driver
 iref vdd iref 20u
-xbias vdd 0 iref vbn vbp md_bias
+xbias vdd 0 iref vdd vbn vbp md_bias
 
 * input current from a kit PMOS on vbp, which tracks the corner and has a real output resistance
 * It has 17 units of the md_bias diode, not 18, because it sits at 2.2 V source-drain

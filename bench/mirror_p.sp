@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 
 * reference, 20 uA into md_bias as in the driver
 iref vdd iref 20u
-xbias vdd 0 iref vbn vbp md_bias
+xbias vdd 0 iref vdd vbn vbp md_bias
 
 * input current from one branch of md_input at zero input, the driver's own source (tail on vbn, pair device as cascode)
 vcm cm 0 {vdd/2}

@@ -11,7 +11,7 @@ MOS = re.compile(r"(?i)sg13_(hv|lv)_(nmos|pmos)$")
 GROUND = {"0", "gnd"}
 
 # bench nets of the top-cell ports, in port order
-PORTS = ["vdd", "0", "inp", "inn", "outp", "outn", "iref", "trim2", "trim1", "trim0"]
+PORTS = ["vdd", "0", "inp", "inn", "outp", "outn", "iref", "trim2", "trim1", "trim0", "en"]
 
 bench = Bench("overstress")
 say, fail, setting = bench.say, bench.fail, bench.setting
@@ -66,6 +66,156 @@ def voltage(net):
     return "0" if net == "0" else f"v({net})"
 
 
+# inputs at the two edges of their range: common mode and differential
+INPUT_EDGES = {"low": (-0.05, 0.3), "high": (0.15, -0.3)}
+
+# outputs open with their pads, or held through 1 Ohm
+HOLDS = {"open": None, "held_low": "0.9", "held_high": "vdd-0.9"}
+
+SOURCES = """
+* input source, 1 kOhm each side
+vsp sp 0 {sp}
+vsn sn 0 {sn}
+rsp sp inp 1k
+rsn sn inn 1k
+
+* trim code 4
+rtrim2 trim2 vdd 10k
+rtrim1 trim1 0 10k
+rtrim0 trim0 0 10k
+
+* pads, and the output holds
+cpadp outp 0 1p
+cpadn outn 0 1p
+vholdp holdp 0 {hold}
+vholdn holdn 0 {hold}
+rholdp holdp outp {rhold}
+rholdn holdn outn {rhold}
+
+* enable through 10 kOhm from a source with 10 ns edges
+ven enable 0 {enable}
+ren enable en 10k
+
+* reference from a kit PMOS copy on its own supply
+vrefs refs 0 {{vdd}}
+irefd refd 0 {iref}
+.include {root}/bench/reference.inc
+
+vdd vdd 0 {{vdd}}
+xdut vdd 0 inp inn outp outn iref trim2 trim1 trim0 en mallard_drive
+"""
+
+EDGE = "pwl(0 0 2u 0 2.01u {vdd} 42u {vdd} 42.01u 0)"
+
+
+def inputs(edge):
+    common, differential = INPUT_EDGES[edge]
+    return (f"{{vdd/2+{common}+{differential / 2}}}", f"{{vdd/2+{common}-{differential / 2}}}")
+
+
+def case_deck(sources, analysis):
+    return SOURCES.format(root=ROOT, **sources) + analysis
+
+
+def settled_cases():
+    # operating points with en low, reference on and off, every input edge and output hold
+    cases = []
+    for reference in ("on", "off"):
+        for edge in INPUT_EDGES:
+            for hold, level in HOLDS.items():
+                sp, sn = inputs(edge)
+                sources = {"sp": sp, "sn": sn, "hold": f"{{{level}}}" if level else "0",
+                           "rhold": "1" if level else "1e15", "enable": "0",
+                           "iref": "20u" if reference == "on" else "0"}
+                cases.append((f"settled, reference {reference}, inputs {edge}, outputs {hold}",
+                              case_deck(sources, "op"), "settled"))
+    return cases
+
+
+def edge_cases():
+    # en rises from the settled state and falls again, reference on; then en before iref
+    cases = []
+    # With open outputs clipped at the rails, the stopping mirrors hold them there for
+    # about a millisecond after en falls, so that case runs 1 ms past the edge.
+    for edge, hold in (("low", "open"), ("high", "held_low"), ("low", "held_high")):
+        sp, sn = inputs(edge)
+        level = HOLDS[hold]
+        sources = {"sp": sp, "sn": sn, "hold": f"{{{level}}}" if level else "0",
+                   "rhold": "1" if level else "1e15", "enable": EDGE, "iref": "20u"}
+        analysis = "tran 20n 80u 0 20n" if level else "tran 20n 1.042m"
+        cases.append((f"both edges of en, inputs {edge}, outputs {hold}",
+                      case_deck(sources, analysis), "edges"))
+    sources = {"sp": "{vdd/2}", "sn": "{vdd/2}", "hold": "0", "rhold": "1e15",
+               "enable": "pwl(0 0 2u 0 2.01u {vdd})", "iref": "pwl(0 0 22u 0 23u 20u)"}
+    cases.append(("en 20 us before iref, from the settled state with iref off, outputs open",
+                  case_deck(sources, "tran 20n 50u 0 20n"), "edges"))
+    return cases
+
+
+def clip_case():
+    # 400 mV peak-to-peak at 10 kHz into open outputs, so each output clips at both rails
+    # A 50 ns step limit stopped the run at ss_cold where the outputs swing rail to rail,
+    # so the step is held to 20 ns.
+    sources = {"sp": "sin({vdd/2} 0.1 10k)", "sn": "sin({vdd/2} -0.1 10k)", "hold": "0",
+               "rhold": "1e15", "enable": "{vdd}", "iref": "20u"}
+    return ("enabled, outputs open and clipping, 10 kHz", case_deck(sources, "tran 20n 300u 0 20n"), "clip")
+
+
+def run_case(folder, number, title, body, header, netlist, top, devices, nets):
+    measures = []
+    for index, (name, model, drain, gate, source, bulk) in enumerate(devices):
+        measures.append(f"let vgs_{index} = vecmax(abs({voltage(gate)} - {voltage(source)}))")
+        measures.append(f"let vgd_{index} = vecmax(abs({voltage(gate)} - {voltage(drain)}))")
+        measures.append(f"print vgs_{index} vgd_{index}")
+    saves = [f"save {' '.join(voltage(net) for net in nets[start:start + 20])}" for start in range(0, len(nets), 20)]
+    analysis = body.rstrip().splitlines()[-1]
+    deck = "\n".join([
+        f"mallard-drive gate stress bench, {title}",
+        f".include {header}",
+        f".include {netlist}",
+        *top, "",
+        *body.rstrip().splitlines()[:-1],
+        ".control",
+        "set num_threads=1",
+        *saves,
+        analysis,
+        "let outp_min_v = vecmin(v(outp))",
+        "let outp_max_v = vecmax(v(outp))",
+        "let outn_min_v = vecmin(v(outn))",
+        "let outn_max_v = vecmax(v(outn))",
+        "print outp_min_v outp_max_v outn_min_v outn_max_v",
+        *measures,
+        ".endc",
+        ".end", ""])
+    case_folder = folder / f"case{number}"
+    case_folder.mkdir(exist_ok=True)
+    # The settled state hangs the open string and outputs on subthreshold currents, so
+    # ngspice may reach its operating point only by source stepping or, at the corners
+    # whose supply is 3.3 V or less, by its transient operating point. Each is reported.
+    allow = "stepping failed"
+    text, log = bench.run(case_folder, deck, trouble="no such vector", allow=allow)
+    lowered = text.lower()
+    if "stepping failed" in lowered:
+        if "source stepping completed" in lowered:
+            say("  operating point reached by source stepping")
+        elif "transient op finished successfully" in lowered:
+            say("  operating point reached by the transient operating point of ngspice")
+        else:
+            fail(f"the operating point did not converge, see {log}")
+    found = figures(text)
+    missing = [f"{kind}_{index}" for index in range(len(devices)) for kind in ("vgs", "vgd")
+               if f"{kind}_{index}" not in found]
+    if missing:
+        fail(f"ngspice printed no {', '.join(missing[:5])}{' and more' if len(missing) > 5 else ''}, see {log}")
+    stress = []
+    for index, (name, model, drain, gate, source, bulk) in enumerate(devices):
+        label = f"{name} (drain {drain}, gate {gate}, source {source})"
+        stress.append((found[f"vgs_{index}"], "vgs", label))
+        stress.append((found[f"vgd_{index}"], "vgd", label))
+    swing = {name: found[name] for name in ("outp_min_v", "outp_max_v", "outn_min_v", "outn_max_v")}
+    return stress, swing
+
+
 def main():
     header = setting("SIGNOFF_HEADER")
     netlist = setting("SIGNOFF_NETLIST")
@@ -84,82 +234,34 @@ def main():
     nets = sorted(({net for device in devices for net in device[2:5]} | {"outp", "outn"}) - {"0"})
     say(f"{len(devices)} MOS devices on {len(nets)} nets")
 
-    # per device, largest |Vgs| and |Vgd| over the run
-    measures = []
-    for number, (name, model, drain, gate, source, bulk) in enumerate(devices):
-        measures.append(f"let vgs_{number} = vecmax(abs({voltage(gate)} - {voltage(source)}))")
-        measures.append(f"let vgd_{number} = vecmax(abs({voltage(gate)} - {voltage(drain)}))")
-        measures.append(f"print vgs_{number} vgd_{number}")
-    saves = [f"save {' '.join(voltage(net) for net in nets[start:start + 20])}" for start in range(0, len(nets), 20)]
-
-    # write the deck
-    deck = "\n".join([
-        "mallard-drive gate stress bench",
-        f".include {header}",
-        f".include {netlist}",
-        *top, "",
-        f".include {ROOT}/bench/supply.inc",
-        """
-* 400 mV peak-to-peak differential at 10 kHz, 1 kOhm source each side
-vsp sp 0 sin({vdd/2} 0.1 10k)
-vsn sn 0 sin({vdd/2} -0.1 10k)
-rsp sp inp 1k
-rsn sn inn 1k
-
-* The outputs are left open with only their pads, as with an open electrode, so each
-* one clips at both rails every period.
-xdut vdd 0 inp inn outp outn iref trim2 trim1 trim0 mallard_drive
-
-.control
-set num_threads=1""",
-        *saves,
-        """
-* three periods
-* A 50 ns step limit stopped the run at ss_cold where the outputs swing rail to rail, so
-* the step is held to 20 ns.
-tran 20n 300u 0 20n
-
-* output swing
-meas tran outp_min_v min v(outp)
-meas tran outp_max_v max v(outp)
-meas tran outn_min_v min v(outn)
-meas tran outn_max_v max v(outn)
-""",
-        *measures,
-        ".endc",
-        ".end", ""])
-
-    # run ngspice
-    text, log = bench.run(folder, deck, trouble="no such vector")
-
-    # read the figures
-    found = figures(text)
-    missing = [f"{kind}_{number}" for number in range(len(devices)) for kind in ("vgs", "vgd")
-               if f"{kind}_{number}" not in found]
-    swing = ["outp_min_v", "outp_max_v", "outn_min_v", "outn_max_v"]
-    missing += [name for name in swing if name not in found]
-    if missing:
-        fail(f"ngspice printed no {', '.join(missing[:5])}{' and more' if len(missing) > 5 else ''}, see {log}")
-
-    # rank the devices
-    stress = []
-    for number, (name, model, drain, gate, source, bulk) in enumerate(devices):
-        label = f"{name} (drain {drain}, gate {gate}, source {source})"
-        stress.append((found[f"vgs_{number}"], "vgs", label))
-        stress.append((found[f"vgd_{number}"], "vgd", label))
-    vgs = max(entry for entry in stress if entry[1] == "vgs")
-    vgd = max(entry for entry in stress if entry[1] == "vgd")
-    worst = max(vgs, vgd)
-    for value, kind, name in sorted(stress, reverse=True)[:8]:
-        say(f"{name} {kind} {value:.3f} V")
+    # run every case and keep the worst of each kind
+    worst = {}
+    swings = {}
+    cases = [clip_case()] + settled_cases() + edge_cases()
+    for number, (title, body, kind) in enumerate(cases):
+        say(f"case {number + 1} of {len(cases)}: {title}")
+        stress, swing = run_case(folder, number, title, body, header, netlist, top, devices, nets)
+        top_entry = max(stress)
+        say(f"  worst {top_entry[2]} {top_entry[1]} {top_entry[0]:.3f} V")
+        if kind == "clip":
+            swings = swing
+        for entry in stress:
+            value, measure, label = entry
+            for key in (kind, "all", f"all_{measure}"):
+                if key not in worst or value > worst[key][0]:
+                    worst[key] = (value, measure, label, title)
 
     # print the figures
-    for name in swing:
-        print(f"{name} = {found[name]:.4g}")
-    print(f"vgs_max_v = {worst[0]:.4g}")
-    print(f"vgd_max_v = {vgd[0]:.4g}")
-    print(f"vgs_only_max_v = {vgs[0]:.4g}")
-    print(f"overstress: worst device {worst[2]}, {worst[1]} {worst[0]:.3f} V")
+    for name, value in swings.items():
+        print(f"{name} = {value:.4g}")
+    for kind in ("clip", "settled", "edges"):
+        value, measure, label, title = worst[kind]
+        print(f"vgs_{kind}_v = {value:.4g}")
+        print(f"overstress: {kind} worst {label}, {measure} {value:.3f} V, {title}")
+    print(f"vgs_max_v = {worst['all'][0]:.4g}")
+    print(f"vgd_max_v = {worst['all_vgd'][0]:.4g}")
+    print(f"vgs_only_max_v = {worst['all_vgs'][0]:.4g}")
+    print(f"overstress: worst device {worst['all'][2]}, {worst['all'][1]} {worst['all'][0]:.3f} V, {worst['all'][3]}")
 
 
 main()

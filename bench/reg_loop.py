@@ -112,7 +112,7 @@ vsn sn 0 {{vdd/2}}
 rsp sp inp 1k
 rsn sn inn 1k
 
-xdut vdd 0 inp inn outp outn iref trim2 trim1 trim0 mallard_drive
+xdut vdd 0 inp inn outp outn iref trim2 trim1 trim0 en mallard_drive
 
 * differential load, also the DC path of the differential mode
 rload outp outn {rload}

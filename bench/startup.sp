@@ -6,9 +6,12 @@ mallard-drive start-up bench
 .param iref_start={iref_at > 0 ? 0 : 20u}
 .csparam ramp={ramp} iref_at={iref_at}
 
-* supply ramp, then the reference
+* supply ramp, then the reference from a kit PMOS copy on the ramping supply
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
-iref vdd iref pwl(0 {iref_start} {iref_at + 1n} {iref_start} {iref_at + 1u} 20u)
+irefd refd 0 pwl(0 {iref_start} {iref_at + 1n} {iref_start} {iref_at + 1u} 20u)
+vrefs refs vdd 0
+.include bench/reference.inc
+ren en vdd 10k
 rtrim2 trim2 vdd 10k
 rtrim1 trim1 0 10k
 rtrim0 trim0 0 10k
@@ -21,7 +24,7 @@ vsn sn 0 pwl(0 0 {ramp} {vdd/2})
 rsp sp inp 1k
 rsn sn inn 1k
 
-xdut vdd 0 inp inn outp outn iref trim2 trim1 trim0 mallard_drive
+xdut vdd 0 inp inn outp outn iref trim2 trim1 trim0 en mallard_drive
 
 * tissue load
 rload outp outn 1k

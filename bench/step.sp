@@ -8,7 +8,7 @@ vsn sn 0 pulse({vdd/2+0.05} {vdd/2-0.05} 2u 10n 10n 2u 10u)
 rsp sp inp 1k
 rsn sn inn 1k
 
-xdut vdd 0 inp inn outp outn iref trim2 trim1 trim0 mallard_drive
+xdut vdd 0 inp inn outp outn iref trim2 trim1 trim0 en mallard_drive
 
 * tissue load
 rload outp load 1k

@@ -8,3 +8,6 @@ rtrim0 trim0 0 10k
 * pads and ESD
 cpadp outp 0 1p
 cpadn outn 0 1p
+
+* driver enabled
+ren en vdd 10k

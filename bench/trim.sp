@@ -4,6 +4,7 @@ mallard-drive trim step bench
 * supply and reference
 vdd vdd 0 {vdd}
 iref vdd iref 20u
+ren en vdd 10k
 
 * trim code counts from 0 to 7, 5 us on each code, 10 ns edges
 .param dwell=5u
@@ -20,7 +21,7 @@ vsn sn 0 {vdd/2}
 rsp sp inp 1k
 rsn sn inn 1k
 
-xdut vdd 0 inp inn outp outn iref trim2 trim1 trim0 mallard_drive
+xdut vdd 0 inp inn outp outn iref trim2 trim1 trim0 en mallard_drive
 
 * pads and tissue load
 cpadp outp 0 1p

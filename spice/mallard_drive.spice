@@ -6,10 +6,10 @@
 .include md_mirror_n.spice
 .include md_cmfb.spice
 
-.subckt mallard_drive vdd vss inp inn outp outn iref trim2 trim1 trim0
+.subckt mallard_drive vdd vss inp inn outp outn iref trim2 trim1 trim0 en
 
 * bias
-xbias vdd vss iref vbn vbp md_bias
+xbias vdd vss iref en vbn vbp md_bias
 
 * input pair, branch A on inp, branch B on inn
 xinput vss inp inn da db vbn md_input

@@ -3,8 +3,8 @@
 .subckt md_cmfb vdd vss outp outn trim2 trim1 trim0 vcmc vbn vbp
 
 * outp pair, wide inputs keep Vgs low for tail headroom at 1.0 V
-xm1 sense outp sp vss sg13_hv_nmos w=24u l=0.45u ng=4
-xm2 ref vref rp vss sg13_hv_nmos w=24u l=0.45u ng=4
+xm1 sensed outp sp vss sg13_hv_nmos w=24u l=0.45u ng=4
+xm2 refd vref rp vss sg13_hv_nmos w=24u l=0.45u ng=4
 * 11.4 kOhm degeneration for +-0.6 V range
 xr1 sp rp vss rppd w=1u l=44u
 * split tails, 50 uA each on vbn
@@ -12,11 +12,18 @@ xm3 sp vbn vss vss sg13_hv_nmos w=40u l=2u ng=5
 xm4 rp vbn vss vss sg13_hv_nmos w=40u l=2u ng=5
 
 * outn pair
-xm5 sense outn sn vss sg13_hv_nmos w=24u l=0.45u ng=4
-xm6 ref vref rn vss sg13_hv_nmos w=24u l=0.45u ng=4
+xm5 sensed outn sn vss sg13_hv_nmos w=24u l=0.45u ng=4
+xm6 refd vref rn vss sg13_hv_nmos w=24u l=0.45u ng=4
 xr2 sn rn vss rppd w=1u l=44u
 xm7 sn vbn vss vss sg13_hv_nmos w=40u l=2u ng=5
 xm8 rn vbn vss vss sg13_hv_nmos w=40u l=2u ng=5
+
+* Series devices on the pair drains, gates at vdd. When en falls while an open
+* output is clipped at vss, the stopped sense diode lets sense rise to vdd over
+* the sense device whose gate sits on that output, so its drain stops a threshold
+* below vdd. The reference side has its twin, so the pairs keep equal drain levels.
+xmsc sense vdd sensed vss sg13_hv_nmos w=48u l=0.45u ng=8
+xmrc ref vdd refd vss sg13_hv_nmos w=48u l=0.45u ng=8
 
 * reference load, four 25 uA units, short L for a high pole
 xm10 ref ref vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
@@ -33,15 +40,19 @@ xm16 sense ref vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
 * sense diode, one unit
 xm17 sense sense vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
 
+
 * copy into vcmc, two units for 50 uA
-xm18 vcmc sense vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
-xm19 vcmc sense vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
+xm18 vcmc1 sense vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
+xm19 vcmc1 sense vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
+* Gate at vss, so that the stopped copy's drain stops a threshold above vss
+* while vcmc falls to vss in power-down. Wide, to keep its pole far above the loop.
+xm18c vcmc vss vcmc1 vdd sg13_hv_pmos w=16u l=0.5u ng=2
 
 * vcmc diode, same size as one injection device
 xm20 vcmc vcmc vss vss sg13_hv_nmos w=16u l=1u ng=2
 
 * reference string, 160 units of 3.55 kOhm and 10 um2 each
-xr100 vss s1 vss rhigh w=2u l=5u
+xr100 foot s1 vss rhigh w=2u l=5u
 xr101 s1 s2 vss rhigh w=2u l=5u
 xr102 s2 s3 vss rhigh w=2u l=5u
 xr103 s3 s4 vss rhigh w=2u l=5u
@@ -200,7 +211,46 @@ xr255 s155 s156 vss rhigh w=2u l=5u
 xr256 s156 s157 vss rhigh w=2u l=5u
 xr257 s157 s158 vss rhigh w=2u l=5u
 xr258 s158 s159 vss rhigh w=2u l=5u
-xr259 s159 vdd vss rhigh w=2u l=5u
+xr259 s159 head vss rhigh w=2u l=5u
+
+* String switches on the bias lines, so the string opens when they go. Each drops
+* under 2 mV at 7 uA.
+xmhead head vbp vdd vdd sg13_hv_pmos w=40u l=0.5u ng=4
+xmfoot foot vbn vss vss sg13_hv_nmos w=16u l=0.5u ng=2
+
+* String keeper, eight stacked PMOS diodes in their own wells with the middle on
+* tap4. It holds the open string near VDD/2, so that no trim switch faces a rail.
+* The diodes are wide because the head switch, on vbp, stops after the foot when
+* en falls, and the stack must take that current within 1.5 V of mid-supply.
+xmk0 k1 k1 vdd vdd sg13_hv_pmos w=4u l=1u ng=1
+xmk1 k2 k2 k1 k1 sg13_hv_pmos w=4u l=1u ng=1
+xmk2 k3 k3 k2 k2 sg13_hv_pmos w=4u l=1u ng=1
+xmk3 tap4 tap4 k3 k3 sg13_hv_pmos w=4u l=1u ng=1
+xmk4 k5 k5 tap4 tap4 sg13_hv_pmos w=4u l=1u ng=1
+xmk5 k6 k6 k5 k5 sg13_hv_pmos w=4u l=1u ng=1
+xmk6 k7 k7 k6 k6 sg13_hv_pmos w=4u l=1u ng=1
+xmk7 vss vss k7 k7 sg13_hv_pmos w=4u l=1u ng=1
+
+* Output keepers, a stack of long PMOS diodes on each output, so that a floating
+* output stays near VDD/2 in power-down while an output held at 0.9 V or
+* VDD - 0.9 V draws a few nA. The lower half is four times longer because the
+* stopped NMOS mirrors already leak towards vss.
+xmp0 p1 p1 vdd vdd sg13_hv_pmos w=0.5u l=40u ng=1
+xmp1 p2 p2 p1 p1 sg13_hv_pmos w=0.5u l=40u ng=1
+xmp2 p3 p3 p2 p2 sg13_hv_pmos w=0.5u l=40u ng=1
+xmp3 outp outp p3 p3 sg13_hv_pmos w=0.5u l=40u ng=1
+xmp4 p5 p5 outp outp sg13_hv_pmos w=0.5u l=160u ng=1
+xmp5 p6 p6 p5 p5 sg13_hv_pmos w=0.5u l=160u ng=1
+xmp6 p7 p7 p6 p6 sg13_hv_pmos w=0.5u l=160u ng=1
+xmp7 vss vss p7 p7 sg13_hv_pmos w=0.5u l=160u ng=1
+xmn0 n1 n1 vdd vdd sg13_hv_pmos w=0.5u l=40u ng=1
+xmn1 n2 n2 n1 n1 sg13_hv_pmos w=0.5u l=40u ng=1
+xmn2 n3 n3 n2 n2 sg13_hv_pmos w=0.5u l=40u ng=1
+xmn3 outn outn n3 n3 sg13_hv_pmos w=0.5u l=40u ng=1
+xmn4 n5 n5 outn outn sg13_hv_pmos w=0.5u l=160u ng=1
+xmn5 n6 n6 n5 n5 sg13_hv_pmos w=0.5u l=160u ng=1
+xmn6 n7 n7 n6 n6 sg13_hv_pmos w=0.5u l=160u ng=1
+xmn7 vss vss n7 n7 sg13_hv_pmos w=0.5u l=160u ng=1
 
 * trim0 level, NMOS passes the odd tap, PMOS the even tap
 * L of 0.6 um and 0.5 um because the gates swing rail to rail

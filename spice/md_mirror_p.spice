@@ -18,13 +18,19 @@ xm5 out g5 x vdd sg13_hv_pmos w=400u l=0.4u ng=50
 * 9 units, ratio 0.9
 xm4c xc in vdd vdd sg13_hv_pmos w=57.6u l=2.2u ng=9
 * 9 units at xm2bb density on the still vc2, so xc sits at the level of x and a
-xm5c copy vc2 xc vdd sg13_hv_pmos w=180u l=0.4u ng=18
+xm5c xcc vc2 xc vdd sg13_hv_pmos w=180u l=0.4u ng=18
+* Gate at vss, so that the copy cascode's drain stops a threshold above vss when
+* the NMOS mirror input falls to vss in power-down. 90 uA with under 0.1 V drop.
+xm5cc copy vss xcc vdd sg13_hv_pmos w=64u l=0.5u ng=8
 
 * regulation amplifier
 * weak inversion at 10 uA
 xm6 g5 x vdd vdd sg13_hv_pmos w=72u l=0.6u ng=8
 * 10 uA load
-xm6l g5 vbn vss vss sg13_hv_nmos w=8u l=2u ng=2
+xm6l g6 vbn vss vss sg13_hv_nmos w=8u l=2u ng=2
+* Gate at vdd, so that the stopped load's drain stops a threshold below vdd
+* instead of facing vbn at vss in power-down.
+xm6lc g5 vdd g6 vss sg13_hv_nmos w=4u l=0.6u ng=1
 
 * balancing stack
 * same size and current as xm6
@@ -32,12 +38,27 @@ xm6bb b b vdd vdd sg13_hv_pmos w=72u l=0.6u ng=8
 * xm2 density at 10 uA
 xm2bb vc2 vc2 b vdd sg13_hv_pmos w=20u l=0.4u ng=2
 * 10 uA feed
-xm2bbl vc2 vbn vss vss sg13_hv_nmos w=8u l=2u ng=2
+xm2bbl vc2l vbn vss vss sg13_hv_nmos w=8u l=2u ng=2
+* series device with its gate at vdd, as for the load
+xm2blc vc2 vdd vc2l vss sg13_hv_nmos w=4u l=0.6u ng=1
 
 * cascode gate clamp
 * The two diodes hold g5 within about 2 Vth of x when the output clips, so
 * vsg(xm5) stays below 3.3 V. They leak below 0.1 nA in normal operation.
 xmc1 c c x vdd sg13_hv_pmos w=8u l=1u ng=1
 xmc2 g5 g5 c vdd sg13_hv_pmos w=8u l=1u ng=1
+
+* power-down clamp of g5
+* When en falls with the output clipped low, g5 rises towards vdd while the
+* stopping NMOS mirror still holds the output near vss. Four stacked NMOS diodes
+* from g5 to the output hold g5 within about 3 V of it, so vgd(xm5) stays under
+* 3.3 V, and they lift the output as they conduct. They go to the output rather
+* than to vss, because g5 rests near vdd in power-down and a clamp to vss would
+* draw 0.5 uA there. In normal operation g5 sits at most 1.8 V above the output,
+* where they pass under 1 nA.
+xmd1 g5 g5 d1 vss sg13_hv_nmos w=2u l=1u ng=1
+xmd2 d1 d1 d2 vss sg13_hv_nmos w=2u l=1u ng=1
+xmd3 d2 d2 d3 vss sg13_hv_nmos w=2u l=1u ng=1
+xmd4 d3 d3 out vss sg13_hv_nmos w=2u l=1u ng=1
 
 .ends md_mirror_p
