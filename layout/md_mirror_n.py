@@ -11,13 +11,15 @@ M6L_W, M6L_L, M6L_NG = 11.5, 2.0, 2
 M6BB_W, M6BB_L, M6BB_NG = 8.0, 0.6, 6
 M2BB_W, M2BB_L, M2BB_NG = 4.0, 0.45, 2
 M2BBL_W, M2BBL_L, M2BBL_NG = 11.5, 2.0, 2
+SERIES_W, SERIES_L = 8.0, 0.5
 CLAMP_W, CLAMP_L = 2.0, 1.0
+DIODE_W, DIODE_L, DIODES = 2.0, 1.0, 4
 
 # mirror rows: A input unit (xm3), B output unit (xm4), D dummy
 ARRAY = ["DBBABBBBBBABBD", "DBBBBABBABBBBD"]
 
 GRID = 0.005
-GATPOLY, CONT, NWELL, TGO = (5, 0), (6, 0), (31, 0), (44, 0)
+GATPOLY, CONT, PSD, NWELL, TGO = (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
 METALS = [(8, 0), (10, 0), (30, 0)]
 VIAS = [(19, 0), (29, 0)]
 LABELS = [(8, 25), (10, 25), (30, 25)]
@@ -129,6 +131,10 @@ class Device:
         return gate_bar(net, self.x + 0.34, self.right - 0.34, self.top + 0.18, self.top + 0.7,
                         self.x + 0.07, self.right - 0.07)
 
+    def gate_below(self, net):
+        return gate_bar(net, self.x + 0.34, self.right - 0.34, self.y - 0.7, self.y - 0.18,
+                        self.x + 0.07, self.right - 0.07)
+
     def diode(self, net):
         for x in self.stripes(1):
             extend(net, x, self.top, self.top + 0.63)
@@ -199,10 +205,12 @@ label("vss", 0, ties[0])
 row3 = ties[1].top + 0.73
 xm6bb = Device("nmosHV", M6BB_W, M6BB_L, M6BB_NG, 1.0, row3)
 xm2bb = Device("nmosHV", M2BB_W, M2BB_L, M2BB_NG, xm6bb.right + 1.3, row3)
-xm2bbl = Device("pmosHV", M2BBL_W, M2BBL_L, M2BBL_NG, xm2bb.right + 2.5, row3 + 1.0)
+xm2blc = Device("pmosHV", SERIES_W, SERIES_L, 1, xm2bb.right + 2.5, row3 + 1.0)
+xm2bbl = Device("pmosHV", M2BBL_W, M2BBL_L, M2BBL_NG, xm2blc.right + 0.7, row3 + 1.0)
 ntap_x = xm2bbl.right + 1.4
 xm6l = Device("pmosHV", M6L_W, M6L_L, M6L_NG, ntap_x + 2.4, row3 + 1.0)
-xm6 = Device("nmosHV", M6_W, M6_L, M6_NG, xm6l.right + 3.0, row3)
+xm6lc = Device("pmosHV", SERIES_W, SERIES_L, 1, xm6l.right + 0.7, row3 + 1.0)
+xm6 = Device("nmosHV", M6_W, M6_L, M6_NG, xm6lc.right + 3.0, row3)
 xmc2 = Device("nmosHV", CLAMP_W, CLAMP_L, 1, xm6.right + 1.8, row3)
 xmc1 = Device("nmosHV", CLAMP_W, CLAMP_L, 1, xmc2.right + 0.82, row3)
 
@@ -222,11 +230,18 @@ xm6l.gate("vbp")
 vbp = wire("vbp", 0, xm2bbl.x + 0.07, xm2bbl.top + 0.25, xm6l.right - 0.07, xm2bbl.top + 0.63)
 label("vbp", 0, vbp)
 
+# ground the series gates from below
+for device in (xm2blc, xm6lc):
+    bar = device.gate_below("vss")
+    wire("vss", 0, bar.left, ties[1].top - 0.3, bar.right, bar.top)
+
 # strap the upper row
 low, high = xmc1.top + 0.7, xm2bb.top - 0.2
 band("b", xm6bb.stripes(1) + xm2bb.stripes(0), row3 + 0.4, xmc1.top - 0.2)
-vc2_band = band("vc2", xm2bb.stripes(1) + xm2bbl.stripes(1), low, high)
-g5_band = band("g5", xm6l.stripes(1) + xm6.stripes(1) + xmc1.stripes(1), low, high)
+vc2_band = band("vc2", xm2bb.stripes(1) + [xm2blc.stripe(0)], low, high)
+band("vc2l", [xm2blc.stripe(1)] + xm2bbl.stripes(1), low, high)
+band("g6", xm6l.stripes(1) + [xm6lc.stripe(0)], low, high)
+g5_band = band("g5", [xm6lc.stripe(1)] + xm6.stripes(1) + xmc1.stripes(1), low, high)
 wire("g5", 0, xmc1.stripe(1) - 0.145, xmc1.top, xmc1.stripe(1) + 0.145, high)
 vdd_band = band("vdd", xm2bbl.stripes(0) + xm6l.stripes(0), high + 0.6, high + 3.6)
 label("vdd", 1, vdd_band)
@@ -234,12 +249,35 @@ middle = row3 + CLAMP_W / 2
 wire("c", 0, xmc2.stripe(1) - 0.08, middle - 0.2, xmc1.stripe(0) + 0.08, middle + 0.2)
 clamp_x = band("x", [xmc2.stripe(0)], row3 + 0.4, xmc1.top - 0.4)
 
-# tie the well
+# place the power-down clamp of g5 above the gate clamp
+# Each diode takes its gate from its left stripe, so the stack runs from g5 on
+# the left, fed by the drain riser of xmc1, to its own well tie on the right.
+stack_y = high + 0.6
+stack = []
+for index in range(DIODES):
+    x = stack[-1].right + 0.6 if stack else xmc1.x
+    stack.append(Device("pmosHV", DIODE_W, DIODE_L, 1, x, stack_y))
+stack_nets = ["g5"] + [f"d{index}" for index in range(DIODES - 1, 0, -1)] + ["vdd"]
+for diode, net in zip(stack, stack_nets):
+    diode.gate_below(net)
+    extend(net, diode.stripe(0), stack_y - 0.63, stack_y + 0.3)
+for left, right, net in zip(stack, stack[1:], stack_nets[1:]):
+    wire(net, 0, left.stripe(1) - 0.08, stack_y + DIODE_W / 2 - 0.2, right.stripe(0) + 0.08, stack_y + DIODE_W / 2 + 0.2)
+wire("g5", 0, xmc1.stripe(1) - 0.145, high - 0.2, xmc1.stripe(1) + 0.145, stack_y - 0.5)
+
+# tie the wells
 # An ntap1 narrower or wider than 1 um fails NBL.a on its own buried layer.
 ntap_y = vdd_band.center().y - 1.0
 place("ntap1", {"w": "1u", "l": "2u"}, ntap_x, ntap_y)
 wire("vdd", 0, ntap_x + 0.08, ntap_y + 0.02, ntap_x + 0.92, ntap_y + 1.98)
-shape(NWELL, xm2bbl.x - 0.62, xm2bbl.y - 0.62, xm6l.right + 0.62, xm6l.top + 0.8)
+shape(NWELL, xm2blc.x - 0.62, xm2bbl.y - 0.62, xm6lc.right + 0.62, xm6l.top + 0.8)
+
+stack_tap = stack[-1].right + 0.8
+place("ntap1", {"w": "1u", "l": "2u"}, stack_tap, stack_y)
+wire("vdd", 0, stack[-1].stripe(1) - 0.08, stack_y + 0.02, stack_tap + 0.92, stack_y + 1.98)
+wire("vdd", 1, vdd_band.right - 1.0, stack_y + 0.5, stack_tap + 0.92, stack_y + 1.5)
+shape(NWELL, stack[0].x - 0.62, stack_y - 0.62, stack_tap + 1.62, stack[0].top + 0.62)
+shape(PSD, stack[0].x - 0.18, stack_y - 0.4, stack[-1].right + 0.18, stack[0].top + 0.4)
 
 # run the trunks between the rows
 unit_middle = rows[0][0].x + rows[0][0].width / 2
@@ -258,7 +296,7 @@ vc2_x = snap(vc2_band.center().x)
 trunk("vc2", vc2_x, xm2.top, vc2_band.top)
 pad("vc2", vc2_x, xm2.top + 0.44)
 
-g5_x = snap((xm6l.right + xm6.x) / 2)
+g5_x = snap((xm6lc.right + xm6.x) / 2)
 trunk("g5", g5_x, xm5.top, g5_band.top)
 pad("g5", g5_x, xm5.top + 0.44)
 

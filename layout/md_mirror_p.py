@@ -10,10 +10,13 @@ ARRAY = ["DBBABBBCBBBABBBCBBBABBCBD",
 M2_W, M2_L, M2_NG = 10.0, 0.4, 20
 M5_W, M5_L, M5_NG = 8.0, 0.4, 50
 M5C_W, M5C_L, M5C_NG = 10.0, 0.4, 18
+M5CC_W, M5CC_L, M5CC_NG = 8.0, 0.5, 8
 M6_W, M6_L, M6_NG = 9.0, 0.6, 8
 M6L_W, M6L_L, M6L_NG = 4.0, 2.0, 2
 M2BB_W, M2BB_L, M2BB_NG = 10.0, 0.4, 2
+SERIES_W, SERIES_L = 4.0, 0.6
 CLAMP_W, CLAMP_L = 8.0, 1.0
+DIODE_W, DIODE_L, DIODES = 2.0, 1.0, 4
 
 GRID = 0.005
 GATPOLY, CONT, PSD, NWELL, TGO = (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
@@ -133,6 +136,10 @@ class Device:
         return gate_bar(net, self.x + 0.34, self.right - 0.34, self.top + 0.18, self.top + 0.7,
                         self.x + 0.07, self.right - 0.07)
 
+    def gate_below(self, net):
+        return gate_bar(net, self.x + 0.34, self.right - 0.34, self.y - 0.7, self.y - 0.18,
+                        self.x + 0.07, self.right - 0.07)
+
     def diode(self, net):
         for x in self.stripes(1):
             extend(net, x, self.top, self.top + 0.63)
@@ -198,9 +205,10 @@ xm5 = [Device("pmosHV", M5_W, M5_L, M5_NG // 2, 0, base),
        Device("pmosHV", M5_W, M5_L, M5_NG - M5_NG // 2, 0, base + M5_W + 1.3)]
 xm2 = Device("pmosHV", M2_W, M2_L, M2_NG, xm5[0].right + 1.5, base)
 xm5c = Device("pmosHV", M5C_W, M5C_L, M5C_NG, xm2.right + 1.5, base)
+xm5cc = Device("pmosHV", M5CC_W, M5CC_L, M5CC_NG, xm5c.x, xm5c.top + 1.1)
 xm5[0].implant(xm5[1])
 xm2.implant()
-xm5c.implant()
+xm5c.implant(xm5cc)
 
 for half in xm5:
     (s0, s1), (d0, d1) = bands(half.y, half.top, 2)
@@ -216,8 +224,14 @@ xm2_gate = xm2.gate("vc2")
 
 (s0, s1), (d0, d1) = bands(base, base + 8.0, 2)
 band("xc", xm5c.stripes(0), s0, s1)
-label("copy", 1, band("copy", xm5c.stripes(1), d0, d1))
+band("xcc", xm5c.stripes(1), d0, d1)
 xm5c_gate = xm5c.gate("vc2")
+
+# The g5 line crosses the top of this device, so the bands stop short of it.
+(s0, s1), (d0, d1) = bands(xm5cc.y, xm5cc.top - 1.6, 2)
+band("xcc", xm5cc.stripes(0), s0, s1)
+label("copy", 1, band("copy", xm5cc.stripes(1), d0, d1))
+xm5cc_gate = xm5cc.gate("vss")
 
 # tie the well beside the cascodes
 side_tie = ntap(xm5c.right + 1.0, base, xm5[1].top - base)
@@ -247,28 +261,65 @@ band("x", [xmc1.stripe(0)], base + 4.4, base + 5.8)
 # place the nmos loads outside the well, with a substrate tie
 well_right = max(xm2bb.right, array_right) + 0.62
 xm6l = Device("nmosHV", M6L_W, M6L_L, M6L_NG, well_right + 1.7, base + 2.0)
+xm6lc = Device("nmosHV", SERIES_W, SERIES_L, 1, xm6l.right + 0.6, xm6l.y)
 xm2bbl = Device("nmosHV", M6L_W, M6L_L, M6L_NG, well_right + 1.7, base + 8.0)
-tie_x = xm6l.right + 1.2
+xm2blc = Device("nmosHV", SERIES_W, SERIES_L, 1, xm2bbl.right + 0.6, xm2bbl.y)
+tie_x = xm6lc.right + 1.2
+g5_right = xm6lc.right + 0.7
+
+# run the gate lines across the top, with vss between them for the xm5cc gate
+g5_y = xm5[1].top + 1.2
+vc2_y = xm5[1].top + 3.1
+vss_y = xm5cc_gate.center().y
+wire("g5", 1, xm5[0].right - 1.1, g5_y - 0.3, g5_right + 0.3, g5_y + 0.3)
+wire("vc2", 1, xm2.right - 1.0, vc2_y - 0.3, xm2blc.stripe(1) + 0.3, vc2_y + 0.3)
+wire("vss", 1, xm5cc.x + 0.07, vss_y - 0.25, tie_x + 0.77, vss_y + 0.25)
+
 place("ptap1", {"w": "1u", "l": "12u"}, tie_x, base + 1.5)
-substrate = wire("vss", 0, tie_x + 0.23, base + 1.53, tie_x + 0.77, base + 13.47)
+substrate = wire("vss", 0, tie_x + 0.23, base + 1.53, tie_x + 0.77, vss_y + 0.25)
 label("vss", 0, substrate)
 
-for device, drain in [(xm6l, "g5"), (xm2bbl, "vc2")]:
+for device, series, node, drain, drain_right in [(xm6l, xm6lc, "g6", "g5", g5_right + 0.3),
+                                                 (xm2bbl, xm2blc, "vc2l", "vc2", None)]:
     (s0, s1), (d0, d1) = bands(device.y, device.top, 2)
     band("vss", device.stripes(0), s0, s1, x1=tie_x + 0.9)
-    band(drain, device.stripes(1), d0, d1, x0=device.x, x1=device.right)
+    band(node, device.stripes(1) + [series.stripe(0)], d0, d1, x0=device.x)
+    band(drain, [series.stripe(1)], d0, d1, x1=drain_right)
 xm6l.gate("vbn")
 label("vbn", 0, xm2bbl.gate("vbn"))
 
-# run the gate lines across the top
-g5_y = xm5[1].top + 1.2
-vc2_y = xm5[1].top + 3.1
-wire("g5", 1, xm5[0].right - 1.1, g5_y - 0.3, xm6l.stripe(1) + 0.1, g5_y + 0.3)
-wire("vc2", 1, xm2.right - 1.0, vc2_y - 0.3, xm2bbl.right, vc2_y + 0.3)
+# place the power-down clamp of g5 below the loads
+# Each diode takes its gate from its left stripe, so the stack runs from g5 on
+# the left to out on the right.
+stack_y = xm6l.y - DIODE_W - 3.4
+stack = []
+for index in range(DIODES):
+    x = stack[-1].right + 0.6 if stack else well_right + 1.7
+    stack.append(Device("nmosHV", DIODE_W, DIODE_L, 1, x, stack_y))
+stack_nets = ["g5"] + [f"d{index}" for index in range(1, DIODES)] + ["out"]
+for diode, net in zip(stack, stack_nets):
+    diode.gate_below(net)
+    extend(net, diode.stripe(0), stack_y - 0.63, stack_y + 0.3)
+for left, right, net in zip(stack, stack[1:], stack_nets[1:]):
+    wire(net, 0, left.stripe(1) - 0.08, stack_y + DIODE_W / 2 - 0.2, right.stripe(0) + 0.08, stack_y + DIODE_W / 2 + 0.2)
+stack_g5 = band("g5", [stack[0].stripe(0)], stack_y + 0.2, stack_y + 0.9, x1=g5_right + 0.3)
+
+# return the stack to the output under the cascodes
+out_x = xm5[0].right - 3.5
+wire("out", 0, stack[-1].stripe(1) - 0.145, stack_y + 0.2, stack[-1].stripe(1) + 0.145, base - 0.2)
+stack_out = wire("out", 1, out_x - 0.5, base - 0.65, stack[-1].stripe(1) + 0.3, base - 0.2)
+
+# feed vdd to the series gates from the tie above the array
+vdd_x = well_right + 0.45
+wire("vdd", 1, tie_above.right - 1.0, tie_above.bottom + 0.05, vdd_x + 0.3, tie_above.top - 0.05)
+series_gates = [series.gate_below("vdd") for series in (xm6lc, xm2blc)]
+for bar in series_gates:
+    wire("vdd", 1, vdd_x - 0.3, bar.bottom, bar.right, bar.top)
+trunk("vdd", vdd_x, tie_above.bottom + 0.05, series_gates[-1].top)
 
 # drop the trunks
 vdd_trunks = [1.0, 6.0, 11.0, xm2.x + 3.5, xm2.x + 11.0, xm5c.x + 3.6,
-              xm6bb.x - 2.3, xm6bb.x + 3.7, xm2bbl.x, xm2bbl.x + 4.5]
+              xm6bb.x - 2.3, xm6bb.x + 3.7]
 for x in vdd_trunks + [xm6.x + 3.0]:
     trunk("vdd", x, tie_below.bottom, tie_above.top if x in vdd_trunks else base + 3.1, width=1.0)
     for tie in (tie_below, tie_above):
@@ -284,20 +335,21 @@ for x in (xm2.x + 1.0, xm2.x + 8.5, xm2.x + 13.5):
     trunk("a", x, 0, base + 2.5, width=1.0)
 for x in (xm5c.x + 1.3, xm5c.x + 5.9):
     trunk("xc", x, 0, base + 2.0)
+    trunk("xcc", x, base + 4.0, xm5cc.y + 3.0)
 
 in_x = xm2.x + 6.0
 trunk("in", in_x, gates_in[0].bottom, base + 7.5)
 for gate in gates_in:
     pad("in", in_x, gate.center().y)
 
-trunk("out", xm5[0].right - 3.5, base + 5.0, xm5[1].y + 6.0, width=1.0)
+trunk("out", out_x, stack_out.bottom, xm5[1].y + 6.0, width=1.0)
 
 g5_x = xm5[0].right - 0.8
 trunk("g5", g5_x, xm5[0].top + 0.24, g5_y + 0.3)
 for half in xm5:
     pad("g5", g5_x, half.top + 0.44)
 trunk("g5", xm6.right - 1.2, g5_band.bottom, g5_y + 0.3)
-trunk("g5", xm6l.stripe(1) - 0.2, xm6l.y + 2.2, g5_y + 0.3)
+trunk("g5", g5_right, stack_g5.bottom, g5_y + 0.3)
 
 vc2_x = xm2.right - 0.7
 trunk("vc2", vc2_x, xm2_gate.bottom - 0.05, vc2_y + 0.3)
@@ -305,7 +357,7 @@ pad("vc2", vc2_x, xm2_gate.center().y)
 trunk("vc2", xm2bb.stripe(1), base + 2.4, vc2_y + 0.3)
 trunk("vc2", xm5c.right - 0.7, xm5c_gate.bottom - 0.05, vc2_y + 0.3)
 pad("vc2", xm5c.right - 0.7, xm5c_gate.center().y)
-trunk("vc2", xm2bbl.right - 0.9, xm2bbl.y + 2.2, vc2_y + 0.3)
+trunk("vc2", xm2blc.stripe(1), xm2bbl.y + 2.2, vc2_y + 0.3)
 
 vbn_x = xm6l.x + 1.0
 trunk("vbn", vbn_x, xm6l.top + 0.2, xm2bbl.top + 0.7)
@@ -322,7 +374,7 @@ for net, metals in nets.items():
 
 # cover the pmos with nwell and the whole cell with thick oxide
 shape(NWELL, -0.62, tie_below.bottom - 0.72, well_right, tie_above.top + 0.72)
-shape(NWELL, -0.62, tie_above.top, well_right, max(xm5[1].top, xm5c.top) + 0.62)
+shape(NWELL, -0.62, tie_above.top, well_right, max(xm5[1].top, xm5cc.top) + 0.62)
 outline = top.dbbox()
 shape(TGO, outline.left - 0.3, outline.bottom - 0.3, outline.right + 0.3, outline.top + 0.3)
 
