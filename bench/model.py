@@ -2,17 +2,19 @@
 
 import cmath
 import math
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from command_bench import ROOT, Bench
+from command_bench import ROOT, Bench, figures
 from model_runner import IcarusError, overrides, run_sine
 
 sys.path.insert(0, str(ROOT))
 from mallard.errors import MallardError  # noqa: E402
-from mallard.fit import compliance, delay, odd_cubic, output_range, output_shunt, transconductance  # noqa: E402
+from mallard.fit import (compliance, delay, odd_cubic, output_range, output_shunt, power_down_shunt,  # noqa: E402
+                         transconductance)
 from mallard.measures import thd  # noqa: E402
 from mallard.rawfile import read_raw  # noqa: E402
 
@@ -23,6 +25,8 @@ GM_AT = 1e3
 DELAY_AT = 1e6
 R_AT, C_AT = 1e3, 1e6
 INPUT_SPAN = 0.3
+RLOAD_MAX = 5e3
+WAKE_DECK = ROOT / "bench" / "wake.sp"
 PERIODS, SETTLE = 4, 2
 SAMPLES_PER_PERIOD = 1000
 
@@ -30,13 +34,15 @@ bench = Bench("model")
 say, fail, setting = bench.say, bench.fail, bench.setting
 
 
-def deck(title, header, netlist, body):
+def netlist_lines(header, netlist):
+    return [f".include {header}", f".include {netlist}", *bench.top_cell()]
+
+
+def deck(title, header, netlist, body, supply=True):
     return "\n".join([
         f"mallard-drive model bench, {title}",
-        f".include {header}",
-        f".include {netlist}",
-        *bench.top_cell(), "",
-        f".include {ROOT}/bench/supply.inc",
+        *netlist_lines(header, netlist), "",
+        *([f".include {ROOT}/bench/supply.inc"] if supply else []),
         body, ".end", ""])
 
 
@@ -48,7 +54,7 @@ vsn sn 0 dc {vdd/2} ac 0.5 180
 rsp sp inp 1k
 rsn sn inn 1k
 
-xdut vdd 0 inp inn outp outn iref trim2 trim1 trim0 mallard_drive
+xdut vdd 0 inp inn outp outn iref trim2 trim1 trim0 en mallard_drive
 
 * DC path for the differential mode, open above 1 Hz
 ldc outp outn 1G
@@ -92,7 +98,7 @@ bsn sn 0 v = {vdd} - v(sp)
 rsp sp inp 1k
 rsn sn inn 1k
 
-xdut vdd 0 inp inn outp outn iref trim2 trim1 trim0 mallard_drive
+xdut vdd 0 inp inn outp outn iref trim2 trim1 trim0 en mallard_drive
 
 * differential output voltage, zero for the transfer sweep
 vforce outp outn dc 0
@@ -134,6 +140,76 @@ write falling.raw v(outp) v(outn) i(vforce)
     return a1, a3, vcm, vout_min, vout_max
 
 
+def power_down_run(folder, header, netlist):
+    # fit over the differential swing of the nominal peak current into the largest load
+    span = IOUT_PEAK * RLOAD_MAX
+    body = f"""
+* supply, kit PMOS reference, trim code 4 and pads, driver powered down
+vdd vdd 0 {{vdd}}
+vrefs refs 0 {{vdd}}
+irefd refd 0 20u
+.include {ROOT}/bench/reference.inc
+rtrim2 trim2 vdd 10k
+rtrim1 trim1 0 10k
+rtrim0 trim0 0 10k
+ren en 0 10k
+cpadp outp 0 1p
+cpadn outn 0 1p
+
+* +100 mV differential input, which must not reach the outputs
+vsp sp 0 dc {{vdd/2 + 0.05}}
+vsn sn 0 dc {{vdd/2 - 0.05}}
+rsp sp inp 1k
+rsn sn inn 1k
+
+xdut vdd 0 inp inn outp outn iref trim2 trim1 trim0 en mallard_drive
+
+* outputs forced about mid-supply, v(dp) apart
+vforce dp 0 dc 0
+bforcep fp 0 v = {{vdd/2}} + v(dp)/2
+bforcen fn 0 v = {{vdd/2}} - v(dp)/2
+vsensep fp outp 0
+vsensen fn outn 0
+
+.control
+set num_threads=1
+save v(dp) i(vsensep) i(vsensen)
+dc vforce {-span - 0.05:.6g} {span + 0.05:.6g} 0.05
+write powerdown.raw v(dp) i(vsensep) i(vsensen)
+.endc"""
+    bench.run(folder, deck("power-down", header, netlist, body, supply=False))
+
+    # differential current into the outputs, and the output current with both at mid-supply
+    sweep = read_raw(folder / "powerdown.raw")
+    vdiff = sweep.vector("v(dp)").real
+    idiff = (sweep.vector("i(vsensep)").real - sweep.vector("i(vsensen)").real) / 2
+    rout_pd = power_down_shunt(vdiff, idiff, span)
+    leak = -float(np.interp(0.0, vdiff, idiff))
+    return rout_pd, leak
+
+
+def wake_run(folder, header, netlist):
+    if not WAKE_DECK.exists():
+        fail(f"{WAKE_DECK} is missing")
+    text = WAKE_DECK.read_text()
+
+    # this corner's netlist in place of the schematic include
+    include = re.compile(r"(?im)^\.include\s+['\"]?spice/mallard_drive\.spice['\"]?\s*$")
+    if len(include.findall(text)) != 1:
+        fail(f"{WAKE_DECK} must include spice/mallard_drive.spice once")
+    text = include.sub(lambda match: "\n".join(netlist_lines(header, netlist)), text)
+
+    # End the control section where wake_us is printed, to skip the deck's later runs.
+    printed = re.search(r"(?im)^\s*print\b.*\bwake_us\b.*$", text)
+    if printed is None:
+        fail(f"{WAKE_DECK} never prints wake_us")
+    log, _ = bench.run(folder, text[:printed.end()] + "\n.endc\n.end\n")
+    wake_us = figures(log).get("wake_us")
+    if wake_us is None or not math.isfinite(wake_us) or wake_us < 0:
+        fail(f"the wake deck gave no valid wake_us ({wake_us})")
+    return wake_us * 1e-6
+
+
 def transient(folder, header, netlist, vin_peak):
     body = f"""
 * {2e6 * IOUT_PEAK:.0f} uA peak-to-peak at {FREQ / 1e3:.0f} kHz, 1 kOhm source each side
@@ -142,7 +218,7 @@ vsn sn 0 sin({{vdd/2}} {-vin_peak / 2:.6g} {FREQ:.6g})
 rsp sp inp 1k
 rsn sn inn 1k
 
-xdut vdd 0 inp inn outp outn iref trim2 trim1 trim0 mallard_drive
+xdut vdd 0 inp inn outp outn iref trim2 trim1 trim0 en mallard_drive
 
 * tissue load
 rload outp load {RLOAD:g}
@@ -182,8 +258,13 @@ def main():
         vin_peak = IOUT_PEAK / gm
         say(f"Gm {gm * 1e3:.4f} mS, so {vin_peak * 1e3:.2f} mV peak for {2e6 * IOUT_PEAK:.0f} uA peak-to-peak")
         a1, a3, vcm, vout_min, vout_max = dc_runs(folder, header, netlist, vdd, vin_peak)
+        rout_pd, leak = power_down_run(folder, header, netlist)
+        say(f"powered down, {rout_pd / 1e9:.3g} GOhm from each output to the common mode")
+        wake = wake_run(folder, header, netlist)
+        say(f"awake {wake * 1e6:.3g} us after en rises")
         parameters = {"gm_s": gm, "g3_a_per_v3": a3, "delay_s": lag, "rout_ohm": rout, "cout_f": cout,
-                      "vcm_v": vcm, "vout_min_v": vout_min, "vout_max_v": vout_max}
+                      "vcm_v": vcm, "vout_min_v": vout_min, "vout_max_v": vout_max, "rout_pd_ohm": rout_pd,
+                      "wake_s": wake}
 
         # transistor transient, never used in the fit, then the model
         transistors = transient(folder, header, netlist, vin_peak)
@@ -209,6 +290,9 @@ def main():
         "vcm_v": vcm,
         "vout_min_v": vout_min,
         "vout_max_v": vout_max,
+        "rout_pd_mohm": rout_pd / 1e6,
+        "ileak_pd_pa": leak * 1e12,
+        "wake_us": wake * 1e6,
         "thd_transistors_dbc": transistors.thd_dbc,
         "thd_model_dbc": model.thd_dbc,
     }

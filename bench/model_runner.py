@@ -15,7 +15,8 @@ class IcarusError(Exception):
 
 
 def overrides(values):
-    return [f"+parameter+{RUNNER}.{name}={value:.9g}" for name, value in values.items()]
+    # A plus sign ends an Icarus command-file argument, so a positive exponent is written without it.
+    return [f"+parameter+{RUNNER}.{name}={value:.9g}".replace("e+", "e") for name, value in values.items()]
 
 
 def run_sine(folder, stimulus):

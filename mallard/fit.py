@@ -56,22 +56,36 @@ def output_shunt(freq, z_diff, low, high):
     return 1.0 / (2.0 * conductance), 2.0 * susceptance / (2.0 * math.pi * high)
 
 
-def odd_cubic(vin, iout, span, points=41):
-    """a1 and a3 of the odd part of iout(vin) over |vin| <= span, by least squares."""
-    vin, iout = _finite("input voltage", vin), _finite("output current", iout)
+def _odd_part(vin, iout, span, points):
+    # odd part on a symmetric grid, so offset and even order drop out
+    vin, iout = _finite("sweep voltage", vin), _finite("sweep current", iout)
     if vin.shape != iout.shape or vin.size < 4:
         raise MallardError("the DC sweep is shorter than four points or its vectors differ in length")
     if np.any(np.diff(vin) <= 0):
         raise MallardError("the DC sweep must rise")
     if span <= 0 or vin[0] > -span or vin[-1] < span:
         raise MallardError(f"the DC sweep from {vin[0]:g} to {vin[-1]:g} V does not cover +-{span:g} V")
-
-    # odd part on a symmetric grid, so offset and even order drop out
     grid = np.linspace(-span, span, points)
-    odd = (np.interp(grid, vin, iout) - np.interp(-grid, vin, iout)) / 2.0
+    return grid, (np.interp(grid, vin, iout) - np.interp(-grid, vin, iout)) / 2.0
+
+
+def odd_cubic(vin, iout, span, points=41):
+    """a1 and a3 of the odd part of iout(vin) over |vin| <= span, by least squares."""
+    grid, odd = _odd_part(vin, iout, span, points)
     basis = np.column_stack([grid, grid ** 3])
     (a1, a3), *_ = np.linalg.lstsq(basis, odd, rcond=None)
     return float(a1), float(a3)
+
+
+def power_down_shunt(vdiff, idiff, span, points=41):
+    """R from each output to the common mode, 2 R across the outputs, from the current that a
+    differential voltage drives into them: a line through the origin fitted to the odd part of
+    idiff(vdiff) over |vdiff| <= span by least squares."""
+    grid, odd = _odd_part(vdiff, idiff, span, points)
+    conductance = float(np.dot(grid, odd) / np.dot(grid, grid))
+    if not conductance > 0:
+        raise MallardError(f"the outputs do not draw current toward the common mode (G = {conductance:g} S)")
+    return 1.0 / (2.0 * conductance)
 
 
 def compliance(vdiff, iout, voutp, voutn, drop=0.01):

@@ -11,6 +11,8 @@ module mallard_drive_run #(
   parameter real vcm_v = 1.65,
   parameter real vout_min_v = 0.4,
   parameter real vout_max_v = 2.9,
+  parameter real rout_pd_ohm = 10.0e9,
+  parameter real wake_s = 0.25e-6,
   parameter real freq_hz = 100.0e3,
   parameter real amp_v = 0.2,
   parameter real rload_ohm = 1.0e3,
@@ -26,9 +28,11 @@ module mallard_drive_run #(
   integer out, sample;
   string path;
 
+  // driver enabled for the whole run
   mallard_drive #(.gm_s(gm_s), .g3_a_per_v3(g3_a_per_v3), .delay_s(delay_s), .rout_ohm(rout_ohm),
-                  .cout_f(cout_f), .vcm_v(vcm_v), .vout_min_v(vout_min_v), .vout_max_v(vout_max_v), .step_s(STEP_S))
-    dut (.vin_v(vin_v), .rload_ohm(rload_ohm), .voutp_v(voutp_v), .voutn_v(voutn_v), .iout_a(iout_a));
+                  .cout_f(cout_f), .vcm_v(vcm_v), .vout_min_v(vout_min_v), .vout_max_v(vout_max_v),
+                  .rout_pd_ohm(rout_pd_ohm), .wake_s(wake_s), .step_s(STEP_S))
+    dut (.vin_v(vin_v), .rload_ohm(rload_ohm), .voutp_v(voutp_v), .voutn_v(voutn_v), .iout_a(iout_a), .en(1'b1));
 
   // Update the input half a step ahead of the model, so it never samples on the same edge.
   initial begin
