@@ -46,18 +46,23 @@ class Bench:
         (folder / name).write_text(deck)
         self.say(f"running ngspice in {folder}")
         log = folder / f"{self.name}.log"
-        with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        notes = folder / f"{self.name}.stderr.log"
+
+        # Keep ngspice's notes apart from its printed figures, because the two streams
+        # interleave mid-line when they share a file.
+        with open(log, "w") as stream, open(notes, "w") as errors:
+            done = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=stream, stderr=errors)
         text = log.read_text(errors="replace")
+        both = text + "\n" + notes.read_text(errors="replace")
         if done.returncode != 0:
             self.fail(f"ngspice exited with {done.returncode}, see {log}")
         words = TROUBLE + (f"|{trouble}" if trouble else "")
-        found = re.findall(rf"(?im)^.*(?:{words}).*$", text)
+        found = re.findall(rf"(?im)^.*(?:{words}).*$", both)
         if allow:
             found = [line for line in found if not re.search(allow, line, re.I)]
         if found:
-            self.fail(f"ngspice reported: {found[0].strip()} (see {log})")
-        return text, log
+            self.fail(f"ngspice reported: {found[0].strip()} (see {log} and {notes.name})")
+        return both, log
 
     def report(self, results, digits=5):
         # print every figure once all are known to be finite

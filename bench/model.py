@@ -13,8 +13,7 @@ from model_runner import IcarusError, overrides, run_sine
 
 sys.path.insert(0, str(ROOT))
 from mallard.errors import MallardError  # noqa: E402
-from mallard.fit import (compliance, delay, odd_cubic, output_range, output_shunt, power_down_shunt,  # noqa: E402
-                         transconductance)
+from mallard.fit import compliance, delay, odd_cubic, output_range, output_shunt, transconductance  # noqa: E402
 from mallard.measures import thd  # noqa: E402
 from mallard.rawfile import read_raw  # noqa: E402
 
@@ -25,7 +24,11 @@ GM_AT = 1e3
 DELAY_AT = 1e6
 R_AT, C_AT = 1e3, 1e6
 INPUT_SPAN = 0.3
-RLOAD_MAX = 5e3
+
+# The compliance sweeps stop at 0.75 VDD of differential output voltage, past the 1 %
+# drop at every corner (at most 0.6 VDD). Further out, with the outputs near the rails,
+# the operating point at tt found only ngspice's transient fallback.
+SWEEP_SPAN = 0.75
 WAKE_DECK = ROOT / "bench" / "wake.sp"
 PERIODS, SETTLE = 4, 2
 SAMPLES_PER_PERIOD = 1000
@@ -113,13 +116,13 @@ write transfer.raw v(sp) v(outp) v(outn) i(vforce)
 
 * compliance at the nominal peak current, each polarity
 alter vsp dc = {half + vin_peak / 2:.6g}
-dc vforce 0 {vdd:.6g} 0.01
+dc vforce 0 {SWEEP_SPAN * vdd:.6g} 0.01
 write rising.raw v(outp) v(outn) i(vforce)
 alter vsp dc = {half - vin_peak / 2:.6g}
-dc vforce 0 {-vdd:.6g} -0.01
+dc vforce 0 {-SWEEP_SPAN * vdd:.6g} -0.01
 write falling.raw v(outp) v(outn) i(vforce)
 .endc"""
-    bench.run(folder, deck("DC", header, netlist, body))
+    run_noting_fallback(folder, deck("DC", header, netlist, body), "DC")
 
     # third-order term and the output common mode
     transfer = read_raw(folder / "transfer.raw")
@@ -140,9 +143,25 @@ write falling.raw v(outp) v(outn) i(vforce)
     return a1, a3, vcm, vout_min, vout_max
 
 
+def run_noting_fallback(folder, text, title):
+    # Powered-down operating points, those of the compliance sweeps with the outputs near
+    # the rails, and the enabled one at ss_cold hang on subthreshold currents in the
+    # keeper and clamp stacks, so ngspice may find them only by source stepping or its
+    # transient fallback, as sign-off notes for a deck. Either is reported, and a run
+    # that finds none fails.
+    log, _ = bench.run(folder, text, allow="stepping failed")
+    lowered = log.lower()
+    if "stepping failed" in lowered:
+        if "transient op finished successfully" in lowered:
+            say(f"the {title} run reached an operating point only by the transient fallback of ngspice")
+        elif "source stepping completed" in lowered:
+            say(f"the {title} run reached an operating point by source stepping")
+        else:
+            fail(f"an operating point of the {title} run did not converge")
+    return log
+
+
 def power_down_run(folder, header, netlist):
-    # fit over the differential swing of the nominal peak current into the largest load
-    span = IOUT_PEAK * RLOAD_MAX
     body = f"""
 * supply, kit PMOS reference, trim code 4 and pads, driver powered down
 vdd vdd 0 {{vdd}}
@@ -164,28 +183,22 @@ rsn sn inn 1k
 
 xdut vdd 0 inp inn outp outn iref trim2 trim1 trim0 en mallard_drive
 
-* outputs forced about mid-supply, v(dp) apart
-vforce dp 0 dc 0
-bforcep fp 0 v = {{vdd/2}} + v(dp)/2
-bforcen fn 0 v = {{vdd/2}} - v(dp)/2
-vsensep fp outp 0
-vsensen fn outn 0
+* 1 A differential test current into outp, the keepers alone hold the outputs
+itest outn outp dc 0 ac 1
 
 .control
 set num_threads=1
-save v(dp) i(vsensep) i(vsensen)
-dc vforce {-span - 0.05:.6g} {span + 0.05:.6g} 0.05
-write powerdown.raw v(dp) i(vsensep) i(vsensen)
+save v(outp) v(outn)
+ac dec 20 100 10meg
+write powerdown.raw v(outp) v(outn)
 .endc"""
-    bench.run(folder, deck("power-down", header, netlist, body, supply=False))
+    run_noting_fallback(folder, deck("power-down", header, netlist, body, supply=False), "power-down")
 
-    # differential current into the outputs, and the output current with both at mid-supply
+    # each output's R to the common mode, from the differential impedance at 1 kHz
     sweep = read_raw(folder / "powerdown.raw")
-    vdiff = sweep.vector("v(dp)").real
-    idiff = (sweep.vector("i(vsensep)").real - sweep.vector("i(vsensen)").real) / 2
-    rout_pd = power_down_shunt(vdiff, idiff, span)
-    leak = -float(np.interp(0.0, vdiff, idiff))
-    return rout_pd, leak
+    freq = sweep.vector("frequency").real
+    rout_pd, _ = output_shunt(freq, sweep.vector("v(outp)") - sweep.vector("v(outn)"), R_AT, C_AT)
+    return rout_pd
 
 
 def wake_run(folder, header, netlist):
@@ -203,7 +216,7 @@ def wake_run(folder, header, netlist):
     printed = re.search(r"(?im)^\s*print\b.*\bwake_us\b.*$", text)
     if printed is None:
         fail(f"{WAKE_DECK} never prints wake_us")
-    log, _ = bench.run(folder, text[:printed.end()] + "\n.endc\n.end\n")
+    log = run_noting_fallback(folder, text[:printed.end()] + "\n.endc\n.end\n", "wake")
     wake_us = figures(log).get("wake_us")
     if wake_us is None or not math.isfinite(wake_us) or wake_us < 0:
         fail(f"the wake deck gave no valid wake_us ({wake_us})")
@@ -230,7 +243,7 @@ save i(vsense)
 tran 5n {(SETTLE + PERIODS) / FREQ:.6g} 0 5n
 write tran.raw i(vsense)
 .endc"""
-    bench.run(folder, deck("transient", header, netlist, body))
+    run_noting_fallback(folder, deck("transient", header, netlist, body), "transient")
     plot = read_raw(folder / "tran.raw")
     return thd(plot.vector("time").real, plot.vector("i(vsense)").real, FREQ, periods=PERIODS)
 
@@ -258,7 +271,7 @@ def main():
         vin_peak = IOUT_PEAK / gm
         say(f"Gm {gm * 1e3:.4f} mS, so {vin_peak * 1e3:.2f} mV peak for {2e6 * IOUT_PEAK:.0f} uA peak-to-peak")
         a1, a3, vcm, vout_min, vout_max = dc_runs(folder, header, netlist, vdd, vin_peak)
-        rout_pd, leak = power_down_run(folder, header, netlist)
+        rout_pd = power_down_run(folder, header, netlist)
         say(f"powered down, {rout_pd / 1e9:.3g} GOhm from each output to the common mode")
         wake = wake_run(folder, header, netlist)
         say(f"awake {wake * 1e6:.3g} us after en rises")
@@ -291,7 +304,6 @@ def main():
         "vout_min_v": vout_min,
         "vout_max_v": vout_max,
         "rout_pd_mohm": rout_pd / 1e6,
-        "ileak_pd_pa": leak * 1e12,
         "wake_us": wake * 1e6,
         "thd_transistors_dbc": transistors.thd_dbc,
         "thd_model_dbc": model.thd_dbc,

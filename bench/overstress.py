@@ -117,38 +117,44 @@ def case_deck(sources, analysis):
     return SOURCES.format(root=ROOT, **sources) + analysis
 
 
-def settled_cases():
-    # operating points with en low, reference on and off, every input edge and output hold
-    cases = []
+def settled_cases(vdd):
+    # operating points with en low, reference on and off, every input edge and output hold,
+    # all in one run, each set by altering the sources of the first
+    runs = []
     for reference in ("on", "off"):
         for edge in INPUT_EDGES:
             for hold, level in HOLDS.items():
-                sp, sn = inputs(edge)
-                sources = {"sp": sp, "sn": sn, "hold": f"{{{level}}}" if level else "0",
-                           "rhold": "1" if level else "1e15", "enable": "0",
-                           "iref": "20u" if reference == "on" else "0"}
-                cases.append((f"settled, reference {reference}, inputs {edge}, outputs {hold}",
-                              case_deck(sources, "op"), "settled"))
-    return cases
+                common, differential = INPUT_EDGES[edge]
+                held = {"0.9": 0.9, "vdd-0.9": vdd - 0.9}.get(level, 0.0)
+                alters = [f"alter vsp = {vdd / 2 + common + differential / 2:.6g}",
+                          f"alter vsn = {vdd / 2 + common - differential / 2:.6g}",
+                          f"alter vholdp = {held:.6g}", f"alter vholdn = {held:.6g}",
+                          f"alter rholdp = {1 if level else 1e15:g}", f"alter rholdn = {1 if level else 1e15:g}",
+                          f"alter irefd = {20e-6 if reference == 'on' else 0:g}", "op"]
+                runs.append((f"settled, reference {reference}, inputs {edge}, outputs {hold}", alters))
+    sources = {"sp": "{vdd/2}", "sn": "{vdd/2}", "hold": "0", "rhold": "1e15", "enable": "0", "iref": "20u"}
+    return [(case_deck(sources, ""), runs, "settled")]
 
 
 def edge_cases():
     # en rises from the settled state and falls again, reference on; then en before iref
-    cases = []
     # With open outputs clipped at the rails, the stopping mirrors hold them there for
-    # about a millisecond after en falls, so that case runs 1 ms past the edge.
+    # about a millisecond after en falls, so that case runs 1 ms past the edge, with the
+    # step allowed to grow to 1 us once the edges are past.
+    cases = []
     for edge, hold in (("low", "open"), ("high", "held_low"), ("low", "held_high")):
         sp, sn = inputs(edge)
         level = HOLDS[hold]
         sources = {"sp": sp, "sn": sn, "hold": f"{{{level}}}" if level else "0",
                    "rhold": "1" if level else "1e15", "enable": EDGE, "iref": "20u"}
-        analysis = "tran 20n 80u 0 20n" if level else "tran 20n 1.042m"
-        cases.append((f"both edges of en, inputs {edge}, outputs {hold}",
-                      case_deck(sources, analysis), "edges"))
+        analysis = "tran 20n 80u 0 100n" if level else "tran 20n 1.042m 0 1u"
+        cases.append((case_deck(sources, ""), [(f"both edges of en, inputs {edge}, outputs {hold}", [analysis])],
+                      "edges"))
     sources = {"sp": "{vdd/2}", "sn": "{vdd/2}", "hold": "0", "rhold": "1e15",
                "enable": "pwl(0 0 2u 0 2.01u {vdd})", "iref": "pwl(0 0 22u 0 23u 20u)"}
-    cases.append(("en 20 us before iref, from the settled state with iref off, outputs open",
-                  case_deck(sources, "tran 20n 50u 0 20n"), "edges"))
+    cases.append((case_deck(sources, ""),
+                  [("en 20 us before iref, from the settled state with iref off, outputs open",
+                    ["tran 20n 50u 0 100n"])], "edges"))
     return cases
 
 
@@ -158,62 +164,66 @@ def clip_case():
     # so the step is held to 20 ns.
     sources = {"sp": "sin({vdd/2} 0.1 10k)", "sn": "sin({vdd/2} -0.1 10k)", "hold": "0",
                "rhold": "1e15", "enable": "{vdd}", "iref": "20u"}
-    return ("enabled, outputs open and clipping, 10 kHz", case_deck(sources, "tran 20n 300u 0 20n"), "clip")
+    return (case_deck(sources, ""), [("enabled, outputs open and clipping, 10 kHz", ["tran 20n 300u 0 20n"])],
+            "clip")
 
 
-def run_case(folder, number, title, body, header, netlist, top, devices, nets):
-    measures = []
-    for index, (name, model, drain, gate, source, bulk) in enumerate(devices):
-        measures.append(f"let vgs_{index} = vecmax(abs({voltage(gate)} - {voltage(source)}))")
-        measures.append(f"let vgd_{index} = vecmax(abs({voltage(gate)} - {voltage(drain)}))")
-        measures.append(f"print vgs_{index} vgd_{index}")
+def run_deck(folder, number, sources, runs, header, netlist, top, devices, nets):
     saves = [f"save {' '.join(voltage(net) for net in nets[start:start + 20])}" for start in range(0, len(nets), 20)]
-    analysis = body.rstrip().splitlines()[-1]
+    control = []
+    for run, (title, lines) in enumerate(runs):
+        control += [f"echo case: {title}", *lines]
+        for name in ("outp", "outn"):
+            control.append(f"let r{run}_{name}_min_v = vecmin(v({name}))")
+            control.append(f"let r{run}_{name}_max_v = vecmax(v({name}))")
+            control.append(f"print r{run}_{name}_min_v r{run}_{name}_max_v")
+        for index, (name, model, drain, gate, source, bulk) in enumerate(devices):
+            control.append(f"let r{run}_vgs_{index} = vecmax(abs({voltage(gate)} - {voltage(source)}))")
+            control.append(f"let r{run}_vgd_{index} = vecmax(abs({voltage(gate)} - {voltage(drain)}))")
+            control.append(f"print r{run}_vgs_{index} r{run}_vgd_{index}")
     deck = "\n".join([
-        f"mallard-drive gate stress bench, {title}",
+        f"mallard-drive gate stress bench, {runs[0][0]}",
         f".include {header}",
         f".include {netlist}",
         *top, "",
-        *body.rstrip().splitlines()[:-1],
+        *sources.rstrip().splitlines(),
         ".control",
         "set num_threads=1",
         *saves,
-        analysis,
-        "let outp_min_v = vecmin(v(outp))",
-        "let outp_max_v = vecmax(v(outp))",
-        "let outn_min_v = vecmin(v(outn))",
-        "let outn_max_v = vecmax(v(outn))",
-        "print outp_min_v outp_max_v outn_min_v outn_max_v",
-        *measures,
+        *control,
         ".endc",
         ".end", ""])
     case_folder = folder / f"case{number}"
     case_folder.mkdir(exist_ok=True)
+
     # The settled state hangs the open string and outputs on subthreshold currents, so
-    # ngspice may reach its operating point only by source stepping or, at the corners
-    # whose supply is 3.3 V or less, by its transient operating point. Each is reported.
-    allow = "stepping failed"
-    text, log = bench.run(case_folder, deck, trouble="no such vector", allow=allow)
+    # ngspice may reach its operating point only by source stepping or by its transient
+    # operating point. Each is reported, and a run that finds none fails.
+    text, log = bench.run(case_folder, deck, trouble="no such vector", allow="stepping failed")
     lowered = text.lower()
     if "stepping failed" in lowered:
-        if "source stepping completed" in lowered:
-            say("  operating point reached by source stepping")
-        elif "transient op finished successfully" in lowered:
-            say("  operating point reached by the transient operating point of ngspice")
+        if "transient op finished successfully" in lowered:
+            say("  an operating point was reached by the transient operating point of ngspice")
+        elif "source stepping completed" in lowered:
+            say("  an operating point was reached by source stepping")
         else:
-            fail(f"the operating point did not converge, see {log}")
+            fail(f"an operating point did not converge, see {log}")
     found = figures(text)
-    missing = [f"{kind}_{index}" for index in range(len(devices)) for kind in ("vgs", "vgd")
-               if f"{kind}_{index}" not in found]
-    if missing:
-        fail(f"ngspice printed no {', '.join(missing[:5])}{' and more' if len(missing) > 5 else ''}, see {log}")
-    stress = []
-    for index, (name, model, drain, gate, source, bulk) in enumerate(devices):
-        label = f"{name} (drain {drain}, gate {gate}, source {source})"
-        stress.append((found[f"vgs_{index}"], "vgs", label))
-        stress.append((found[f"vgd_{index}"], "vgd", label))
-    swing = {name: found[name] for name in ("outp_min_v", "outp_max_v", "outn_min_v", "outn_max_v")}
-    return stress, swing
+
+    results = []
+    for run, (title, lines) in enumerate(runs):
+        missing = [f"r{run}_{kind}_{index}" for index in range(len(devices)) for kind in ("vgs", "vgd")
+                   if f"r{run}_{kind}_{index}" not in found]
+        if missing:
+            fail(f"ngspice printed no {', '.join(missing[:5])}{' and more' if len(missing) > 5 else ''}, see {log}")
+        stress = []
+        for index, (name, model, drain, gate, source, bulk) in enumerate(devices):
+            label = f"{name} (drain {drain}, gate {gate}, source {source})"
+            stress.append((found[f"r{run}_vgs_{index}"], "vgs", label))
+            stress.append((found[f"r{run}_vgd_{index}"], "vgd", label))
+        swing = {f"{name}_{end}_v": found[f"r{run}_{name}_{end}_v"] for name in ("outp", "outn") for end in ("min", "max")}
+        results.append((title, stress, swing))
+    return results
 
 
 def main():
@@ -234,22 +244,22 @@ def main():
     nets = sorted(({net for device in devices for net in device[2:5]} | {"outp", "outn"}) - {"0"})
     say(f"{len(devices)} MOS devices on {len(nets)} nets")
 
-    # run every case and keep the worst of each kind
+    # run every deck and keep the worst of each kind
     worst = {}
     swings = {}
-    cases = [clip_case()] + settled_cases() + edge_cases()
-    for number, (title, body, kind) in enumerate(cases):
-        say(f"case {number + 1} of {len(cases)}: {title}")
-        stress, swing = run_case(folder, number, title, body, header, netlist, top, devices, nets)
-        top_entry = max(stress)
-        say(f"  worst {top_entry[2]} {top_entry[1]} {top_entry[0]:.3f} V")
-        if kind == "clip":
-            swings = swing
-        for entry in stress:
-            value, measure, label = entry
-            for key in (kind, "all", f"all_{measure}"):
-                if key not in worst or value > worst[key][0]:
-                    worst[key] = (value, measure, label, title)
+    vdd = float(setting("SIGNOFF_VDD"))
+    decks = [clip_case()] + settled_cases(vdd) + edge_cases()
+    for number, (sources, runs, kind) in enumerate(decks):
+        say(f"deck {number + 1} of {len(decks)}: {len(runs)} case{'s' if len(runs) > 1 else ''}, {kind}")
+        for title, stress, swing in run_deck(folder, number, sources, runs, header, netlist, top, devices, nets):
+            top_entry = max(stress)
+            say(f"  {title}: worst {top_entry[2]} {top_entry[1]} {top_entry[0]:.3f} V")
+            if kind == "clip":
+                swings = swing
+            for value, measure, label in stress:
+                for key in (kind, "all", f"all_{measure}"):
+                    if key not in worst or value > worst[key][0]:
+                        worst[key] = (value, measure, label, title)
 
     # print the figures
     for name, value in swings.items():

@@ -40,9 +40,9 @@ set num_threads=1
 save i(vpin) vholdp#branch vholdn#branch v(outp) v(outn)
 
 * supply current 1 ms and 10 ms after en falls
-tran 1u 10.01m
+tran 1u 10.01m 0 10u
 write powerdown.raw i(vpin)
-meas tran idd_on avg i(vpin) from=8u to=10u
+meas tran idd_on find i(vpin) at=9.9u
 meas tran idd_1ms find i(vpin) at=1.01m
 meas tran idd_10ms find i(vpin) at=10.01m
 meas tran outp_10ms find v(outp) at=10.01m
@@ -59,7 +59,7 @@ print pd_on_ma pd_idd_ua pd_idd_10ms_ua outp_10ms outn_10ms
 alter rload resistance = 1e15
 alter rholdp resistance = 1
 alter rholdn resistance = 1
-tran 1u 1.01m
+tran 1u 1.01m 0 10u
 meas tran ileak_p find vholdp#branch at=1.01m
 meas tran ileak_n find vholdn#branch at=1.01m
 let leak_p_low_na = -ileak_p*1e9
@@ -69,7 +69,7 @@ let low = (abs(leak_p_low_na) + abs(leak_n_low_na) + abs(abs(leak_p_low_na) - ab
 set worst_low = "$&low"
 alter vholdp dc = $&supply - 0.9
 alter vholdn dc = $&supply - 0.9
-tran 1u 1.01m
+tran 1u 1.01m 0 10u
 meas tran ileak_p find vholdp#branch at=1.01m
 meas tran ileak_n find vholdn#branch at=1.01m
 let leak_p_high_na = -ileak_p*1e9

@@ -77,17 +77,6 @@ def odd_cubic(vin, iout, span, points=41):
     return float(a1), float(a3)
 
 
-def power_down_shunt(vdiff, idiff, span, points=41):
-    """R from each output to the common mode, 2 R across the outputs, from the current that a
-    differential voltage drives into them: a line through the origin fitted to the odd part of
-    idiff(vdiff) over |vdiff| <= span by least squares."""
-    grid, odd = _odd_part(vdiff, idiff, span, points)
-    conductance = float(np.dot(grid, odd) / np.dot(grid, grid))
-    if not conductance > 0:
-        raise MallardError(f"the outputs do not draw current toward the common mode (G = {conductance:g} S)")
-    return 1.0 / (2.0 * conductance)
-
-
 def compliance(vdiff, iout, voutp, voutn, drop=0.01):
     """Output voltages where |iout| first falls by drop from its value at the sweep's start."""
     vdiff, iout = _finite("differential output voltage", vdiff), _finite("output current", iout)

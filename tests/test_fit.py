@@ -6,14 +6,13 @@ import numpy as np
 import pytest
 
 from mallard import MallardError
-from mallard.fit import compliance, delay, odd_cubic, output_range, output_shunt, power_down_shunt, transconductance
+from mallard.fit import compliance, delay, odd_cubic, output_range, output_shunt, transconductance
 
 # a driver with known parameters
 GM = 1.0e-3
 A3 = -3.0e-5
 ROUT = 120e6
 COUT = 1.3e-12
-ROUT_PD = 5e9
 FREQ = np.logspace(2, 7, 101)
 TOLERANCE = 1e-6
 
@@ -90,42 +89,6 @@ def test_output_shunt_known_r_and_c():
 def test_output_shunt_rejects_inductive_output():
     with pytest.raises(MallardError):
         output_shunt(FREQ, np.conj(z_diff()), 1e3, 1e6)
-
-
-def power_down(vdiff):
-    # keeper of 2 R_pd across the outputs, with a leakage offset and an even term that the fit must ignore
-    return 3e-12 + vdiff / (2.0 * ROUT_PD) + 5e-12 * vdiff ** 2
-
-
-def test_power_down_shunt_known_resistance():
-    vdiff = np.linspace(-1.05, 1.05, 43)
-    assert power_down_shunt(vdiff, power_down(vdiff), 1.0) == pytest.approx(ROUT_PD, rel=TOLERANCE)
-
-
-def test_power_down_shunt_weights_the_whole_span():
-    # a cubic term raises the fitted conductance by its mean over the grid, weighted by vdiff^2
-    vdiff = np.linspace(-1.05, 1.05, 43)
-    grid = np.linspace(-1.0, 1.0, 41)
-    extra = 1e-10 * np.sum(grid ** 4) / np.sum(grid ** 2)
-    expected = 1.0 / (2.0 * (1.0 / (2.0 * ROUT_PD) + extra))
-    assert power_down_shunt(vdiff, power_down(vdiff) + 1e-10 * vdiff ** 3, 1.0) == pytest.approx(expected, rel=TOLERANCE)
-
-
-def test_power_down_shunt_rejects_a_source():
-    vdiff = np.linspace(-1.05, 1.05, 43)
-    with pytest.raises(MallardError):
-        power_down_shunt(vdiff, -power_down(vdiff), 1.0)
-
-
-def test_power_down_shunt_rejects_short_sweep_and_nan():
-    vdiff = np.linspace(-0.5, 0.5, 21)
-    with pytest.raises(MallardError):
-        power_down_shunt(vdiff, power_down(vdiff), 1.0)
-    vdiff = np.linspace(-1.05, 1.05, 43)
-    current = power_down(vdiff)
-    current[10] = math.nan
-    with pytest.raises(MallardError):
-        power_down_shunt(vdiff, current, 1.0)
 
 
 def sweep(limit, sign=1.0):
