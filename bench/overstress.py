@@ -1,6 +1,7 @@
 # Gate stress over every device
 
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from command_bench import ROOT, Bench, figures, lines_of
@@ -113,8 +114,8 @@ def inputs(edge):
     return (f"{{vdd/2+{common}+{differential / 2}}}", f"{{vdd/2+{common}-{differential / 2}}}")
 
 
-def case_deck(sources, analysis):
-    return SOURCES.format(root=ROOT, **sources) + analysis
+def case_deck(sources):
+    return SOURCES.format(root=ROOT, **sources)
 
 
 def settled_cases(vdd):
@@ -133,7 +134,7 @@ def settled_cases(vdd):
                           f"alter irefd = {20e-6 if reference == 'on' else 0:g}", "op"]
                 runs.append((f"settled, reference {reference}, inputs {edge}, outputs {hold}", alters))
     sources = {"sp": "{vdd/2}", "sn": "{vdd/2}", "hold": "0", "rhold": "1e15", "enable": "0", "iref": "20u"}
-    return [(case_deck(sources, ""), runs, "settled")]
+    return [(case_deck(sources), runs, "settled")]
 
 
 def edge_cases():
@@ -148,11 +149,11 @@ def edge_cases():
         sources = {"sp": sp, "sn": sn, "hold": f"{{{level}}}" if level else "0",
                    "rhold": "1" if level else "1e15", "enable": EDGE, "iref": "20u"}
         analysis = "tran 20n 80u 0 100n" if level else "tran 20n 1.042m 0 1u"
-        cases.append((case_deck(sources, ""), [(f"both edges of en, inputs {edge}, outputs {hold}", [analysis])],
+        cases.append((case_deck(sources), [(f"both edges of en, inputs {edge}, outputs {hold}", [analysis])],
                       "edges"))
     sources = {"sp": "{vdd/2}", "sn": "{vdd/2}", "hold": "0", "rhold": "1e15",
                "enable": "pwl(0 0 2u 0 2.01u {vdd})", "iref": "pwl(0 0 22u 0 23u 20u)"}
-    cases.append((case_deck(sources, ""),
+    cases.append((case_deck(sources),
                   [("en 20 us before iref, from the settled state with iref off, outputs open",
                     ["tran 20n 50u 0 100n"])], "edges"))
     return cases
@@ -164,7 +165,7 @@ def clip_case():
     # so the step is held to 20 ns.
     sources = {"sp": "sin({vdd/2} 0.1 10k)", "sn": "sin({vdd/2} -0.1 10k)", "hold": "0",
                "rhold": "1e15", "enable": "{vdd}", "iref": "20u"}
-    return (case_deck(sources, ""), [("enabled, outputs open and clipping, 10 kHz", ["tran 20n 300u 0 20n"])],
+    return (case_deck(sources), [("enabled, outputs open and clipping, 10 kHz", ["tran 20n 300u 0 20n"])],
             "clip")
 
 
@@ -249,9 +250,16 @@ def main():
     swings = {}
     vdd = float(setting("SIGNOFF_VDD"))
     decks = [clip_case()] + settled_cases(vdd) + edge_cases()
-    for number, (sources, runs, kind) in enumerate(decks):
+
+    # Run three decks at a time, each ngspice on one thread, because the clip and edge
+    # transients set the bench's time.
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        jobs = [pool.submit(run_deck, folder, number, sources, runs, header, netlist, top, devices, nets)
+                for number, (sources, runs, kind) in enumerate(decks)]
+        results = [job.result() for job in jobs]
+    for number, ((sources, runs, kind), deck_results) in enumerate(zip(decks, results)):
         say(f"deck {number + 1} of {len(decks)}: {len(runs)} case{'s' if len(runs) > 1 else ''}, {kind}")
-        for title, stress, swing in run_deck(folder, number, sources, runs, header, netlist, top, devices, nets):
+        for title, stress, swing in deck_results:
             top_entry = max(stress)
             say(f"  {title}: worst {top_entry[2]} {top_entry[1]} {top_entry[0]:.3f} V")
             if kind == "clip":
