@@ -9,8 +9,11 @@ with its failing case. A second reading of the plan later added four cases
 the first cut's schematic added R12, which a diagnosis run at tt confirmed. The
 later changes to the input stage and the PMOS mirror (longer devices, the copy
 cascode's gate, the drawn mirrors) were reviewed in the same way, by hand and
-from logged runs, and added R13 and R14. The last column names the row or run
-that now covers each case.
+from logged runs, and added R13 and R14. The plan of the power-down mode was
+read against the netlists of every cell by a reviewer with no part in it, by
+hand, which added R15 to R19. A probe deck measured the starved operating point
+of the netlists before the change (R15) and the split of the CMFB's lag (R19). The last column names the row or run that now covers each
+case.
 
 .. list-table::
    :header-rows: 1
@@ -148,3 +151,64 @@ that now covers each case.
        fingers) and 8 um (NMOS xm6 and xm6bb, 6 fingers), drawn so in both
        mirror layouts.
      - the mirror configurations' DRC and LVS
+   * - R15
+     - Starving the driver leaves stopped current sources with the gate at one
+       rail and the drain at the other once the rest is long. At ff_hot xmn1
+       of md_bias reaches 3.16 V at 1 ms, 3.36 V at 10 ms and about 3.5 V at
+       the leakage floor, and xm18, xm19, xm5c, xm2bbl and xm6l pass 3.3 V
+       within about 10 ms, so a bench that looks 1 ms after en falls misses
+       it. Open outputs float to about 24 mV, which puts the PMOS output
+       cascodes and the CMFB sense devices near 3.58 V.
+     - serious
+     - The settled power-down state is an operating point with en low. Each
+       such device has a series device whose gate is tied to the rail that
+       its drain approaches (xmn1c; xm18c for xm18 and xm19; xm5cc; xm2blc
+       and xm6lc in both mirrors), and a stack of long PMOS diodes on each
+       output holds it near mid-supply.
+     - row gate_stress at every corner (bench overstress, twelve settled
+       cases with the reference on and off, inputs at both edges, outputs
+       open and held); row pd_leak
+   * - R16
+     - The enable path puts a gate at vdd over a channel at vss: on a rising
+       edge after a rest, at rest with the reference off, and with en high
+       before iref.
+     - serious
+     - The path device's gate sits on a tap at 0.75 VDD and the switch's gate
+       on a divider at 0.8 of en, so no path device faces a whole rail in any
+       state. The plan's gate at vdd was tried and failed the
+       last case (see the design failure notes).
+     - row gate_stress at every corner (bench overstress: both edges of en
+       from the settled state, the settled cases with the reference off, en
+       20 us before iref); row bias_wake_us once md_bias is drawn
+   * - R17
+     - With the inputs at vss the pair is cut off, da sits a subthreshold
+       drop below vdd and xm1a sees about 3.4 V from gate to drain in either
+       mode. The plan had asked for the stress cases with the inputs at vss,
+       outside the port range.
+     - serious
+     - The inputs stay inside their common-mode range in both modes (the
+       source parks at VDD/2), and the stress cases use the edges of that
+       range.
+     - row gate_stress at the input range edges; port tables of the README
+       and the datasheet
+   * - R18
+     - Every bench sank iref from an ideal source. With a switch in the path
+       the pin has no DC path while vdd ramps, so the start-up operating
+       point fails.
+     - serious
+     - Every bench in which vdd or en is below its full level (start-up,
+       power-down, wake, gate stress) feeds iref from a kit PMOS copy, on the
+       ramping supply in the start-up bench.
+     - rows startup, startup_cm and startup_idd at every corner; benches
+       powerdown, wake and overstress
+   * - R19
+     - The CMFB's locked row measured its lag at 40 MHz against a budget that
+       put the common-mode crossover at 28 MHz. The crossover is 41 to
+       44 MHz, so a cell at its limit at 40 MHz could lag 32 to 36 degrees at
+       the crossover. The probe measured 4.1 to 4.2 degrees for the injection
+       path at 40 MHz, and 19.0 to 23.1 degrees for the CMFB at 50 MHz.
+     - serious
+     - The budget uses the measured crossover, and the locked row measures the
+       lag at 50 MHz, above the highest crossover, at most 30 degrees.
+     - row cmfb_lag_50meg (listed until md_cmfb is drawn); row cm_pm at every
+       corner

@@ -151,3 +151,152 @@ point the outputs sat at 2.507 V and 0.595 V, whose centre is 1.551 V against
 against 1.91 V on the transistors. The model now lets the common mode give way
 once one output reaches its limit, so it clips with one output at each limit, as
 the transistors do.
+
+Path device of the reference with its gate at vdd
+-------------------------------------------------
+
+The power-down plan put an NMOS with its gate tied to vdd above the enable
+switch in the iref path, so that the switch's drain stops a threshold below vdd
+when the pin floats up with the reference on. With en high and the reference
+off, nothing feeds the reference diode, vbn stays near vss and the switch pulls
+the path device's source down with it. A scratch copy of md_bias with that gate
+at vdd, run at ff_hot outside CI (schematic, en raised 20 us before iref from the
+settled power-down state), gave 3.54 V between the path device's gate and source,
+with vbn at 66 mV 18 us after en rose. A keeper of a few nanoamperes on the pin
+side cannot help, because at a few nanoamperes it charges the gates on vbn far
+too slowly.
+
+Fix. The path device's gate sits on a tap at 0.75 VDD of a stack of four PMOS
+diodes (2.7 V at 3.6 V), and the switch's gate on a divider at 0.8 of en. No
+device in the path then faces a whole rail in any state, and no keeper is
+needed on the pin side. With the divider holding the switch's gate, the slew
+of the switch's gate through rhigh and cmim that the plan used for the rising
+edge is not needed either, and it is left out. Row gate_stress covers the case
+(bench overstress, case "en 20 us before iref").
+
+Trim string on the falling edge of en
+-------------------------------------
+
+With the string keeper drawn from eight PMOS diodes of 0.5u x 5u, the first
+scratch run of the edges of en at ff_hot (schematic, outputs held at VDD - 0.9 V)
+took tap7 of the string to 3.485 V 3 us after en fell, and trim switch xm306,
+whose gate sits at vss on code 4, saw it all. vbn falls within a microsecond,
+so the foot switch stops first, while vbp and the head switch lag and pull the
+open string up.
+
+Fix. The keeper diodes are 4u x 1u, so the stack takes the head switch's
+current within 1 V of mid-supply. The same run then gave 2.84 V at most.
+
+Output leakage in power-down
+----------------------------
+
+With both output keepers built as symmetric stacks of eight PMOS diodes of
+0.5u x 40u, row pd_leak read 10.3 nA at ff_hot in a scratch run of bench
+powerdown (schematic), with both outputs held at VDD - 0.9 V. Without keepers
+the stopped NMOS mirrors alone draw 5.75 nA at that level and 1.8 nA at 0.9 V,
+so the lower half of the keeper added about 4.5 nA where the mirrors already
+leak.
+
+Fix. The lower four diodes are 160 um long, four times the upper ones. The row
+then read 6.9 nA at ff_hot (2.7 nA out of each output at 0.9 V), and the outputs,
+joined by the 1 kOhm load, settle at 1.34 V at ff_hot 10 ms after en falls.
+
+Operating point with the reference from a PMOS copy
+---------------------------------------------------
+
+The first ss_cold run of bench powerdown (schematic) stopped at its operating
+point: gmin and source stepping failed, and the transient operating point left
+the pin at 0.51 V and vbn at 33 mV, where the path stops. With an ideal source
+the pin cannot sit there, but a PMOS copy lets it.
+
+Fix. bench/reference.inc, which every bench with the PMOS reference includes,
+starts the search with the pin at 1 V (.nodeset).
+
+Operating points at ss_cold with the diode stacks
+-------------------------------------------------
+
+Once the keepers and clamps were in, the operating point of bench cm_loop at
+ss_cold (schematic, en high) failed gmin and source stepping and only the
+transient operating point of ngspice found it, which the loop benches refuse.
+Replacing the cells one at a time by their earlier versions in a scratch copy
+showed two causes, the output keepers and the cascode-gate clamps of the mirrors.
+The inner nodes of these stacks carry currents that underflow at -40 C, so the
+matrix is singular. Accepting pivots down to 1e-20 alone did not help at ss_cold.
+
+Fix. The driver's configuration sets rshunt=1e15 (1 fS from every node to vss,
+under 4 fA a node) together with pivtol=1e-20 and pivrel=1e-5. cm_loop at
+ss_cold then converges by gmin stepping. The gate stress bench still reports
+the operating point's method in each case and fails if none converges.
+
+Open outputs clipped when en falls
+----------------------------------
+
+With the outputs open and the inputs at an edge of their range (+300 mV), both
+outputs clip, and when en falls the stopping mirrors hold them at the rails for
+about a millisecond while the cascode gates of the other type move to the
+opposite rail. The first run of bench overstress at ff_hot with the edge cases
+(schematic) gave 3.40 V from gate to drain of the PMOS output cascode. Four
+attempts followed, each in a scratch run of that case at ff_hot over 1 ms
+(schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - Four diodes from each mirror's cascode gate g5 to the far rail
+     - cascodes 3.18 V (PMOS) and 3.13 V (NMOS), but the CMFB sense device
+       with its gate on the clipped output saw 3.37 V, because the stopped
+       sense diode lets sense rise to vdd
+   * - 2
+     - A stack of NMOS diodes from sense to vss
+     - the stack carried current through the sense diode, the copy into vcmc
+       turned the injection on, and the settled outputs fell to 1 mV
+   * - 3
+     - In place of 2, an NMOS series device with its gate at vdd on each pair
+       drain of the CMFB (sense and reference side), and a decoupling cmim of
+       1.0 pF from the high tap vt of md_bias to vdd, after the pin's step
+       through xmt's gate had lifted vt to 4.5 V and the switch saw 3.41 V
+     - gate_stress met, but pd_idd 1.40 uA at ff_hot (bench powerdown), of
+       which the PMOS mirrors' clamps to vss took 1.05 uA
+   * - 4
+     - The PMOS mirrors' clamp ends on the output, three diodes
+     - pd_idd 0.27 uA, but pd_leak 124 nA, because g5 rests near vdd in
+       power-down and an output held at 0.9 V opens the clamp
+
+Fix. The PMOS mirrors' clamp is four NMOS diodes from g5 to the output, the
+NMOS mirrors keep four PMOS diodes from vdd to g5, the CMFB has its series
+devices and md_bias its decoupling. At ff_hot (``signoff sim
+signoff/mallard_drive.toml overstress powerdown --corner ff_hot --schematic``,
+2026-12-23) gate_stress is 3.213 V, set by the NMOS output cascode in this case,
+pd_idd 0.340 uA and pd_leak 8.68 nA. The CM loop's phase margin at ff_hot with 1 pF went from 65.5 to 58.8 degrees
+with the mirrors extracted (clean-clone CI run of commit 419ce0b, 2026-12-23).
+
+Gate stress run time and the model bench in CI
+----------------------------------------------
+
+The first clean-clone CI run with the power-down benches (commit 419ce0b,
+2026-12-23) took 25 minutes for the driver's rows alone, 17 of them in bench
+overstress, whose seventeen cases each loaded the models, and whose transients
+kept their step to the 20 ns output interval, so the millisecond after en falls
+took 52,000 steps. The model bench failed at tt and ss_cold, because three of
+its runs (the compliance sweeps near the rails, the powered-down output sweep
+and the enabled transient at ss_cold) found an operating point only by ngspice's
+transient fallback, which the bench refused.
+
+Fix. The twelve settled cases share one deck and one model load, each set by
+altering the sources, and the edge transients may grow their step to 1 us
+(100 ns for the shorter ones) once the edges are past. ngspice's notes go to a
+file of their own, because they interleaved with the printed figures in one
+file. The compliance sweeps stop at 0.75 VDD, past the 1 % drop at every corner.
+The powered-down output resistance comes from an AC run about the settled
+state, since the DC fit over +-1 V read a negative conductance at tt (-1.9 nS)
+in a run of the model bench on the extracted mirrors. The model bench accepts the
+transient fallback and says so for each run, as sign-off notes it for a deck.
+
+The next clean-clone CI run (commit 7b57f7b) signed off every configuration in
+30 min 43 s, over the 30 minutes that CI aims at, with 18 minutes for the
+driver's rows and 8.5 minutes for its three planted faults. The gate stress
+bench now runs its six decks three at a time, one ngspice thread each.

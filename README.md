@@ -50,10 +50,11 @@ model.
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | vdd, vss | supply | 3.0 V to 3.6 V, 0 V | vss is the substrate |
-| inp, inn | in | common mode VDD/2 -0.05 V to +0.15 V, differential +-0.3 V | signal, from a source of up to 1 kOhm each side |
+| inp, inn | in | common mode VDD/2 -0.05 V to +0.15 V, differential +-0.3 V, in both modes | signal, from a source of up to 1 kOhm each side; the source parks at VDD/2 in power-down |
 | outp, outn | out | 0.7 V to VDD - 0.95 V, common mode VDD/2 | current outputs; see the DC rule below |
-| iref | in | about 1 V | 20 uA reference, sunk into an NMOS diode |
+| iref | in | about 1 V | 20 uA reference, sunk into an NMOS diode; present whenever en is high, high impedance when off |
 | trim2, trim1, trim0 | in | static, vdd or vss | output common-mode trim; code 4 (100) is VDD/2, each code step raises it by VDD/160 |
+| en | in | static, vdd or vss | vdd runs the driver, vss powers it down (see the datasheet's Power-down section) |
 
 The load must conduct DC. Nothing senses the differential output at DC, so mirror
 mismatch alone sets a differential DC current of a few microamperes (row dm_dc).
@@ -68,46 +69,51 @@ ranged from -3.6 mV to +5.7 mV.
 The four output mirrors are drawn, and the driver's rows are judged with the two
 mirror cells extracted (capacitance only) and the other three cells as
 schematics with wire loads. The table gives the worst figure over the row's
-corners twice: on the schematic mirrors, from the `make schematic` run of
-2026-12-22 (ended 20:28 UTC), and on the extracted mirrors, from
-`signoff run signoff/mallard_drive.toml` on 2026-12-22 (ended 22:19 UTC,
-SIGNOFF PASS), whose figures equal those of the earlier `signoff sim` run of every
-bench (ended 20:47 UTC). The model rows come from
-`signoff sim signoff/mallard_drive.toml model -j 3` on the extracted mirrors
-(ended 22:30 UTC) and with `--schematic` (ended 22:30 UTC), after the
-model gained its delay term. The mirror rows come from `signoff sim` of each
-mirror configuration, with and without `--schematic`, on the same day. The corners are
-tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 85 C). The verdict
-of `make test` is the sign-off.
+corners from the clean-clone CI run of commit 7b57f7b on 2026-12-23
+(`HOME=$(mktemp -d) CI=true bash .ci/run`, SIGNOFF PASS on all three configurations, 30 min 43 s). The corners are tt
+(3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 85 C), and every row of
+the specification is judged with en at vdd. The verdict of `make test` is the
+sign-off. The schematic comparison of the earlier release was not rerun for this
+circuit.
 
-| Row | Limit | Schematic mirrors | Extracted mirrors | Where (extracted) |
-|---|---|---|---|---|
-| function_typical: output current at 400 mV pp, 100 kHz, 1 kOhm | 360 to 440 uA pp | 397.7 uA pp | 397.7 uA pp | tt |
-| function_corners: the same at every corner | 280 to 520 uA pp | 371.6 to 429.2 uA pp | 371.6 to 429.2 uA pp | ss_cold, ff_hot |
-| zout_1meg: differential output impedance at 1 MHz | at least 100 kOhm | 235.9 kOhm | 242.1 kOhm | ss_cold |
-| zout_1k: the same at 1 kHz (stretch) | at least 20 MOhm | 172.9 MOhm | 175.4 MOhm | tt |
-| gm_flat: transconductance change, 10 kHz to 1 MHz | at most 2 % | 0.218 % | 0.209 % | ff_hot |
-| thd_100k: THD at 400 uA pp, 100 kHz, 1 kOhm | at most -50 dBc | -71.1 dBc | -71.1 dBc | tt |
-| thd_5k: THD at 400 uA pp, 10 kHz, 5 kOhm, slow, 3.0 V | at most -40 dBc | -71.2 dBc | -71.2 dBc | ss_cold, 85 C |
-| thd_10k: THD at 400 uA pp, 10 kHz, 1 kOhm (stretch) | at most -60 dBc | -71.2 dBc | -71.2 dBc | tt |
-| cm_error: output CM error, \|mean\| + 3 sigma, 30 samples | within 60 mV | 31.6 mV | 22.1 mV | tt |
-| cm_pm: CM loop phase margin, 1 pF and 10 pF | at least 50 deg | 66.5 deg | 65.5 deg | ff_hot, 1 pF |
-| idd: supply current | at most 3.0 mA | 1.74 mA | 1.74 mA | tt |
-| step_overshoot: output current overshoot, +-100 mV step | at most 10 % | below 0.001 % | below 0.001 % | every corner |
-| startup: settling after a 10 us supply ramp | at most 20 us | 0 us | 0 us | every corner |
-| startup_cm, startup_idd: CM and supply current after start-up | within 30 mV; 1.38 to 2.06 mA | -2.4 mV; 1.74 to 1.78 mA | -2.4 mV; 1.74 to 1.78 mA | ff_hot |
-| reg_pm_n, reg_pm_p: regulation loop phase margin, 200 Ohm and 5 kOhm | at least 50 deg | 85.6 deg (N), 84.6 deg (P) | 84.2 deg (N), 81.9 deg (P) | ss_cold |
-| trim_step: each trim step against VDD/160 | within 10 % | 0.82 % | 0.82 % | ss_cold |
-| trim_code4: output CM at code 4 | within 60 mV | -2.4 mV | -2.4 mV | ff_hot |
-| gate_stress: largest gate voltage of any device, outputs open | at most 3.3 V | 2.63 V | 2.63 V | tt, PMOS output cascode |
-| dm_dc: differential DC current, \|mean\| + 3 sigma, 30 samples | within 10 uA | 7.5 uA | 8.3 uA | tt |
-| mirror_zout_1meg: one NMOS or PMOS mirror alone at 1 MHz | at least 150 kOhm | 941 kOhm (N), 1227 kOhm (P) | 983 kOhm (N), 1635 kOhm (P) | ff_hot (N), ss_cold (P) |
-| model_gm: model transconductance against transistors, 100 kHz, 400 uA pp | within 2 % | 0.22 % | 0.21 % | ff_hot |
-| model_gm_fit: transconductance that the model carries | 0.7 to 1.3 mS | 0.930 to 1.074 mS | 0.930 to 1.074 mS | ss_cold, ff_hot |
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| function_typical: output current at 400 mV pp, 100 kHz, 1 kOhm | 360 to 440 uA pp | 397.6 uA pp | tt |
+| function_corners: the same at every corner | 280 to 520 uA pp | 371.6 to 429.2 uA pp | ss_cold, ff_hot |
+| zout_1meg: differential output impedance at 1 MHz | at least 100 kOhm | 230.4 kOhm | ss_cold |
+| zout_1k: the same at 1 kHz (stretch) | at least 20 MOhm | 170.9 MOhm | tt |
+| gm_flat: transconductance change, 10 kHz to 1 MHz | at most 2 % | 0.209 % | ff_hot |
+| thd_100k: THD at 400 uA pp, 100 kHz, 1 kOhm | at most -50 dBc | -71.1 dBc | tt |
+| thd_5k: THD at 400 uA pp, 10 kHz, 5 kOhm, slow, 3.0 V | at most -40 dBc | -71.2 dBc | ss_cold temp=85 |
+| thd_10k: THD at 400 uA pp, 10 kHz, 1 kOhm (stretch) | at most -60 dBc | -71.2 dBc | tt |
+| cm_error: output CM error, \|mean\| + 3 sigma, 30 samples | within 60 mV | 27.9 mV | tt, 3sigma of 30 samples |
+| cm_pm: CM loop phase margin, 1 pF and 10 pF | at least 50 deg | 58.8 deg | ff_hot cload=1p |
+| idd: supply current | at most 3.0 mA | 1.74 mA | tt |
+| step_overshoot: output current overshoot, +-100 mV step | at most 10 % | 1.1e-06 % | ff_hot |
+| startup: settling after a 10 us supply ramp | at most 20 us | 0.0 us | tt |
+| startup_cm: output CM after start-up | within 30 mV | 3.1 mV | ss_cold |
+| startup_idd: supply current after start-up, with the reference | 1.38 to 2.06 mA | 1.77 to 1.81 mA | ss_cold, ff_hot |
+| reg_pm_n: NMOS regulation loop phase margin, 200 Ohm and 5 kOhm | at least 50 deg | 85.3 deg | ss_cold rload=200 |
+| reg_pm_p: PMOS regulation loop phase margin, 200 Ohm and 5 kOhm | at least 50 deg | 83.1 deg | ss_cold rload=5k |
+| trim_step: each trim step against VDD/160 | within 10 % | 1.05 % | ss_cold |
+| trim_code4: output CM at code 4 | within 60 mV | 3.0 mV | ss_cold |
+| gate_stress: largest gate voltage of any device, every case of both modes | at most 3.3 V | 3.222 V | ff_hot |
+| dm_dc: differential DC current, \|mean\| + 3 sigma, 30 samples | within 10 uA | 8.0 uA | tt, 3sigma of 30 samples |
+| pd_idd: supply current 1 ms after en falls | at most 1 uA | 0.339 uA | ff_hot |
+| pd_leak: current into an output held at 0.9 V or VDD - 0.9 V, powered down | at most 10 nA | 7.60 nA | ff_hot |
+| wake_us: wake time, current within 1 %, CM within 30 mV | at most 10 us | 0.39 us | ss_cold |
+| mode_charge: charge into the load over 20 us after each edge of en | at most 1 nC | 3e-09 nC | ff_hot |
+| model_gm: model transconductance against transistors, 100 kHz, 400 uA pp | within 2 % | 0.21 % | ff_hot |
+| model_gm_fit: transconductance that the model carries | 0.7 to 1.3 mS | 0.930 to 1.074 mS | ss_cold, ff_hot |
+| mirror_zout_1meg: one NMOS mirror alone at 1 MHz | at least 150 kOhm | 991 kOhm | ff_hot |
+| mirror_zout_1meg: one PMOS mirror alone at 1 MHz | at least 150 kOhm | 1289 kOhm | ss_cold |
 
 The rows from reg_pm_n onwards, except mirror_zout_1meg and model_gm, are the
-project's own. The mismatch rows (cm_error, dm_dc) draw different samples on the
-two netlists, because the extraction lists every finger as its own device.
+project's own. pd_idd, pd_leak, wake_us and mode_charge belong to the power-down
+mode (see the datasheet's Power-down section), and gate_stress holds over both
+modes, the settled power-down state, both edges of en and en raised before
+iref. At ss_cold some operating points were found only by ngspice's transient
+fallback, which the run notes for each bench.
 Open items, with their reasons, are in signoff/pending, which `make test` prints
 at its end. doc/crossings.rst records the runs at the crossings of the ranges,
 doc/design_review.rst the review cases and doc/failures.rst the failures met.
@@ -117,13 +123,14 @@ doc/design_review.rst the review cases and doc/failures.rst the failures met.
 Each output mirror is drawn by one KLayout script from the kit's nmosHV and
 pmosHV cells (`make layout` writes build/gds/CELL.gds). The units of each mirror
 pair are interleaved in common centroid with dummies at the row ends, and the
-cascode, regulation, balancing and clamp devices sit beside the array. Both cells
+cascode, regulation, balancing and clamp devices, with the series devices and
+cascode-gate clamps of the power-down mode, sit beside the array. Both cells
 pass the kit's DRC with zero errors and match their schematics in LVS.
 
 | Cell | Size | Area | Mirror units |
 |---|---|---|---|
 | md_mirror_n | 61.0 um x 44.0 um | 2688 um2 | 4 input and 20 output units of 6.5u x 3.2u, two rows |
-| md_mirror_p | 93.4 um x 48.3 um | 4512 um2 | 10 input, 50 output and 9 copy units of 6.4u x 2.2u, three rows |
+| md_mirror_p | 95.3 um x 48.3 um | 4602 um2 | 10 input, 50 output and 9 copy units of 6.4u x 2.2u, three rows |
 
 ![md_mirror_n](doc/md_mirror_n.png)
 
@@ -140,15 +147,16 @@ on the open list in signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make demo` | runs the whole driver at the typical corner and prints its output current, output common mode and THD |
+| `make demo` | draws the mirrors, then runs the whole driver at the typical corner and prints its output current, output common mode and THD |
 | `make layout` | draws the two output mirrors into build/gds |
 | `make schematic` | runs every bench of the driver on the schematic mirrors, outside CI |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI |
 | `make model` | compiles the real-number model with its self-checking testbench in Icarus and runs it |
+| `make mode-curves` | runs the power-down and wake benches at every corner and draws doc/mode_curves.png (outside CI) |
 | `make sweeps` | fits the model at tt, sweeps THD, Gm and current error on it, and sweeps Zout on the transistors at every corner, into doc/ (outside CI; doc/sweeps.rst records the run) |
 | `make test` | sets up build/venv, runs the pytest cases, the model testbench, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
-CI runs `bash .ci/run`, which installs what is missing and calls `make test`.
+CI runs `bash .ci/run`, which installs what is missing, runs `make demo` and calls `make test`.
 
 ## Repository
 
@@ -156,7 +164,7 @@ CI runs `bash .ci/run`, which installs what is missing and calls `make test`.
 |---|---|
 | spice/ | one cell a file (md_bias, md_input, md_mirror_p, md_mirror_n, md_cmfb) and the top cell mallard_drive.spice |
 | layout/ | the KLayout scripts of the two mirrors and the PNG writer |
-| bench/ | one ngspice deck a bench, the scripts of the common-mode loop, regulation-loop, gate-stress and model benches, the sweeps, and the crossings configuration |
+| bench/ | one ngspice deck a bench, the PMOS reference copy that the start-up, power-down, wake and gate-stress benches share, the scripts of the common-mode loop, regulation-loop, gate-stress and model benches, the sweeps and mode curves, and the crossings configuration |
 | model/ | the real-number SystemVerilog model, its testbench and the sine runner that the model bench and the sweeps use |
 | mallard/ | the THD, impedance and model-fit measures that the benches run |
 | tests/ | pytest cases; cases/ holds inputs written here, faults/ the planted faults |
