@@ -20,12 +20,9 @@ Error budget
 ------------
 
 The table gives each error of the load current, the row that bounds it and its
-figure at the worst corner. Every figure but the last comes from transistors
-with the two output mirrors extracted, in the sign-off run
-``signoff run signoff/mallard_drive.toml`` (2026-12-22, ended 22:19 UTC,
-SIGNOFF PASS, run *extracted* under Results). The model's agreement comes from
-``signoff sim signoff/mallard_drive.toml model -j 3`` (2026-12-22, ended
-22:30 UTC, run *model*), after the model gained its delay term.
+figure at the worst corner. Every figure comes from run *ci* (see Results), with
+transistors and the two output mirrors extracted. The last row compares the
+real-number model with those transistors.
 
 .. list-table::
    :header-rows: 1
@@ -38,13 +35,14 @@ SIGNOFF PASS, run *extracted* under Results). The model's agreement comes from
      - Error in the load current
    * - Load over output impedance, 5 kOhm at 1 MHz
      - zout_1meg
-     - Zdiff 242.1 kOhm
+     - Zdiff 230.4 kOhm
      - ss_cold
      - extracted mirrors
-     - 2.07 % (5 kOhm / 242.1 kOhm)
+     - 2.17 % (5 kOhm / 230.4 kOhm) as a vector, 0.024 % in magnitude and
+       1.24 degrees of lag
    * - Load over output impedance, 5 kOhm at 1 kHz
      - zout_1k (stretch)
-     - Zdiff 175.4 MOhm
+     - Zdiff 170.9 MOhm
      - tt
      - extracted mirrors
      - 0.003 %
@@ -68,16 +66,16 @@ SIGNOFF PASS, run *extracted* under Results). The model's agreement comes from
      - 0.028 % of the fundamental
    * - Output common-mode error before trim, 30 samples
      - cm_error
-     - 22.1 mV
+     - 27.9 mV
      - tt
      - extracted mirrors
      - none in a floating load, see below
    * - Differential DC current, 30 samples
      - dm_dc
-     - 8.3 uA
+     - 8.0 uA
      - tt
      - extracted mirrors
-     - DC, 4.2 % of the 200 uA peak
+     - DC, 4.0 % of the 200 uA peak
    * - Model against transistors, 100 kHz, 1 kOhm
      - model_gm
      - 0.21 %
@@ -86,19 +84,26 @@ SIGNOFF PASS, run *extracted* under Results). The model's agreement comes from
      - 0.21 % in a system simulation that uses the model
 
 The current error from the load is Rload / Zdiff, so you can scale it to your
-own load. At 200 Ohm and 1 MHz it is 0.08 %. At 1 MHz, Zdiff is almost a pure
-capacitance (phase -90.0 degrees in the zout runs of run *extracted*), set by
-the 1 pF pad on each output and about 0.3 pF of the driver's own. The 2.07 %
-therefore appears as a phase lag of 1.2 degrees in the load current, and its
-magnitude falls by only 0.02 %. Capacitance that you add at the outputs (cable,
-electrode shield) lowers Zdiff at 1 MHz in inverse proportion to the total, so
-count it in your own budget.
+own load. At 200 Ohm and 1 MHz it is 0.09 %. This is the magnitude of the vector
+error, because at 1 MHz Zdiff is almost a pure capacitance, set by the 1 pF pad
+on each output and about 0.4 pF of the driver's own. At ss_cold, the worst
+corner of zout_1meg, the zout bench of run *ci* gives Z = 230.4 kOhm
+(zdiff_1meg_kohm) at phi = -89.98 degrees (zdiff_1meg_deg). The load current is
+I Z / (Z + Rload), and at 5 kOhm::
+
+  Z / (Z + Rload) = 1 / (1 + 5 kOhm / (230.4 kOhm at -89.98 degrees))
+  = 0.99976 at -1.24 degrees
+
+The 2.17 % therefore appears as a phase lag of 1.24 degrees in the load current,
+and its magnitude falls by only 0.024 %. Capacitance that you add at the outputs
+(cable, electrode shield) lowers Zdiff at 1 MHz in inverse proportion to the
+total, so count it in your own budget.
 
 The mismatch rows are |mean| + 3 sigma of 30 fixed-seed samples. The output
-common-mode error (mean -1.1 mV, sigma 7.0 mV) moves both outputs together, so
+common-mode error (mean +1.1 mV, sigma 8.9 mV) moves both outputs together, so
 it drives no current through a floating load, but it shifts the compliance
 window, and the trim removes it in steps of VDD/160. The differential DC
-current (mean -0.53 uA, sigma 2.60 uA) flows through every load that conducts
+current (mean +0.26 uA, sigma 2.59 uA) flows through every load that conducts
 DC, and the rule for a DC-blocked load is given under Ports.
 
 The absolute transconductance is not part of the budget, because the system
@@ -122,8 +127,10 @@ Ports
      - vss is the substrate
    * - inp, inn
      - in
-     - common mode VDD/2 - 0.05 V to VDD/2 + 0.15 V, differential +-0.3 V
-     - signal, from a source of up to 1 kOhm on each side
+     - common mode VDD/2 - 0.05 V to VDD/2 + 0.15 V, differential +-0.3 V, in
+       both modes
+     - signal, from a source of up to 1 kOhm on each side; the source parks at
+       VDD/2 in power-down
    * - outp, outn
      - out
      - 0.7 V to VDD - 0.95 V, common mode VDD/2
@@ -131,11 +138,16 @@ Ports
    * - iref
      - in
      - about 1 V
-     - 20 uA reference current, sunk into an NMOS diode
+     - 20 uA reference current, sunk into an NMOS diode; present whenever en
+       is high, high impedance when off
    * - trim2, trim1, trim0
      - in
      - static, vdd or vss
      - output common-mode trim, code 4 (100) is VDD/2
+   * - en
+     - in
+     - static, vdd or vss
+     - vdd runs the driver, vss powers it down; draws 2.2 uA to 5.8 uA when high
 
 A positive differential input (inp above inn) drives current out of outp,
 through the load and into outn.
@@ -146,9 +158,9 @@ mirror mismatch alone sets a differential DC current of a few microamperes
 until an output reaches its compliance limit, for example at 2 V/s with 2 uA
 into 1 uF. If your electrodes block DC, the system must null the current with a
 differential input offset of I/Gm. Bench dm_error prints that offset
-(null_offset_mv) for each mismatch sample. Over the 30 samples of run
-*extracted* at tt it ranged from -3.6 mV to +5.7 mV, and the offset that your
-system applies must cover at least that range.
+(null_offset_mv) for each mismatch sample. Over the 30 samples of run *ci* at tt
+it ranged from -6.7 mV to +4.0 mV, and the offset that your system applies must
+cover at least that range.
 
 Trim
 ----
@@ -156,10 +168,8 @@ Trim
 The three trim pins select a tap of the rhigh string that sets the output common
 mode. Each code above 4 raises it by VDD/160 (20.6 mV at 3.3 V), and each code
 below 4 lowers it by the same. The measured columns give the output common mode
-from VDD/2 at each code, from bench trim in run *extracted*
-(``signoff run signoff/mallard_drive.toml``, 2026-12-22, ended 22:19 UTC).
-The trim bench runs without mismatch. In the pin
-columns 1 is vdd and 0 is vss.
+from VDD/2 at each code, from bench trim in run *ci*. The trim bench runs
+without mismatch. In the pin columns 1 is vdd and 0 is vss.
 
 .. list-table::
    :header-rows: 1
@@ -175,63 +185,63 @@ columns 1 is vdd and 0 is vss.
      - 0 0 0
      - VDD/2 - 4 VDD/160
      - -82.5
-     - -83.3
-     - -73.6
-     - -92.0
+     - -80.4
+     - -71.2
+     - -88.3
    * - 1
      - 0 0 1
      - VDD/2 - 3 VDD/160
      - -61.9
-     - -62.8
-     - -55.0
-     - -69.6
+     - -60.0
+     - -52.6
+     - -66.0
    * - 2
      - 0 1 0
      - VDD/2 - 2 VDD/160
      - -41.3
-     - -42.3
-     - -36.4
-     - -47.2
+     - -39.6
+     - -34.1
+     - -43.7
    * - 3
      - 0 1 1
      - VDD/2 - VDD/160
      - -20.6
-     - -21.7
-     - -17.8
-     - -24.8
+     - -19.1
+     - -15.5
+     - -21.5
    * - 4
      - 1 0 0
      - VDD/2
      - 0
-     - -1.2
+     - 1.3
+     - 3.0
      - 0.8
-     - -2.4
    * - 5
      - 1 0 1
      - VDD/2 + VDD/160
      - 20.6
-     - 19.3
-     - 19.4
-     - 20.1
+     - 21.8
+     - 21.6
+     - 23.1
    * - 6
      - 1 1 0
      - VDD/2 + 2 VDD/160
      - 41.3
-     - 39.8
-     - 38.0
-     - 42.5
+     - 42.2
+     - 40.2
+     - 45.4
    * - 7
      - 1 1 1
      - VDD/2 + 3 VDD/160
      - 61.9
-     - 60.3
-     - 56.6
-     - 64.9
+     - 62.7
+     - 58.8
+     - 67.6
 
-At tt the output common mode at code 4 is 1.649 V. Every step lies within
-0.82 % of VDD/160 (row trim_step). To trim, measure the output common mode at
+At tt the output common mode at code 4 is 1.651 V. Every step lies within
+1.05 % of VDD/160 (row trim_step). To trim, measure the output common mode at
 code 4 and choose the code that brings it closest to VDD/2. The residual is then
-about half a step or less, 10 mV at 3.3 V, against the 22.1 mV of the cm_error
+about half a step or less, 10 mV at 3.3 V, against the 27.9 mV of the cm_error
 row before trim.
 
 Operating conditions
@@ -272,8 +282,12 @@ Operating conditions
      - up to 1 kOhm on each side
      - 1 kOhm on each side
    * - Reference current iref
-     - 20 uA, sunk by the driver
-     - 20 uA from vdd
+     - 20 uA, sunk by the driver, present whenever en is high
+     - 20 uA from vdd, or from a kit PMOS copy on its own supply in the
+       start-up, power-down, wake and gate stress benches
+   * - Enable en
+     - static, tied to vdd or vss
+     - through 10 kOhm, at vdd for every row of the specification
    * - Trim pins
      - static, tied to vdd or vss
      - through 10 kOhm, code 4 unless the bench steps the code
@@ -281,9 +295,9 @@ Operating conditions
 Results
 -------
 
-The tables of this datasheet come from the runs below, all on 2026-12-22. The
-corners are tt (3.3 V, 27 C), ss_cold (slow, 3.0 V, -40 C) and ff_hot (fast,
-3.6 V, 85 C). The verdict of ``make test`` is the sign-off.
+The tables of this datasheet come from run *ci* below, unless a table names
+another run. The corners are tt (3.3 V, 27 C), ss_cold (slow, 3.0 V, -40 C) and
+ff_hot (fast, 3.6 V, 85 C). The verdict of ``make test`` is the sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -292,31 +306,15 @@ corners are tt (3.3 V, 27 C), ss_cold (slow, 3.0 V, -40 C) and ff_hot (fast,
      - Command
      - Ended (UTC)
      - Netlist
-   * - extracted
-     - ``signoff run signoff/mallard_drive.toml``, every row at every corner
-       and both planted faults, verdict SIGNOFF PASS
-     - 22:19
+   * - ci
+     - ``HOME=$(mktemp -d) CI=true bash .ci/run`` in a clean clone at commit
+       7b57f7b, which runs ``make demo`` and ``make test``: every row at every
+       corner and every planted fault, the mirror rows from
+       signoff/md_mirror_n.toml and signoff/md_mirror_p.toml, verdict SIGNOFF
+       PASS for mallard_drive, md_mirror_n and md_mirror_p, 30 min 43 s
+     - 2026-12-23 04:59
      - md_mirror_n and md_mirror_p extracted (capacitance only), md_bias,
        md_input and md_cmfb schematic
-   * - schematic
-     - ``make schematic``, into build/signoff/schematic
-     - 20:28
-     - every cell schematic
-   * - model
-     - ``signoff sim signoff/mallard_drive.toml model -j 3 --out
-       build/signoff/model_corners``, at every corner
-     - 22:30
-     - transistors with the mirrors extracted, then the real-number model
-   * - mirror_n
-     - ``signoff sim signoff/md_mirror_n.toml mirror``, into
-       build/signoff/mirror_n.extracted
-     - 20:51
-     - md_mirror_n extracted
-   * - mirror_p
-     - ``signoff sim signoff/md_mirror_p.toml mirror``, into
-       build/signoff/mirror_p.extracted
-     - 20:51
-     - md_mirror_p extracted
 
 Kind *spec* marks a row of the specification's locked limits, *stretch* a
 stretch row, which is printed and gates nothing, and *project* a row that the
@@ -339,205 +337,241 @@ mismatch rows give |mean| + 3 sigma of 30 fixed-seed samples at tt.
      - 397.7
      -
      -
-     - extracted
+     - ci
    * - function_corners, the same
      - spec
      - 280 to 520 uA pp
      - 397.7
      - 371.6
      - 429.2
-     - extracted
+     - ci
    * - zout_1meg, differential output impedance at 1 MHz
      - spec
      - at least 100 kOhm
-     - 243.9
-     - 242.1
-     - 243.6
-     - extracted
+     - 232.0
+     - 230.4
+     - 231.0
+     - ci
    * - zout_1k, the same at 1 kHz
      - stretch
      - at least 20 MOhm
-     - 175.4
+     - 170.9
      -
      -
-     - extracted
+     - ci
    * - gm_flat, transconductance change from 10 kHz to 1 MHz, 1 kOhm
      - spec
      - at most 2 %
      - 0.163
-     - 0.125
+     - 0.126
      - 0.209
-     - extracted
+     - ci
    * - thd_100k, THD at 400 uA pp, 100 kHz, 1 kOhm
      - spec
      - at most -50 dBc
      - -71.1
      - -73.1
      - -72.1
-     - extracted
+     - ci
    * - thd_5k, THD at 400 uA pp, 10 kHz, 5 kOhm, at -40 C
      - spec
      - at most -40 dBc
      -
      - -73.2
      -
-     - extracted
+     - ci
    * - thd_5k, the same at 85 C on the slow process, 3.0 V
      - spec
      - at most -40 dBc
      -
      - -71.2
      -
-     - extracted
+     - ci
    * - thd_10k, THD at 400 uA pp, 10 kHz, 1 kOhm
      - stretch
      - at most -60 dBc
      - -71.2
      -
      -
-     - extracted
+     - ci
    * - cm_error, output common-mode error before trim
      - spec
      - within 60 mV
-     - 22.1
+     - 27.9
      -
      -
-     - extracted
+     - ci
    * - cm_pm, common-mode loop phase margin, 1 pF
      - spec
      - at least 50 deg
-     - 67.7
-     - 70.2
-     - 65.5
-     - extracted
+     - 59.8
+     - 60.8
+     - 58.8
+     - ci
    * - cm_pm, the same with 10 pF
      - spec
      - at least 50 deg
-     - 86.0
-     - 86.5
-     - 85.4
-     - extracted
+     - 84.7
+     - 84.9
+     - 84.4
+     - ci
    * - idd, supply current at the vdd pin
      - spec
      - at most 3.0 mA
      - 1.74
      -
      -
-     - extracted
+     - ci
    * - step_overshoot, output current overshoot for a +-100 mV step
      - spec
      - at most 10 %
      - below 0.001
      - below 0.001
      - below 0.001
-     - extracted
+     - ci
    * - startup, settling after a 10 us supply ramp
      - spec
      - at most 20 us
      - 0
      - 0
      - 0
-     - extracted
+     - ci
    * - reg_pm_n, NMOS regulation loop phase margin, 200 Ohm
      - project
      - at least 50 deg
-     - 85.0
-     - 84.2
-     - 85.6
-     - extracted
+     - 85.8
+     - 85.3
+     - 85.9
+     - ci
    * - reg_pm_n, the same with 5 kOhm
      - project
      - at least 50 deg
-     - 85.7
-     - 84.9
-     - 86.5
-     - extracted
+     - 86.4
+     - 85.9
+     - 86.8
+     - ci
    * - reg_pm_p, PMOS regulation loop phase margin, 200 Ohm
      - project
      - at least 50 deg
-     - 82.9
-     - 82.0
-     - 83.6
-     - extracted
+     - 83.8
+     - 83.1
+     - 84.3
+     - ci
    * - reg_pm_p, the same with 5 kOhm
      - project
      - at least 50 deg
-     - 82.8
-     - 81.9
-     - 83.6
-     - extracted
+     - 83.7
+     - 83.1
+     - 84.2
+     - ci
    * - trim_step, worst step against VDD/160
      - project
      - at most 10 %
-     - 0.55
-     - 0.82
-     - 0.40
-     - extracted
+     - 0.93
+     - 1.05
+     - 1.03
+     - ci
    * - trim_code4, output CM from VDD/2 at code 4
      - project
      - within 60 mV
-     - -1.2
+     - 1.3
+     - 3.0
      - 0.8
-     - -2.4
-     - extracted
+     - ci
    * - dm_dc, differential DC current at zero input, 1 kOhm
      - project
      - within 10 uA
-     - 8.3
+     - 8.0
      -
      -
-     - extracted
-   * - gate_stress, largest gate voltage of any device, outputs open
+     - ci
+   * - gate_stress, largest gate voltage of any device over every case of both
+       modes
      - project
      - at most 3.3 V
-     - 2.63
-     - 2.63
-     - 2.44
-     - extracted
+     - 3.16
+     - 3.00
+     - 3.22
+     - ci
+   * - pd_idd, supply current 1 ms after en falls
+     - project
+     - at most 1 uA
+     - 0.070
+     - 0.011
+     - 0.339
+     - ci
+   * - pd_leak, current into an output held at 0.9 V or VDD - 0.9 V, powered
+       down
+     - project
+     - at most 10 nA
+     - 2.35
+     - 0.094
+     - 7.60
+     - ci
+   * - wake_us, time from en rising until the output current and common mode
+       settle
+     - project
+     - at most 10 us
+     - 0.206
+     - 0.392
+     - 0.207
+     - ci
+   * - mode_charge, charge into the load after an edge of en
+     - project
+     - at most 1 nC
+     - 2.5e-9
+     - 1.9e-9
+     - 2.8e-9
+     - ci
    * - startup_cm, output CM from VDD/2 after start-up
      - project
      - within 30 mV
-     - -1.2
+     - 1.3
+     - 3.1
      - 0.8
-     - -2.4
-     - extracted
+     - ci
    * - startup_idd, supply current after start-up, with iref
      - project
      - 1.38 to 2.06 mA
-     - 1.76
-     - 1.74
-     - 1.78
-     - extracted
+     - 1.79
+     - 1.77
+     - 1.81
+     - ci
    * - model_gm, model against transistors at 100 kHz
      - spec
      - at most 2 %
      - 0.11
-     - 0.02
+     - 0.03
      - 0.21
-     - model
+     - ci
    * - model_gm_fit, transconductance that the model carries
      - project
      - 0.7 to 1.3 mS
      - 0.995
      - 0.930
      - 1.074
-     - model
+     - ci
    * - mirror_zout_1meg, one NMOS mirror alone at 1 MHz
      - spec
      - at least 150 kOhm
-     - 1024
-     - 1009
-     - 983
-     - mirror_n
+     - 1027
+     - 1010
+     - 991
+     - ci
    * - mirror_zout_1meg, one PMOS mirror alone at 1 MHz
      - spec
      - at least 150 kOhm
-     - 1704
-     - 1635
-     - 1720
-     - mirror_p
+     - 1332
+     - 1289
+     - 1342
+     - ci
 
-Every row meets its limit in these runs.
+Every row meets its limit in run *ci*. Some operating points were found only by
+the transient fallback of ngspice, which the run notes: in decks drive, gm_flat
+and thd_100k at ss_cold, in deck wake at tt and ss_cold, and in the model bench
+at tt (its DC, power-down and wake runs) and at ss_cold (those and its transient
+run). The gate stress bench reports the same for its settled and en edge decks
+at tt and ss_cold. At ff_hot none needed it.
 
 Compliance and supply current
 -----------------------------
@@ -548,8 +582,8 @@ source, for both polarities. The limit is the point at which the current has
 fallen by 1 %. There one output sits at its upper limit and the other at its
 lower limit, and the common mode has moved away from its value at zero input,
 because the common-mode loop loses its hold once one output leaves saturation.
-The figures come from run *model* (2026-12-22, ended 22:30 UTC), transistors with
-the mirrors extracted.
+The figures come from the model bench in run *ci*, transistors with the mirrors
+extracted.
 
 .. list-table::
    :header-rows: 1
@@ -560,36 +594,35 @@ the mirrors extracted.
      - ff_hot, 3.6 V
    * - Lowest output voltage
      - 0.595 V
-     - 0.688 V
+     - 0.687 V
      - 0.502 V
    * - Highest output voltage
-     - 2.507 V (VDD - 0.793 V)
-     - 2.282 V (VDD - 0.718 V)
-     - 2.656 V (VDD - 0.944 V)
+     - 2.515 V (VDD - 0.785 V)
+     - 2.287 V (VDD - 0.713 V)
+     - 2.668 V (VDD - 0.932 V)
    * - Output common mode at zero input
-     - 1.649 V
-     - 1.501 V
-     - 1.798 V
+     - 1.651 V
+     - 1.503 V
+     - 1.801 V
    * - Largest differential peak voltage
-     - 1.91 V
-     - 1.59 V
-     - 2.15 V
+     - 1.92 V
+     - 1.60 V
+     - 2.17 V
    * - Largest load at 200 uA peak
      - 9.6 kOhm
      - 8.0 kOhm
      - 10.8 kOhm
 
 The port table's range of 0.7 V to VDD - 0.95 V lies inside these limits at
-every corner. Note that the upper limit is closest to VDD at ff_hot, not at
-ss_cold. The 5 kOhm load of row thd_5k needs 1.0 V peak differential, 0.5 V on
-each output around the common mode, and gives -71.2 dBc at 3.0 V on the slow
-process.
+every corner. Note that the upper limit lies furthest below VDD at ff_hot, not
+at ss_cold, so ff_hot sets the VDD - 0.95 V of the port table. The 5 kOhm load
+of row thd_5k needs 1.0 V peak differential, 0.5 V on each output around the
+common mode, and gives -71.2 dBc at 3.0 V on the slow process.
 
 The driver is class A, and its supply current is set by the bias. Bench idd
 measures the vdd pin alone at zero input with 1 kOhm, without the 20 uA
 reference. The start-up bench measures the whole supply with the reference
-after a 10 us ramp. Both come from run *extracted*
-(``signoff run signoff/mallard_drive.toml``, 2026-12-22, ended 22:19 UTC).
+after a 10 us ramp. Both come from run *ci*.
 
 .. list-table::
    :header-rows: 1
@@ -605,10 +638,124 @@ after a 10 us ramp. Both come from run *extracted*
      -
      - idd, at most 3.0 mA
    * - vdd with iref, after start-up
-     - 1.76 mA
-     - 1.74 mA
-     - 1.78 mA
+     - 1.79 mA
+     - 1.77 mA
+     - 1.81 mA
      - startup_idd, 1.38 to 2.06 mA
+
+Power-down
+----------
+
+Pin en at vss powers the driver down, and en at vdd runs it. en drives no
+inverter and no clamp. It gates one NMOS switch in md_bias, in the iref path
+between the pin resistor and the reference diode, through a divider at 0.8 of
+its level. With the switch open, vbn decays through the reference diode to vss,
+the NMOS copy stops and vbp rises to vdd. Every other branch hangs from vbn or
+vbp, so every branch stops, and the rhigh string of the common-mode reference
+opens at both ends (a PMOS switch on vbp at its head, an NMOS switch on vbn at
+its foot). The decay is subthreshold, so the supply current falls slowly after
+en falls and is judged 1 ms later. en draws 2.2 uA to 5.8 uA while high and
+nothing while low.
+
+Bring iref up before you raise en and keep it while en is high. In power-down
+you can turn the reference off, and the pin then floats, or leave it on, and the
+pin rises to the reference's supply while no current flows. Keep the inputs
+inside their common-mode range in both modes. A sine source that parks at VDD/2
+does this.
+
+At 3.6 V a gate at one rail over a channel at the other would see 3.6 V, above
+the 3.3 V VGS maximum of the process specification for HV MOS. Every stopped
+current source whose drain would settle at the rail opposite its gate has a
+series device with its gate tied to the rail that its drain approaches, so its
+drain stops a threshold short of that rail. The enable path's own series device
+has its gate on a tap at 0.75 VDD of a PMOS diode stack, because with en high
+and the reference absent the whole path falls to vss. Stacks of long PMOS diodes
+hold each open output and the open string near VDD/2. When en falls with an
+open output clipped at a rail, diode clamps on the output cascodes' gates and
+series devices on the CMFB pair drains keep every gate under 3.3 V while the
+stopping mirrors release the output.
+
+The figures come from transistors with the mirrors extracted, in run *ci* (see
+Results), except the en pin current. That comes from an operating point of the
+schematic netlist, run on its own on 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Row
+   * - Supply current 1 ms after en falls
+     - at most 1 uA
+     - 0.070 uA
+     - 0.011 uA
+     - 0.339 uA
+     - pd_idd
+   * - Supply current 10 ms after en falls
+     -
+     - 0.061 uA
+     - 0.0040 uA
+     - 0.335 uA
+     - none, figure pd_idd_10ms_ua of bench powerdown
+   * - Current into an output held at 0.9 V or VDD - 0.9 V
+     - at most 10 nA
+     - 2.35 nA
+     - 0.094 nA
+     - 7.60 nA
+     - pd_leak
+   * - Wake time
+     - at most 10 us
+     - 0.206 us
+     - 0.392 us
+     - 0.207 us
+     - wake_us
+   * - Mode charge
+     - at most 1 nC
+     - 2.5e-9 nC
+     - 1.9e-9 nC
+     - 2.8e-9 nC
+     - mode_charge
+   * - Largest gate voltage, settled power-down state
+     -
+     - 2.67 V
+     - 2.38 V
+     - 2.94 V, gate to drain of xdut.xmpb.x20
+     - none, figure vgs_settled_v of bench overstress
+   * - Largest gate voltage over every case
+     - at most 3.3 V
+     - 3.16 V
+     - 3.00 V
+     - 3.22 V
+     - gate_stress
+   * - en pin current while en is high
+     -
+     - 3.5 uA
+     - 2.2 uA
+     - 5.8 uA
+     - none, operating point of the schematic, 2026-12-23
+
+On this symmetric netlist the mode charge is zero to a few attocoulombs, and the
+bench prints it as it comes. The settled figure at ff_hot comes with the
+reference off, the inputs at the low edge of their range and the outputs held at
+VDD - 0.9 V, and xdut.xmpb.x20 has its gate on vbn and its drain on
+xdut.xmpb.g6. Over every case the largest figure, 3.22 V at ff_hot, is the
+gate-drain voltage of xdut.xmnb.x3 while en rises and falls again with the
+inputs low and the outputs open.
+
+.. figure:: mode_curves.png
+
+   A power-down and a wake at every corner, transistors with the mirrors
+   extracted, drawn by ``make mode-curves`` (bench/mode_curves.py) from its own
+   signoff sim run of 2026-12-23 (started 01:20 UTC) into
+   build/signoff/mode_curves. That run predates the final keeper and clamp
+   sizes, so its 1 ms figures differ from the table above (0.118 uA at ff_hot
+   against 0.339 uA). Run ``make mode-curves`` to redraw it. Left: supply
+   current after en falls (bench powerdown). Right: output current and supply
+   current when en rises with +100 mV of differential input into 1 kOhm (bench
+   wake).
 
 Model
 -----
@@ -623,6 +770,8 @@ chip verification in Icarus Verilog (``iverilog -g2012``). Its equations are:
 * compliance, where the differential output voltage is held within
   vout_max_v - vout_min_v and the outputs stay centred on vcm_v until one of
   them reaches its limit, after which the common mode gives way
+* power-down, where the core current is zero while en is low and for wake_s
+  after it rises, and each output's R is rout_pd_ohm while the core is off
 
 It carries no mismatch (so no differential DC current and no common-mode error),
 no noise, no trim, no common-mode loop, no start-up and no current limit beyond
@@ -654,12 +803,17 @@ input that moves linearly across the step, so it neither leads nor lags.
      - out, real
      - A
      - load current, positive out of outp through the load
+   * - en
+     - in, logic
+     -
+     - 1 runs the model, 0 (or x, z) powers it down
 
 The model bench (bench/model.py) takes every parameter from transistor runs at
 the corner, with the mirrors extracted. Two AC runs give the open-circuit
 differential voltage and the differential output impedance. A DC sweep with the
 outputs shorted gives the transfer, and two DC sweeps of the output voltage give
-the compliance. The figures are from run *model* (2026-12-22, ended 22:30 UTC).
+the compliance. An AC run with en low gives the power-down output resistance,
+and a run of the wake deck gives the wake delay. The figures are from run *ci*.
 
 .. list-table::
    :header-rows: 1
@@ -679,36 +833,47 @@ the compliance. The figures are from run *model* (2026-12-22, ended 22:30 UTC).
      - least-squares fit of a1 v + a3 v^3 to the odd part of the shorted
        transfer over +-0.3 V
      - -28.0e-6
-     - -18.1e-6
+     - -18.0e-6
      - -31.7e-6
    * - delay_s (s)
      - phase lag of the short-circuit transconductance at 1 MHz
-     - 11.7e-9
-     - 10.3e-9
+     - 11.8e-9
+     - 10.4e-9
      - 13.3e-9
    * - rout_ohm (Ohm)
      - half the inverse of the real part of the differential output
        admittance at 1 kHz
-     - 126.2e6
-     - 152.7e6
-     - 61.0e6
+     - 126.3e6
+     - 152.9e6
+     - 57.3e6
    * - cout_f (F), with the 1 pF pad of the benches
      - twice the imaginary part of the differential output admittance at
        1 MHz, over 2 pi f
-     - 1.305e-12
-     - 1.315e-12
-     - 1.307e-12
+     - 1.372e-12
+     - 1.381e-12
+     - 1.378e-12
    * - vcm_v (V)
      - the shorted transfer at zero input
-     - 1.649
-     - 1.501
-     - 1.798
+     - 1.651
+     - 1.503
+     - 1.801
    * - vout_min_v, vout_max_v (V)
      - output voltage sweeps at the nominal peak input, where the current falls
        by 1 %
-     - 0.595, 2.507
-     - 0.688, 2.282
-     - 0.502, 2.656
+     - 0.595, 2.515
+     - 0.687, 2.287
+     - 0.502, 2.668
+   * - rout_pd_ohm (Ohm)
+     - the real part of the differential output admittance at 1 kHz, powered
+       down, half its inverse
+     - 89.9e6
+     - 3.62e9
+     - 218e6
+   * - wake_s (s)
+     - wake_us of a run of bench/wake.sp that the model bench makes itself
+     - 0.206e-6
+     - 0.392e-6
+     - 0.207e-6
    * - step_s (s)
      - set by your testbench, 1 ns by default
      - 10e-9 in the bench
@@ -716,8 +881,8 @@ the compliance. The figures are from run *model* (2026-12-22, ended 22:30 UTC).
      - 10e-9
 
 The bench writes the corner's parameters as Icarus parameter overrides to
-model.cf in its run folder (for run *model* at tt,
-build/signoff/model_corners/spec/model/tt/model.cf). They name the bench's own
+model.cf in its run folder (for run *ci* at tt,
+build/signoff/mallard_drive/spec/model/tt/model.cf). They name the bench's own
 top module, mallard_drive_run, so change the hierarchy to that of your
 testbench. For another corner, run ``signoff sim signoff/mallard_drive.toml model
 --corner CORNER``.
@@ -737,15 +902,15 @@ run is not used in the fit.
    * - Transconductance, transistors
      - 0.9944 mS
      - 0.9291 mS
-     - 1.0735 mS
+     - 1.0734 mS
    * - Transconductance, model
      - 0.9944 mS
      - 0.9291 mS
-     - 1.0735 mS
+     - 1.0734 mS
    * - Phase of the model against the transistors
-     - +0.064 deg
-     - +0.014 deg
-     - +0.120 deg
+     - +0.066 deg
+     - +0.015 deg
+     - +0.122 deg
    * - THD, transistors
      - -71.1 dBc
      - -73.1 dBc
@@ -756,7 +921,7 @@ run is not used in the fit.
      - -71.8 dBc
    * - Row model_gm, phasor error
      - 0.11 %
-     - 0.02 %
+     - 0.03 %
      - 0.21 %
 
 The magnitudes agree within 0.01 %, and what remains is phase. Without the delay
@@ -790,7 +955,7 @@ frequency and its current error against load, with their CSV files.
 
 .. figure:: md_mirror_p.png
 
-   md_mirror_p as drawn by ``make layout`` (93.4 um x 48.3 um), written from
+   md_mirror_p as drawn by ``make layout`` (95.3 um x 48.3 um), written from
    build/gds by layout/png.py.
 
 Netlists, stretch rows and open items
@@ -802,14 +967,12 @@ and of the two mirror configurations simulates them extracted, unless it is
 given ``--schematic``. md_bias, md_input and md_cmfb are simulated as schematics
 with junction areas and estimated wire loads. Every row in the results table is
 therefore a transistor figure with the mirrors extracted, except model_gm, which
-compares the model with those transistors. Run *schematic* shows what extraction
-changed in the budget rows: zout_1meg went from 235.9 kOhm to 242.1 kOhm,
-gm_flat from 0.218 % to 0.209 %, cm_error from 31.6 mV to 22.1 mV and dm_dc
-from 7.5 uA to 8.3 uA. The mismatch rows draw different samples on the two
-netlists, because the extraction lists every finger as its own device.
+compares the model with those transistors. The comparison with an all-schematic
+run was not rerun for this circuit. Note that such a run draws different
+mismatch samples, because the extraction lists every finger as its own device.
 
 The two stretch rows, zout_1k and thd_10k, are printed and gate nothing. Both
-are met, with 175.4 MOhm and -71.2 dBc.
+are met in run *ci*, with 170.9 MOhm and -71.2 dBc.
 
 The open list, signoff/pending, holds these items. ``make test`` prints it at
 its end.
@@ -825,5 +988,20 @@ its end.
        an input offset (Ports).
    * - rppd_vmax
      - Every run logs the kit's warning that the rppd resistors of the
-       degeneration, bias and CMFB exceed their vmax. The warning has not yet
-       been checked against the process specification.
+       degeneration, bias and CMFB exceed their vmax. The kit sets no vmax for
+       r3_cmc, and the warning has not yet been checked against the process
+       specification.
+   * - pair_thd_100k
+     - md_input is not drawn yet, so its locked row on the extracted pair has
+       no layout to run on.
+   * - cmfb_lag_50meg
+     - md_cmfb is not drawn yet, so its locked row on the extracted cell has no
+       layout to run on.
+   * - bias_wake_us
+     - md_bias is not drawn yet, so its locked row on the extracted cell has no
+       layout to run on.
+   * - pd_crossings
+     - The powerdown, wake and overstress benches have not yet been run at the
+       crossings of the ranges (slow at 3.6 V and -40 C, fast at 3.0 V and
+       85 C), where the keeper and clamp stacks sit furthest from their design
+       point.
