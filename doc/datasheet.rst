@@ -749,10 +749,9 @@ inputs low and the outputs open.
 
    A power-down and a wake at every corner, transistors with the mirrors
    extracted, drawn by ``make mode-curves`` (bench/mode_curves.py) from its own
-   signoff sim run of 2026-12-23 (started 01:20 UTC) into
-   build/signoff/mode_curves. That run predates the final keeper and clamp
-   sizes, so its 1 ms figures differ from the table above (0.118 uA at ff_hot
-   against 0.339 uA). Run ``make mode-curves`` to redraw it. Left: supply
+   signoff sim run of 2026-12-23 (started 05:19 UTC) into
+   build/signoff/mode_curves, whose 1 ms and 10 ms figures equal the table
+   above. Left: supply
    current after en falls (bench powerdown). Right: output current and supply
    current when en rises with +100 mV of differential input into 1 kOhm (bench
    wake).
