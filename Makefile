@@ -56,10 +56,10 @@ sweeps: venv layout
 mode-curves: venv layout
 	$(PYTHON) bench/mode_curves.py
 
-# drawn mirrors, one KLayout script a cell
+# drawn cells, one KLayout script a cell on the shared helpers in layout/draw.py
 layout: $(LAYOUTS)
 
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p build/gds
 	klayout -zz -rd output=$@ -r $<
 
