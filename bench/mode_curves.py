@@ -4,7 +4,6 @@ import subprocess
 import sys
 import time
 import tomllib
-from datetime import datetime, timezone
 from pathlib import Path
 
 import matplotlib
@@ -18,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from mallard.errors import MallardError  # noqa: E402
 from mallard.rawfile import read_raw  # noqa: E402
+from sweeps import relative, utc_now  # noqa: E402
 
 CONFIG = "signoff/mallard_drive.toml"
 BENCHES = ("powerdown", "wake")
@@ -43,17 +43,6 @@ class CurveError(Exception):
 
 def say(text):
     print(f"mode_curves: {text}", flush=True)
-
-
-def utc_now():
-    return datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M:%S UTC")
-
-
-def relative(path):
-    try:
-        return str(Path(path).relative_to(ROOT))
-    except ValueError:
-        return str(path)
 
 
 def raw_path(bench, corner):
@@ -241,8 +230,9 @@ def main():
     say(f"run folder {RUN}/spec, signoff sim started {started_text}")
 
 
-try:
-    main()
-except (CurveError, MallardError, OSError, ValueError, tomllib.TOMLDecodeError) as error:
-    say(f"failed: {error}")
-    sys.exit(1)
+if __name__ == "__main__":
+    try:
+        main()
+    except (CurveError, MallardError, OSError, ValueError, tomllib.TOMLDecodeError) as error:
+        say(f"failed: {error}")
+        sys.exit(1)
