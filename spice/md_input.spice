@@ -19,10 +19,4 @@ xm2as ta vbn vss vss sg13_hv_nmos w=160u l=2u ng=20
 xm2b sb vbn tb vss sg13_hv_nmos w=160u l=2u ng=20
 xm2bs tb vbn vss vss sg13_hv_nmos w=160u l=2u ng=20
 
-* wire loads
-xcw0 sa vss cparasitic c=15f
-xcw1 sb vss cparasitic c=15f
-xcw2 da vss cparasitic c=30f
-xcw3 db vss cparasitic c=30f
-
 .ends md_input
