@@ -42,9 +42,4 @@ xmn1c vbp vdd vbp1 vss sg13_hv_nmos w=8u l=0.6u ng=1
 * PMOS reference, W/L 23 for Vov near 0.25 V at 20 uA
 xmp0 vbp vbp vdd vdd sg13_hv_pmos w=46u l=2u ng=4
 
-* wire loads
-xcw0 iref vss cparasitic c=20f
-xcw1 vbn vss cparasitic c=30f
-xcw2 vbp vss cparasitic c=30f
-
 .ends md_bias
