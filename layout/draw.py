@@ -5,6 +5,7 @@ import pya
 GRID = 0.005
 GATPOLY, CONT, PSD, NWELL, TGO = (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
 METALS = [(8, 0), (10, 0), (30, 0)]
+VIA3, METAL4, VIA4, METAL5, TOPVIA1, TOPMETAL1 = (49, 0), (50, 0), (66, 0), (67, 0), (125, 0), (126, 0)
 VIAS = [(19, 0), (29, 0)]
 LABELS = [(8, 25), (10, 25), (30, 25)]
 
@@ -52,6 +53,22 @@ class Cell:
 
     def device(self, kind, finger, length, fingers, x, y):
         return Device(self, kind, finger, length, fingers, x, y)
+
+    # place a resistor body upwards from y, return its lower and upper contact heads
+    def resistor(self, kind, width, length, x, y):
+        self.place(kind, {"w": f"{width:g}u", "l": f"{length:g}u"}, x, y)
+        bottom = (x + 0.02, y - 0.43, x + width - 0.02, y - 0.13)
+        top = (x + 0.02, y + length + 0.13, x + width - 0.02, y + length + 0.43)
+        return bottom, top
+
+    # carry a net from Metal3 up to Metal5, and on to TopMetal1 if asked
+    def via_stack(self, x, y, top=False):
+        self.shape(METAL4, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+        for via in (VIA3, VIA4):
+            self.shape(via, snap(x - 0.095), snap(y - 0.095), snap(x - 0.095) + 0.19, snap(y - 0.095) + 0.19)
+        if top:
+            self.shape(METAL5, x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+            self.shape(TOPVIA1, snap(x - 0.21), snap(y - 0.21), snap(x - 0.21) + 0.42, snap(y - 0.21) + 0.42)
 
     # fill a crossing with vias, 0.05 um inside both metals
     def fill(self, via, box, size=0.19, pitch=0.5):

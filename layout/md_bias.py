@@ -3,9 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import NWELL, PSD, Cell, bands, snap
-
-VIA3, METAL4, VIA4, METAL5, TOPVIA1, TOPMETAL1 = (49, 0), (50, 0), (66, 0), (67, 0), (125, 0), (126, 0)
+from draw import NWELL, PSD, TOPMETAL1, Cell, bands, snap
 
 # device sizes in um: finger width, length, fingers
 PATH_W, PATH_L, PATH_NG = 8.0, 0.6, 4
@@ -20,16 +18,6 @@ CAP_SIDE = 26.0
 
 # reference row: A reference diode (xmn0), B copy (xmn1), D dummy
 ARRAY = "DABBAD"
-
-
-# carry a net from Metal3 up to Metal5, and on to TopMetal1 if asked
-def via_stack(cell, x, y, top=False):
-    cell.shape(METAL4, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-    for via in (VIA3, VIA4):
-        cell.shape(via, snap(x - 0.095), snap(y - 0.095), snap(x - 0.095) + 0.19, snap(y - 0.095) + 0.19)
-    if top:
-        cell.shape(METAL5, x - 0.4, y - 0.4, x + 0.4, y + 0.4)
-        cell.shape(TOPVIA1, snap(x - 0.21), snap(y - 0.21), snap(x - 0.21) + 0.42, snap(y - 0.21) + 0.42)
 
 
 cell = Cell("md_bias")
@@ -182,12 +170,12 @@ for y in (vt_gate.center().y, vt_y):
 # The bottom plate is vdd on Metal5, so it also shields the wiring below it.
 cap_x, cap_y = 0.6, bank_y + 2.5
 cell.place("cmim", {"w": f"{CAP_SIDE:g}u", "l": f"{CAP_SIDE:g}u"}, cap_x, cap_y)
-via_stack(cell, vt_x, vt_y, top=True)
+cell.via_stack(vt_x, vt_y, top=True)
 cell.shape(TOPMETAL1, vt_x - 1.0, vt_y - 1.0, cap_x + 1.5, vt_y + 1.0)
 
 # tie the bottom plate to vdd through the diode's vdd band
 plate_x = xmp0.x + 4.0
 cell.trunk("vdd", plate_x, q0, q1)
-via_stack(cell, plate_x, (q0 + q1) / 2)
+cell.via_stack(plate_x, (q0 + q1) / 2)
 
 cell.write(output)

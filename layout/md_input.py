@@ -22,14 +22,6 @@ ARRAY = ["DABBAABBAABBAABBAD", "DABBAABBAABBAABBAD"]
 RESISTORS = "DABBAD"
 
 
-# place one rppd segment, body upwards from y, heads below and above
-def resistor(cell, x, y):
-    cell.place("rppd", {"w": f"{RES_W:g}u", "l": f"{RES_L:g}u"}, x, y)
-    bottom = (x + 0.02, y - 0.43, x + RES_W - 0.02, y - 0.13)
-    top = (x + 0.02, y + RES_L + 0.13, x + RES_W - 0.02, y + RES_L + 0.43)
-    return bottom, top
-
-
 cell = Cell("md_input")
 
 # check the pair's unit counts and centroids
@@ -164,7 +156,7 @@ for net, (y0, y1) in zip(["sa", "sb", "ta", "tb"], bands(upper_y, upper[0].top, 
 # place the degeneration segments beside the pair, centred on its rows
 res_x = rows[0][-1].right + 1.5
 res_y = snap((rows[0][0].y + pair_top) / 2 - RES_L / 2)
-heads = [resistor(cell, res_x + index * RES_PITCH, res_y) for index in range(len(RESISTORS))]
+heads = [cell.resistor("rppd", RES_W, RES_L, res_x + index * RES_PITCH, res_y) for index in range(len(RESISTORS))]
 
 # chain sa, A, A, sm, B, B, sb
 # A runs down the outer right segment and up the outer left one, B down and up the inner pair.
