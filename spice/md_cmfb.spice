@@ -271,14 +271,4 @@ xm311 sel2 trim1 sel5 vdd sg13_hv_pmos w=2u l=0.5u
 xm312 sel5 trim2 vref vss sg13_hv_nmos w=2u l=0.6u
 xm313 sel4 trim2 vref vdd sg13_hv_pmos w=2u l=0.5u
 
-* wire loads
-xcw0 sense vss cparasitic c=20f
-xcw1 ref vss cparasitic c=20f
-xcw2 sp vss cparasitic c=20f
-xcw3 rp vss cparasitic c=20f
-xcw4 sn vss cparasitic c=20f
-xcw5 rn vss cparasitic c=20f
-xcw6 vref vss cparasitic c=20f
-xcw7 vcmc vss cparasitic c=30f
-
 .ends md_cmfb
