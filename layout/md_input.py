@@ -35,13 +35,18 @@ for kind, name in zip("AB", ("xm1a", "xm1b")):
     row = sum(spot[1] for spot in units[kind]) / len(units[kind])
     print(f"md_input: {name} {len(units[kind])} units, centroid at column {column:.3f}, row {row:.3f}")
 
+# place a tail row: dummy, two tails, dummy
+def tail_row(y):
+    row = [cell.device("nmosHV", TAIL_W, TAIL_L, 1, 0.0, y)]
+    for fingers in (TAIL_NG, TAIL_NG, 1):
+        row.append(cell.device("nmosHV", TAIL_W, TAIL_L, fingers, row[-1].right + GAP, y))
+    return row
+
+
 # place the lower tail row over the bottom substrate tie
 tie_y = 0.0
 lower_y = tie_y + 1.8
-lower = [cell.device("nmosHV", TAIL_W, TAIL_L, 1, 0.0, lower_y)]
-for _ in range(2):
-    lower.append(cell.device("nmosHV", TAIL_W, TAIL_L, TAIL_NG, lower[-1].right + GAP, lower_y))
-lower.append(cell.device("nmosHV", TAIL_W, TAIL_L, 1, lower[-1].right + GAP, lower_y))
+lower = tail_row(lower_y)
 xm2bs, xm2as = lower[1], lower[2]
 width = lower[-1].right
 middle = width / 2
@@ -63,10 +68,7 @@ first, last = rows[0][1], rows[0][-2]
 
 # place the upper tail row, crossed with the lower one
 upper_y = pair_top + 1.3
-upper = [cell.device("nmosHV", TAIL_W, TAIL_L, 1, 0.0, upper_y)]
-for _ in range(2):
-    upper.append(cell.device("nmosHV", TAIL_W, TAIL_L, TAIL_NG, upper[-1].right + GAP, upper_y))
-upper.append(cell.device("nmosHV", TAIL_W, TAIL_L, 1, upper[-1].right + GAP, upper_y))
+upper = tail_row(upper_y)
 xm2a, xm2b = upper[1], upper[2]
 top_tie_y = upper[0].top + 0.8
 
