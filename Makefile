@@ -78,12 +78,25 @@ pytest: venv
 	$(PYTHON) -m pytest -v tests
 
 # Run every configuration even when one fails, then fail at the end.
+# The cell configurations run beside the driver's, whose longest benches leave
+# cores idle, and each log is printed as its run ends, cells first.
+CELL_CONFIGS := $(filter signoff/md_%,$(CONFIGS))
 signoff: venv layout
-	@failed=""; \
+	@mkdir -p build/logs; rm -f build/logs/*.rc; \
 	for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || failed="$$failed $$config"; \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config started"; \
+	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc ) & \
 	done; \
+	failed=""; \
+	for config in $(CELL_CONFIGS) $(filter-out $(CELL_CONFIGS),$(CONFIGS)); do \
+	  name=$$(basename $$config .toml); \
+	  while [ ! -f build/logs/$$name.rc ]; do sleep 5; done; \
+	  echo "== signoff run $$config"; \
+	  cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.rc)" = 0 ] || failed="$$failed $$config"; \
+	done; \
+	wait; \
 	if [ -n "$$failed" ]; then echo "signoff failed:$$failed"; exit 1; fi
 
 clean:

@@ -15,7 +15,7 @@ rload outp outn 1k
 
 .control
 save v(outp) v(outn) v(vdd)
-tran 10n 10u
+tran 100n 10u
 meas tran outp_avg avg v(outp) from=8u to=10u
 meas tran outn_avg avg v(outn) from=8u to=10u
 meas tran supply avg v(vdd) from=8u to=10u

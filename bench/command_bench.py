@@ -40,13 +40,14 @@ class Bench:
     def top_cell(self):
         return self.subcircuit(lines_of((ROOT / "spice" / "mallard_drive.spice").read_text()), "mallard_drive")
 
-    def run(self, folder, deck, trouble="", allow=""):
+    def run(self, folder, deck, trouble="", allow="", stem=""):
         # write the deck, run ngspice on it, and return its log
-        name = f"{self.name}.sp"
+        stem = stem or self.name
+        name = f"{stem}.sp"
         (folder / name).write_text(deck)
-        self.say(f"running ngspice in {folder}")
-        log = folder / f"{self.name}.log"
-        notes = folder / f"{self.name}.stderr.log"
+        self.say(f"running ngspice on {name} in {folder}")
+        log = folder / f"{stem}.log"
+        notes = folder / f"{stem}.stderr.log"
 
         # Keep ngspice's notes apart from its printed figures, because the two streams
         # interleave mid-line when they share a file.

@@ -24,7 +24,7 @@ print gm_ms
 set gm_value = $&gm_ms
 
 * DC output current from the settled end of the transient
-tran 10n 10u
+tran 100n 10u
 meas tran idc avg i(vsense) from=8u to=10u
 let idc_ua = idc*1e6
 let null_offset_mv = -idc_ua/$gm_value

@@ -4,6 +4,7 @@ import cmath
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -78,7 +79,7 @@ alter itest acmag=1
 ac dec 20 100 10meg
 write zout.raw v(outp) v(outn)
 .endc"""
-    bench.run(folder, deck("AC", header, netlist, body))
+    bench.run(folder, deck("AC", header, netlist, body), stem="ac")
     opened, shunted = read_raw(folder / "open.raw"), read_raw(folder / "zout.raw")
     freq = opened.vector("frequency").real
     v_open = opened.vector("v(outp)") - opened.vector("v(outn)")
@@ -122,7 +123,7 @@ alter vsp dc = {half - vin_peak / 2:.6g}
 dc vforce 0 {-SWEEP_SPAN * vdd:.6g} -0.01
 write falling.raw v(outp) v(outn) i(vforce)
 .endc"""
-    run_noting_fallback(folder, deck("DC", header, netlist, body), "DC")
+    run_noting_fallback(folder, deck("DC", header, netlist, body), "DC", "dc")
 
     # third-order term and the output common mode
     transfer = read_raw(folder / "transfer.raw")
@@ -143,13 +144,13 @@ write falling.raw v(outp) v(outn) i(vforce)
     return a1, a3, vcm, vout_min, vout_max
 
 
-def run_noting_fallback(folder, text, title):
+def run_noting_fallback(folder, text, title, stem):
     # Powered-down operating points, those of the compliance sweeps with the outputs near
     # the rails, and the enabled one at ss_cold hang on subthreshold currents in the
     # keeper and clamp stacks, so ngspice may find them only by source stepping or its
     # transient fallback, as sign-off notes for a deck. Either is reported, and a run
     # that finds none fails.
-    log, _ = bench.run(folder, text, allow="stepping failed")
+    log, _ = bench.run(folder, text, allow="stepping failed", stem=stem)
     lowered = log.lower()
     if "stepping failed" in lowered:
         if "transient op finished successfully" in lowered:
@@ -192,7 +193,7 @@ save v(outp) v(outn)
 ac dec 20 100 10meg
 write powerdown.raw v(outp) v(outn)
 .endc"""
-    run_noting_fallback(folder, deck("power-down", header, netlist, body, supply=False), "power-down")
+    run_noting_fallback(folder, deck("power-down", header, netlist, body, supply=False), "power-down", "powerdown")
 
     # each output's R to the common mode, from the differential impedance at 1 kHz
     sweep = read_raw(folder / "powerdown.raw")
@@ -216,7 +217,7 @@ def wake_run(folder, header, netlist):
     printed = re.search(r"(?im)^\s*print\b.*\bwake_us\b.*$", text)
     if printed is None:
         fail(f"{WAKE_DECK} never prints wake_us")
-    log = run_noting_fallback(folder, text[:printed.end()] + "\n.endc\n.end\n", "wake")
+    log = run_noting_fallback(folder, text[:printed.end()] + "\n.endc\n.end\n", "wake", "wake")
     wake_us = figures(log).get("wake_us")
     if wake_us is None or not math.isfinite(wake_us) or wake_us < 0:
         fail(f"the wake deck gave no valid wake_us ({wake_us})")
@@ -243,7 +244,7 @@ save i(vsense)
 tran 5n {(SETTLE + PERIODS) / FREQ:.6g} 0 5n
 write tran.raw i(vsense)
 .endc"""
-    run_noting_fallback(folder, deck("transient", header, netlist, body), "transient")
+    run_noting_fallback(folder, deck("transient", header, netlist, body), "transient", "transient")
     plot = read_raw(folder / "tran.raw")
     return thd(plot.vector("time").real, plot.vector("i(vsense)").real, FREQ, periods=PERIODS)
 
@@ -270,17 +271,25 @@ def main():
         gm, lag, rout, cout = ac_runs(folder, header, netlist)
         vin_peak = IOUT_PEAK / gm
         say(f"Gm {gm * 1e3:.4f} mS, so {vin_peak * 1e3:.2f} mV peak for {2e6 * IOUT_PEAK:.0f} uA peak-to-peak")
-        a1, a3, vcm, vout_min, vout_max = dc_runs(folder, header, netlist, vdd, vin_peak)
-        rout_pd = power_down_run(folder, header, netlist)
-        say(f"powered down, {rout_pd / 1e9:.3g} GOhm from each output to the common mode")
-        wake = wake_run(folder, header, netlist)
-        say(f"awake {wake * 1e6:.3g} us after en rises")
+
+        # The DC, power-down, wake and transistor transient runs need only Gm, so they
+        # run side by side, one ngspice thread each.
+        with ThreadPoolExecutor(max_workers=4) as pool:
+            dc = pool.submit(dc_runs, folder, header, netlist, vdd, vin_peak)
+            power_down = pool.submit(power_down_run, folder, header, netlist)
+            awake = pool.submit(wake_run, folder, header, netlist)
+            tran = pool.submit(transient, folder, header, netlist, vin_peak)
+            a1, a3, vcm, vout_min, vout_max = dc.result()
+            rout_pd = power_down.result()
+            say(f"powered down, {rout_pd / 1e9:.3g} GOhm from each output to the common mode")
+            wake = awake.result()
+            say(f"awake {wake * 1e6:.3g} us after en rises")
+            transistors = tran.result()
         parameters = {"gm_s": gm, "g3_a_per_v3": a3, "delay_s": lag, "rout_ohm": rout, "cout_f": cout,
                       "vcm_v": vcm, "vout_min_v": vout_min, "vout_max_v": vout_max, "rout_pd_ohm": rout_pd,
                       "wake_s": wake}
 
-        # transistor transient, never used in the fit, then the model
-        transistors = transient(folder, header, netlist, vin_peak)
+        # the model, against the transistor transient, which the fit never used
         model = icarus(folder, parameters, vin_peak)
     except (MallardError, IcarusError) as error:
         fail(str(error))

@@ -35,6 +35,11 @@ vholdn holdn 0 0.9
 rholdp holdp outp 1e15
 rholdn holdn outn 1e15
 
+* With every cell extracted, the run with the outputs held at VDD - 0.9 V stopped on
+* a too-small step 1 us after en falls, while the floating string swings down from
+* vdd. The tighter truncation-error bound keeps the steps short there.
+.option trtol=1
+
 .control
 set num_threads=1
 save i(vpin) vholdp#branch vholdn#branch v(outp) v(outn)

@@ -117,6 +117,10 @@ xdut vdd 0 inp inn outp outn iref trim2 trim1 trim0 en mallard_drive
 * differential load, also the DC path of the differential mode
 rload outp outn {rload}
 
+* With every cell extracted, the operating point at ss_cold into 5 kOhm needs more
+* than the default 100 iterations before gmin stepping converges.
+.option itl1=1000
+
 .control
 set num_threads=1
 save v(xdut.xmna.{tapped_n}) v.xdut.xmna.vtian#branch v(xdut.xmpa.{tapped_p}) v.xdut.xmpa.vtian#branch
