@@ -52,7 +52,7 @@ ZOUT_TABLE = tuple(float(f"{value:.3g}") for value in np.logspace(3, 6, 31))
 ZOUT_LIMITS = ((1e6, 100e3, "zout_1meg"), (1e3, 20e6, "zout_1k, stretch, tt"))
 
 MODEL_SOURCE = "real-number model, typical-corner parameters"
-ZOUT_SOURCE = "transistors, extracted mirrors"
+ZOUT_SOURCE = "transistors, every cell extracted"
 
 
 class SweepError(Exception):
@@ -429,7 +429,7 @@ def sweep_zout(sweep):
     axis.yaxis.set_major_formatter(EngFormatter(sep=""))
     axis.set_ylabel("|Zdiff| (Ohm)")
     axis.legend(fontsize=8)
-    save_figure(figure, sweep, "Differential output impedance against frequency, extracted mirrors")
+    save_figure(figure, sweep, "Differential output impedance against frequency, every cell extracted")
 
     # readings, worst corner of each limit
     for freq, _, _ in ZOUT_LIMITS:
@@ -459,7 +459,7 @@ def write_report(sweeps, parameters, model_cf, model_status, started, elapsed_s)
         "holds a transconductance with a third-order term and a pure delay, each output's resistance and",
         "capacitance, and hard clipping at the output compliance limit, so its |Gm| and THD do not change",
         "with frequency, while the transistors' |Gm| falls by about 0.2 % up to 1 MHz (row gm_flat). The",
-        "output impedance sweep runs the transistors, with the extracted mirrors, at the three locked corners.",
+        "output impedance sweep runs the transistors, with every cell extracted, at the three locked corners.",
         "",
         "Running the sweeps",
         "------------------",

@@ -20,8 +20,8 @@ Error budget
 ------------
 
 The table gives each error of the load current, the row that bounds it and its
-figure at the worst corner. Every figure comes from run *ci* (see Results), with
-transistors and the two output mirrors extracted. The last row compares the
+figure at the worst corner. Every figure comes from run *ext* (see Results), with
+transistors and every cell extracted. The last row compares the
 real-number model with those transistors.
 
 .. list-table::
@@ -35,67 +35,67 @@ real-number model with those transistors.
      - Error in the load current
    * - Load over output impedance, 5 kOhm at 1 MHz
      - zout_1meg
-     - Zdiff 230.4 kOhm
+     - Zdiff 224.4 kOhm
      - ss_cold
-     - extracted mirrors
-     - 2.17 % (5 kOhm / 230.4 kOhm) as a vector, 0.024 % in magnitude and
-       1.24 degrees of lag
+     - extracted
+     - 2.23 % (5 kOhm / 224.4 kOhm) as a vector, 0.025 % in magnitude and
+       1.28 degrees of lag
    * - Load over output impedance, 5 kOhm at 1 kHz
      - zout_1k (stretch)
-     - Zdiff 170.9 MOhm
+     - Zdiff 168.4 MOhm
      - tt
-     - extracted mirrors
+     - extracted
      - 0.003 %
    * - Transconductance droop, 10 kHz to 1 MHz, 1 kOhm
      - gm_flat
-     - 0.209 %
+     - 0.212 %
      - ff_hot
-     - extracted mirrors
+     - extracted
      - 0.21 %
    * - Distortion, 100 kHz, 1 kOhm
      - thd_100k
-     - -71.1 dBc
+     - -71.2 dBc
      - tt
-     - extracted mirrors
+     - extracted
      - 0.028 % of the fundamental
    * - Distortion, 10 kHz, 5 kOhm, slow, 3.0 V
      - thd_5k
      - -71.2 dBc
      - ss_cold at 85 C
-     - extracted mirrors
+     - extracted
      - 0.028 % of the fundamental
    * - Output common-mode error before trim, 30 samples
      - cm_error
-     - 27.9 mV
+     - 22.1 mV
      - tt
-     - extracted mirrors
+     - extracted
      - none in a floating load, see below
    * - Differential DC current, 30 samples
      - dm_dc
-     - 8.0 uA
+     - 9.4 uA
      - tt
-     - extracted mirrors
-     - DC, 4.0 % of the 200 uA peak
+     - extracted
+     - DC, 4.7 % of the 200 uA peak
    * - Model against transistors, 100 kHz, 1 kOhm
      - model_gm
-     - 0.21 %
+     - 0.20 %
      - ff_hot
-     - model against extracted mirrors
-     - 0.21 % in a system simulation that uses the model
+     - model against extracted
+     - 0.20 % in a system simulation that uses the model
 
 The current error from the load is Rload / Zdiff, so you can scale it to your
 own load. At 200 Ohm and 1 MHz it is 0.09 %. This is the magnitude of the vector
 error, because at 1 MHz Zdiff is almost a pure capacitance, set by the 1 pF pad
 on each output and about 0.4 pF of the driver's own. At ss_cold, the worst
-corner of zout_1meg, the zout bench of run *ci* gives Z = 230.4 kOhm
+corner of zout_1meg, the zout bench of run *ext* gives Z = 224.4 kOhm
 (zdiff_1meg_kohm) at phi = -89.98 degrees (zdiff_1meg_deg). The load current is
 I Z / (Z + Rload), and at 5 kOhm::
 
-  Z / (Z + Rload) = 1 / (1 + 5 kOhm / (230.4 kOhm at -89.98 degrees))
-  = 0.99976 at -1.24 degrees
+  Z / (Z + Rload) = 1 / (1 + 5 kOhm / (224.4 kOhm at -89.98 degrees))
+  = 0.99975 at -1.28 degrees
 
-The 2.17 % therefore appears as a phase lag of 1.24 degrees in the load current,
-and its magnitude falls by only 0.024 %. Capacitance that you add at the outputs
+The 2.23 % therefore appears as a phase lag of 1.28 degrees in the load current,
+and its magnitude falls by only 0.025 %. Capacitance that you add at the outputs
 (cable, electrode shield) lowers Zdiff at 1 MHz in inverse proportion to the
 total, so count it in your own budget.
 
@@ -158,8 +158,8 @@ mirror mismatch alone sets a differential DC current of a few microamperes
 until an output reaches its compliance limit, for example at 2 V/s with 2 uA
 into 1 uF. If your electrodes block DC, the system must null the current with a
 differential input offset of I/Gm. Bench dm_error prints that offset
-(null_offset_mv) for each mismatch sample. Over the 30 samples of run *ci* at tt
-it ranged from -6.7 mV to +4.0 mV, and the offset that your system applies must
+(null_offset_mv) for each mismatch sample. Over the 30 samples of run *ext* at tt
+it ranged from -5.9 mV to +6.5 mV, and the offset that your system applies must
 cover at least that range.
 
 Trim
@@ -168,7 +168,7 @@ Trim
 The three trim pins select a tap of the rhigh string that sets the output common
 mode. Each code above 4 raises it by VDD/160 (20.6 mV at 3.3 V), and each code
 below 4 lowers it by the same. The measured columns give the output common mode
-from VDD/2 at each code, from bench trim in run *ci*. The trim bench runs
+from VDD/2 at each code, from bench trim in run *ext*. The trim bench runs
 without mismatch. In the pin columns 1 is vdd and 0 is vss.
 
 .. list-table::
@@ -186,7 +186,7 @@ without mismatch. In the pin columns 1 is vdd and 0 is vss.
      - VDD/2 - 4 VDD/160
      - -82.5
      - -80.4
-     - -71.2
+     - -71.1
      - -88.3
    * - 1
      - 0 0 1
@@ -199,8 +199,8 @@ without mismatch. In the pin columns 1 is vdd and 0 is vss.
      - 0 1 0
      - VDD/2 - 2 VDD/160
      - -41.3
-     - -39.6
-     - -34.1
+     - -39.5
+     - -34.0
      - -43.7
    * - 3
      - 0 1 1
@@ -214,14 +214,14 @@ without mismatch. In the pin columns 1 is vdd and 0 is vss.
      - VDD/2
      - 0
      - 1.3
-     - 3.0
+     - 3.1
      - 0.8
    * - 5
      - 1 0 1
      - VDD/2 + VDD/160
      - 20.6
      - 21.8
-     - 21.6
+     - 21.7
      - 23.1
    * - 6
      - 1 1 0
@@ -239,9 +239,9 @@ without mismatch. In the pin columns 1 is vdd and 0 is vss.
      - 67.6
 
 At tt the output common mode at code 4 is 1.651 V. Every step lies within
-1.05 % of VDD/160 (row trim_step). To trim, measure the output common mode at
+1.07 % of VDD/160 (row trim_step). To trim, measure the output common mode at
 code 4 and choose the code that brings it closest to VDD/2. The residual is then
-about half a step or less, 10 mV at 3.3 V, against the 27.9 mV of the cm_error
+about half a step or less, 10 mV at 3.3 V, against the 22.1 mV of the cm_error
 row before trim.
 
 Operating conditions
@@ -295,7 +295,7 @@ Operating conditions
 Results
 -------
 
-The tables of this datasheet come from run *ci* below, unless a table names
+The tables of this datasheet come from run *ext* below, unless a table names
 another run. The corners are tt (3.3 V, 27 C), ss_cold (slow, 3.0 V, -40 C) and
 ff_hot (fast, 3.6 V, 85 C). The verdict of ``make test`` is the sign-off.
 
@@ -306,15 +306,18 @@ ff_hot (fast, 3.6 V, 85 C). The verdict of ``make test`` is the sign-off.
      - Command
      - Ended (UTC)
      - Netlist
-   * - ci
-     - ``HOME=$(mktemp -d) CI=true bash .ci/run`` in a clean clone at commit
-       7b57f7b, which runs ``make demo`` and ``make test``: every row at every
-       corner and every planted fault, the mirror rows from
-       signoff/md_mirror_n.toml and signoff/md_mirror_p.toml, verdict SIGNOFF
-       PASS for mallard_drive, md_mirror_n and md_mirror_p, 30 min 43 s
-     - 2026-12-23 04:59
-     - md_mirror_n and md_mirror_p extracted (capacitance only), md_bias,
-       md_input and md_cmfb schematic
+   * - ext
+     - ``signoff run signoff/mallard_drive.toml`` at commit 5e3f601: every row
+       at every corner and every planted fault, verdict SIGNOFF PASS, 22 min
+       43 s
+     - 2026-12-23 08:18
+     - every cell extracted (capacitance only)
+   * - nmirror, pmirror
+     - ``signoff run signoff/md_mirror_n.toml`` and
+       ``signoff run signoff/md_mirror_p.toml`` at commit 5e3f601, verdict
+       SIGNOFF PASS for both
+     - 2026-12-23 08:23
+     - the mirror cell alone, extracted
 
 Kind *spec* marks a row of the specification's locked limits, *stretch* a
 stretch row, which is printed and gates nothing, and *project* a row that the
@@ -334,157 +337,157 @@ mismatch rows give |mean| + 3 sigma of 30 fixed-seed samples at tt.
    * - function_typical, output current at 400 mV peak-to-peak, 100 kHz, 1 kOhm
      - spec
      - 360 to 440 uA pp
-     - 397.7
+     - 394.2
      -
      -
-     - ci
+     - ext
    * - function_corners, the same
      - spec
      - 280 to 520 uA pp
-     - 397.7
-     - 371.6
-     - 429.2
-     - ci
+     - 394.2
+     - 368.4
+     - 425.4
+     - ext
    * - zout_1meg, differential output impedance at 1 MHz
      - spec
      - at least 100 kOhm
-     - 232.0
-     - 230.4
-     - 231.0
-     - ci
+     - 225.9
+     - 224.4
+     - 225.0
+     - ext
    * - zout_1k, the same at 1 kHz
      - stretch
      - at least 20 MOhm
-     - 170.9
+     - 168.4
      -
      -
-     - ci
+     - ext
    * - gm_flat, transconductance change from 10 kHz to 1 MHz, 1 kOhm
      - spec
      - at most 2 %
-     - 0.163
+     - 0.165
      - 0.126
-     - 0.209
-     - ci
+     - 0.212
+     - ext
    * - thd_100k, THD at 400 uA pp, 100 kHz, 1 kOhm
      - spec
      - at most -50 dBc
-     - -71.1
-     - -73.1
-     - -72.1
-     - ci
+     - -71.2
+     - -73.2
+     - -72.2
+     - ext
    * - thd_5k, THD at 400 uA pp, 10 kHz, 5 kOhm, at -40 C
      - spec
      - at most -40 dBc
      -
      - -73.2
      -
-     - ci
+     - ext
    * - thd_5k, the same at 85 C on the slow process, 3.0 V
      - spec
      - at most -40 dBc
      -
      - -71.2
      -
-     - ci
+     - ext
    * - thd_10k, THD at 400 uA pp, 10 kHz, 1 kOhm
      - stretch
      - at most -60 dBc
      - -71.2
      -
      -
-     - ci
+     - ext
    * - cm_error, output common-mode error before trim
      - spec
      - within 60 mV
-     - 27.9
+     - 22.1
      -
      -
-     - ci
+     - ext
    * - cm_pm, common-mode loop phase margin, 1 pF
      - spec
      - at least 50 deg
-     - 59.8
-     - 60.8
-     - 58.8
-     - ci
+     - 63.1
+     - 63.4
+     - 62.7
+     - ext
    * - cm_pm, the same with 10 pF
      - spec
      - at least 50 deg
-     - 84.7
-     - 84.9
-     - 84.4
-     - ci
+     - 85.3
+     - 85.4
+     - 85.1
+     - ext
    * - idd, supply current at the vdd pin
      - spec
      - at most 3.0 mA
      - 1.74
      -
      -
-     - ci
+     - ext
    * - step_overshoot, output current overshoot for a +-100 mV step
      - spec
      - at most 10 %
-     - below 0.001
-     - below 0.001
-     - below 0.001
-     - ci
+     - 0.00011
+     - 0.00017
+     - 4.6e-5
+     - ext
    * - startup, settling after a 10 us supply ramp
      - spec
      - at most 20 us
      - 0
      - 0
      - 0
-     - ci
+     - ext
    * - reg_pm_n, NMOS regulation loop phase margin, 200 Ohm
      - project
      - at least 50 deg
-     - 85.8
-     - 85.3
-     - 85.9
-     - ci
+     - 85.7
+     - 85.2
+     - 85.7
+     - ext
    * - reg_pm_n, the same with 5 kOhm
      - project
      - at least 50 deg
-     - 86.4
-     - 85.9
-     - 86.8
-     - ci
+     - 86.3
+     - 85.8
+     - 86.6
+     - ext
    * - reg_pm_p, PMOS regulation loop phase margin, 200 Ohm
      - project
      - at least 50 deg
      - 83.8
      - 83.1
      - 84.3
-     - ci
+     - ext
    * - reg_pm_p, the same with 5 kOhm
      - project
      - at least 50 deg
      - 83.7
-     - 83.1
+     - 83.0
      - 84.2
-     - ci
+     - ext
    * - trim_step, worst step against VDD/160
      - project
      - at most 10 %
-     - 0.93
-     - 1.05
-     - 1.03
-     - ci
+     - 0.94
+     - 1.07
+     - 1.04
+     - ext
    * - trim_code4, output CM from VDD/2 at code 4
      - project
      - within 60 mV
      - 1.3
-     - 3.0
+     - 3.1
      - 0.8
-     - ci
+     - ext
    * - dm_dc, differential DC current at zero input, 1 kOhm
      - project
      - within 10 uA
-     - 8.0
+     - 9.4
      -
      -
-     - ci
+     - ext
    * - gate_stress, largest gate voltage of any device over every case of both
        modes
      - project
@@ -492,86 +495,85 @@ mismatch rows give |mean| + 3 sigma of 30 fixed-seed samples at tt.
      - 3.16
      - 3.00
      - 3.22
-     - ci
+     - ext
    * - pd_idd, supply current 1 ms after en falls
      - project
      - at most 1 uA
-     - 0.070
-     - 0.011
+     - 0.071
+     - 0.012
      - 0.339
-     - ci
+     - ext
    * - pd_leak, current into an output held at 0.9 V or VDD - 0.9 V, powered
        down
      - project
      - at most 10 nA
-     - 2.35
-     - 0.094
-     - 7.60
-     - ci
+     - 2.53
+     - 0.180
+     - 8.04
+     - ext
    * - wake_us, time from en rising until the output current and common mode
        settle
      - project
      - at most 10 us
-     - 0.206
-     - 0.392
-     - 0.207
-     - ci
+     - 0.253
+     - 0.395
+     - 0.210
+     - ext
    * - mode_charge, charge into the load after an edge of en
      - project
      - at most 1 nC
-     - 2.5e-9
-     - 1.9e-9
-     - 2.8e-9
-     - ci
+     - 1.4e-5
+     - 3.9e-6
+     - 5.5e-6
+     - ext
    * - startup_cm, output CM from VDD/2 after start-up
      - project
      - within 30 mV
      - 1.3
      - 3.1
      - 0.8
-     - ci
+     - ext
    * - startup_idd, supply current after start-up, with iref
      - project
      - 1.38 to 2.06 mA
      - 1.79
      - 1.77
      - 1.81
-     - ci
+     - ext
    * - model_gm, model against transistors at 100 kHz
      - spec
      - at most 2 %
-     - 0.11
-     - 0.03
-     - 0.21
-     - ci
+     - 0.09
+     - 0.003
+     - 0.20
+     - ext
    * - model_gm_fit, transconductance that the model carries
      - project
      - 0.7 to 1.3 mS
-     - 0.995
-     - 0.930
-     - 1.074
-     - ci
+     - 0.987
+     - 0.922
+     - 1.065
+     - ext
    * - mirror_zout_1meg, one NMOS mirror alone at 1 MHz
      - spec
      - at least 150 kOhm
      - 1027
      - 1010
      - 991
-     - ci
+     - nmirror
    * - mirror_zout_1meg, one PMOS mirror alone at 1 MHz
      - spec
      - at least 150 kOhm
      - 1332
      - 1289
      - 1342
-     - ci
+     - pmirror
 
-Every row meets its limit in run *ci*. Some operating points were found only by
-the transient fallback of ngspice, which the run notes: in decks drive, gm_flat
-and thd_100k at ss_cold, in deck wake at tt and ss_cold, and in the model bench
-at tt (its DC, power-down and wake runs) and at ss_cold (those and its transient
-run). The gate stress bench reports the same for its settled and en edge decks
-at tt and ss_cold. At ff_hot none needed it.
+Every row meets its limit in run *ext*. Some operating points were found only
+by the transient fallback of ngspice, which the run notes for decks powerdown
+and wake, and which the model bench and the gate stress bench report for their
+DC, power-down, wake and en edge runs. The own rows of the three other drawn
+cells are in the README.
 
 Compliance and supply current
 -----------------------------
@@ -582,7 +584,7 @@ source, for both polarities. The limit is the point at which the current has
 fallen by 1 %. There one output sits at its upper limit and the other at its
 lower limit, and the common mode has moved away from its value at zero input,
 because the common-mode loop loses its hold once one output leaves saturation.
-The figures come from the model bench in run *ci*, transistors with the mirrors
+The figures come from the model bench in run *ext*, transistors with every cell
 extracted.
 
 .. list-table::
@@ -597,21 +599,21 @@ extracted.
      - 0.687 V
      - 0.502 V
    * - Highest output voltage
-     - 2.515 V (VDD - 0.785 V)
-     - 2.287 V (VDD - 0.713 V)
-     - 2.668 V (VDD - 0.932 V)
+     - 2.524 V (VDD - 0.776 V)
+     - 2.294 V (VDD - 0.706 V)
+     - 2.678 V (VDD - 0.922 V)
    * - Output common mode at zero input
      - 1.651 V
      - 1.503 V
      - 1.801 V
    * - Largest differential peak voltage
-     - 1.92 V
-     - 1.60 V
-     - 2.17 V
+     - 1.93 V
+     - 1.61 V
+     - 2.18 V
    * - Largest load at 200 uA peak
      - 9.6 kOhm
      - 8.0 kOhm
-     - 10.8 kOhm
+     - 10.9 kOhm
 
 The port table's range of 0.7 V to VDD - 0.95 V lies inside these limits at
 every corner. Note that the upper limit lies furthest below VDD at ff_hot, not
@@ -622,7 +624,7 @@ common mode, and gives -71.2 dBc at 3.0 V on the slow process.
 The driver is class A, and its supply current is set by the bias. Bench idd
 measures the vdd pin alone at zero input with 1 kOhm, without the 20 uA
 reference. The start-up bench measures the whole supply with the reference
-after a 10 us ramp. Both come from run *ci*.
+after a 10 us ramp. Both come from run *ext*.
 
 .. list-table::
    :header-rows: 1
@@ -675,7 +677,7 @@ open output clipped at a rail, diode clamps on the output cascodes' gates and
 series devices on the CMFB pair drains keep every gate under 3.3 V while the
 stopping mirrors release the output.
 
-The figures come from transistors with the mirrors extracted, in run *ci* (see
+The figures come from transistors with every cell extracted, in run *ext* (see
 Results), except the en pin current. That comes from an operating point of the
 schematic netlist, run on its own on 2026-12-23.
 
@@ -690,39 +692,39 @@ schematic netlist, run on its own on 2026-12-23.
      - Row
    * - Supply current 1 ms after en falls
      - at most 1 uA
-     - 0.070 uA
-     - 0.011 uA
+     - 0.071 uA
+     - 0.012 uA
      - 0.339 uA
      - pd_idd
    * - Supply current 10 ms after en falls
      -
      - 0.061 uA
-     - 0.0040 uA
+     - 0.0041 uA
      - 0.335 uA
      - none, figure pd_idd_10ms_ua of bench powerdown
    * - Current into an output held at 0.9 V or VDD - 0.9 V
      - at most 10 nA
-     - 2.35 nA
-     - 0.094 nA
-     - 7.60 nA
+     - 2.53 nA
+     - 0.180 nA
+     - 8.04 nA
      - pd_leak
    * - Wake time
      - at most 10 us
-     - 0.206 us
-     - 0.392 us
-     - 0.207 us
+     - 0.253 us
+     - 0.395 us
+     - 0.210 us
      - wake_us
    * - Mode charge
      - at most 1 nC
-     - 2.5e-9 nC
-     - 1.9e-9 nC
-     - 2.8e-9 nC
+     - 1.4e-5 nC
+     - 3.9e-6 nC
+     - 5.5e-6 nC
      - mode_charge
    * - Largest gate voltage, settled power-down state
      -
      - 2.67 V
-     - 2.38 V
-     - 2.94 V, gate to drain of xdut.xmpb.x20
+     - 2.40 V
+     - 2.94 V, gate to drain of xdut.xmpa.x20
      - none, figure vgs_settled_v of bench overstress
    * - Largest gate voltage over every case
      - at most 3.3 V
@@ -737,19 +739,19 @@ schematic netlist, run on its own on 2026-12-23.
      - 5.8 uA
      - none, operating point of the schematic, 2026-12-23
 
-On this symmetric netlist the mode charge is zero to a few attocoulombs, and the
-bench prints it as it comes. The settled figure at ff_hot comes with the
-reference off, the inputs at the low edge of their range and the outputs held at
-VDD - 0.9 V, and xdut.xmpb.x20 has its gate on vbn and its drain on
-xdut.xmpb.g6. Over every case the largest figure, 3.22 V at ff_hot, is the
-gate-drain voltage of xdut.xmnb.x3 while en rises and falls again with the
-inputs low and the outputs open.
+The mode charge is 4 fC to 14 fC, because the two extracted halves of the
+driver are not exact mirror images, and the bench prints it as it comes. The
+settled figure at ff_hot comes with the reference off, the inputs at the high
+edge of their range and the outputs held at VDD - 0.9 V, and xdut.xmpa.x20 has
+its gate on vbn and its drain on xdut.xmpa.g6. Over every case the largest
+figure, 3.22 V at ff_hot, is the gate-drain voltage of xdut.xmnb.x3 while en
+rises and falls again with the inputs low and the outputs open.
 
 .. figure:: mode_curves.png
 
-   A power-down and a wake at every corner, transistors with the mirrors
+   A power-down and a wake at every corner, transistors with every cell
    extracted, drawn by ``make mode-curves`` (bench/mode_curves.py) from its own
-   signoff sim run of 2026-12-23 (started 05:19 UTC) into
+   signoff sim run at commit 5e3f601 (2026-12-23, started 08:24 UTC) into
    build/signoff/mode_curves, whose 1 ms and 10 ms figures equal the table
    above. Left: supply
    current after en falls (bench powerdown). Right: output current and supply
@@ -808,11 +810,11 @@ input that moves linearly across the step, so it neither leads nor lags.
      - 1 runs the model, 0 (or x, z) powers it down
 
 The model bench (bench/model.py) takes every parameter from transistor runs at
-the corner, with the mirrors extracted. Two AC runs give the open-circuit
+the corner, with every cell extracted. Two AC runs give the open-circuit
 differential voltage and the differential output impedance. A DC sweep with the
 outputs shorted gives the transfer, and two DC sweeps of the output voltage give
 the compliance. An AC run with en low gives the power-down output resistance,
-and a run of the wake deck gives the wake delay. The figures are from run *ci*.
+and a run of the wake deck gives the wake delay. The figures are from run *ext*.
 
 .. list-table::
    :header-rows: 1
@@ -825,20 +827,20 @@ and a run of the wake deck gives the wake delay. The figures are from run *ci*.
    * - gm_s (S)
      - open-circuit differential voltage over differential output impedance at
        1 kHz, which is the short-circuit value
-     - 0.9952e-3
-     - 0.9298e-3
-     - 1.0743e-3
+     - 0.9865e-3
+     - 0.9217e-3
+     - 1.0647e-3
    * - g3_a_per_v3 (A/V^3)
      - least-squares fit of a1 v + a3 v^3 to the odd part of the shorted
        transfer over +-0.3 V
-     - -28.0e-6
-     - -18.0e-6
-     - -31.7e-6
+     - -27.0e-6
+     - -17.4e-6
+     - -30.5e-6
    * - delay_s (s)
      - phase lag of the short-circuit transconductance at 1 MHz
-     - 11.8e-9
-     - 10.4e-9
-     - 13.3e-9
+     - 11.5e-9
+     - 10.0e-9
+     - 13.1e-9
    * - rout_ohm (Ohm)
      - half the inverse of the real part of the differential output
        admittance at 1 kHz
@@ -848,9 +850,9 @@ and a run of the wake deck gives the wake delay. The figures are from run *ci*.
    * - cout_f (F), with the 1 pF pad of the benches
      - twice the imaginary part of the differential output admittance at
        1 MHz, over 2 pi f
-     - 1.372e-12
-     - 1.381e-12
-     - 1.378e-12
+     - 1.409e-12
+     - 1.418e-12
+     - 1.415e-12
    * - vcm_v (V)
      - the shorted transfer at zero input
      - 1.651
@@ -859,20 +861,20 @@ and a run of the wake deck gives the wake delay. The figures are from run *ci*.
    * - vout_min_v, vout_max_v (V)
      - output voltage sweeps at the nominal peak input, where the current falls
        by 1 %
-     - 0.595, 2.515
-     - 0.687, 2.287
-     - 0.502, 2.668
+     - 0.595, 2.524
+     - 0.687, 2.294
+     - 0.502, 2.678
    * - rout_pd_ohm (Ohm)
      - the real part of the differential output admittance at 1 kHz, powered
        down, half its inverse
-     - 89.9e6
-     - 3.62e9
+     - 15.8e9
+     - 8.04e9
      - 218e6
    * - wake_s (s)
      - wake_us of a run of bench/wake.sp that the model bench makes itself
-     - 0.206e-6
-     - 0.392e-6
-     - 0.207e-6
+     - 0.253e-6
+     - 0.395e-6
+     - 0.210e-6
    * - step_s (s)
      - set by your testbench, 1 ns by default
      - 10e-9 in the bench
@@ -880,7 +882,7 @@ and a run of the wake deck gives the wake delay. The figures are from run *ci*.
      - 10e-9
 
 The bench writes the corner's parameters as Icarus parameter overrides to
-model.cf in its run folder (for run *ci* at tt,
+model.cf in its run folder (for run *ext* at tt,
 build/signoff/mallard_drive/spec/model/tt/model.cf). They name the bench's own
 top module, mallard_drive_run, so change the hierarchy to that of your
 testbench. For another corner, run ``signoff sim signoff/mallard_drive.toml model
@@ -899,29 +901,29 @@ run is not used in the fit.
      - ss_cold
      - ff_hot
    * - Transconductance, transistors
-     - 0.9944 mS
-     - 0.9291 mS
-     - 1.0734 mS
+     - 0.9857 mS
+     - 0.9211 mS
+     - 1.0640 mS
    * - Transconductance, model
-     - 0.9944 mS
-     - 0.9291 mS
-     - 1.0734 mS
+     - 0.9857 mS
+     - 0.9211 mS
+     - 1.0639 mS
    * - Phase of the model against the transistors
-     - +0.066 deg
-     - +0.015 deg
-     - +0.122 deg
+     - +0.054 deg
+     - +0.001 deg
+     - +0.113 deg
    * - THD, transistors
-     - -71.1 dBc
-     - -73.1 dBc
-     - -72.1 dBc
+     - -71.2 dBc
+     - -73.2 dBc
+     - -72.2 dBc
    * - THD, model
-     - -70.9 dBc
-     - -73.0 dBc
-     - -71.8 dBc
+     - -71.0 dBc
+     - -73.1 dBc
+     - -72.0 dBc
    * - Row model_gm, phasor error
-     - 0.11 %
-     - 0.03 %
-     - 0.21 %
+     - 0.09 %
+     - 0.003 %
+     - 0.20 %
 
 The magnitudes agree within 0.01 %, and what remains is phase. Without the delay
 term the error was 0.65 % to 0.84 % (doc/failures.rst, *Model timing against
@@ -935,9 +937,9 @@ frequency and its current error against load, with their CSV files.
 
 .. figure:: sweep_zout.png
 
-   Differential output impedance against frequency, transistors with the
-   mirrors extracted, at tt, ss_cold and ff_hot, from the ``make sweeps`` run
-   of 2026-12-22 (ended 23:00 UTC, recorded in doc/sweeps.rst).
+   Differential output impedance against frequency, transistors with every
+   cell extracted, at tt, ss_cold and ff_hot, from the ``make sweeps`` run of
+   2026-12-23 (started 08:39 UTC, recorded in doc/sweeps.rst).
 
 .. figure:: sweep_thd_amplitude.png
 
@@ -957,21 +959,37 @@ frequency and its current error against load, with their CSV files.
    md_mirror_p as drawn by ``make layout`` (95.3 um x 48.3 um), written from
    build/gds by layout/png.py.
 
+.. figure:: md_input.png
+
+   md_input as drawn by ``make layout`` (103.6 um x 44.6 um): the two pair rows
+   in common centroid between the crossed tail rows, the degeneration segments
+   at the right.
+
+.. figure:: md_cmfb.png
+
+   md_cmfb as drawn by ``make layout`` (214.9 um x 98.3 um): the 160 string
+   units in four rows of 40 with the trim tree beside the taps, the cross-quad
+   and load row, and the keeper stacks.
+
+.. figure:: md_bias.png
+
+   md_bias as drawn by ``make layout`` (37.5 um x 44.6 um), with the decoupling
+   capacitor over the divider and the tap stack.
+
 Netlists, stretch rows and open items
 -------------------------------------
 
-The two mirror cells, md_mirror_n and md_mirror_p, are drawn, pass DRC and LVS,
-and are extracted with capacitance only. Every run of the driver's configuration
-and of the two mirror configurations simulates them extracted, unless it is
-given ``--schematic``. md_bias, md_input and md_cmfb are simulated as schematics
-with junction areas and estimated wire loads. Every row in the results table is
-therefore a transistor figure with the mirrors extracted, except model_gm, which
-compares the model with those transistors. The comparison with an all-schematic
-run was not rerun for this circuit. Note that such a run draws different
-mismatch samples, because the extraction lists every finger as its own device.
+Every cell is drawn, passes DRC and LVS in its own configuration, and is
+extracted with capacitance only. Every run of the driver's configuration
+simulates all five cells extracted, unless it is given ``--schematic``, so every
+row in the results table is a transistor figure with every cell extracted,
+except model_gm, which compares the model with those transistors. The README
+sets these figures beside a run of the same benches on the schematics. Note
+that the two runs draw different mismatch samples, because the extraction lists
+every finger as its own device.
 
 The two stretch rows, zout_1k and thd_10k, are printed and gate nothing. Both
-are met in run *ci*, with 170.9 MOhm and -71.2 dBc.
+are met in run *ext*, with 168.4 MOhm and -71.2 dBc.
 
 The open list, signoff/pending, holds these items. ``make test`` prints it at
 its end.
@@ -990,15 +1008,6 @@ its end.
        degeneration, bias and CMFB exceed their vmax. The kit sets no vmax for
        r3_cmc, and the warning has not yet been checked against the process
        specification.
-   * - pair_thd_100k
-     - md_input is not drawn yet, so its locked row on the extracted pair has
-       no layout to run on.
-   * - cmfb_lag_50meg
-     - md_cmfb is not drawn yet, so its locked row on the extracted cell has no
-       layout to run on.
-   * - bias_wake_us
-     - md_bias is not drawn yet, so its locked row on the extracted cell has no
-       layout to run on.
    * - pd_crossings
      - The powerdown, wake and overstress benches have not yet been run at the
        crossings of the ranges (slow at 3.6 V and -40 C, fast at 3.0 V and

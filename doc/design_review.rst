@@ -179,7 +179,7 @@ case.
        last case (see the design failure notes).
      - row gate_stress at every corner (bench overstress: both edges of en
        from the settled state, the settled cases with the reference off, en
-       20 us before iref); row bias_wake_us once md_bias is drawn
+       20 us before iref); row bias_wake_us on the drawn md_bias
    * - R17
      - With the inputs at vss the pair is cut off, da sits a subthreshold
        drop below vdd and xm1a sees about 3.4 V from gate to drain in either
@@ -210,5 +210,5 @@ case.
      - serious
      - The budget uses the measured crossover, and the locked row measures the
        lag at 50 MHz, above the highest crossover, at most 30 degrees.
-     - row cmfb_lag_50meg (listed until md_cmfb is drawn); row cm_pm at every
-       corner
+     - row cmfb_lag_50meg on the drawn md_cmfb at every corner; row cm_pm at
+       every corner

@@ -116,6 +116,75 @@ a notch that broke NBL.b. The vc2 line now runs above the output cascode, and
 both NWell boxes share one right edge. Each fix was checked with
 ``signoff run signoff/md_mirror_p.toml --only drc,lvs,pex``.
 
+Input pair, CMFB and bias layouts
+---------------------------------
+
+Each failure below was found by ``signoff run signoff/CELL.toml --only
+drc,lvs,pex`` or ``signoff extract`` on the cell's script, and each fix was
+checked the same way before the whole configuration signed off.
+
+- md_input. The degeneration segments first stood 2.6 um apart, but the rppd
+  PCell draws its SalBlock 0.2 um and its pSD and EXTBlock 0.18 um beyond the
+  body, so the blocks came within 0.2 um of each other (Sal.b, EXTB.b, EXTB.c,
+  pSD.b). A 2.85 um pitch leaves 0.45 um between blocks.
+- md_bias. The well of each 0.5 um tap-stack diode ended 0.62 um from the device
+  only, too close to the 1 um tie beside it (NW.e1). Each well now encloses its
+  tie, and the diodes stand 4.1 um apart for the buried-layer spacings (NBL.c,
+  NBL.d). The array gate bar, copied from the mirror, ended 0.11 um from the
+  diode riser of the last reference unit (M1.b), and now runs into it. Vias that
+  were snapped edge by edge came out 0.20 um wide at one spot (V3.a, V4.a), so
+  the via stack snaps one corner and adds the size. The 0.42 um gap between the
+  PMOS diode and its dummies left pSD notches (pSD.b), closed by one pSD box.
+- md_cmfb. A tail's drain riser overlapped the quad's rp riser on Metal3 by
+  0.02 um, so LVS saw rp and rn joined and the two pairs as parallel devices.
+  The first move then missed the tail's drain strap and left it open. Two
+  same-net Metal1 shapes of different extent under one Metal2 pad made the via
+  filler write two offset vias that merged into one oblong via (V1.a, V1.b,
+  V2.a), so no redundant pads are drawn. The string's substrate ties overlapped
+  the bottom tie row (Cnt.b, CntB, M1.c1) and now stand apart with a pSD bridge.
+  The load row's 1.6 um pitch left pSD gaps (pSD.b), closed by one pSD box. The
+  long keeper strips, one trim column and xm18c were more than 20 um from a
+  well tie (LU.a), so ties were added along the strips and beside xm18c. Joining
+  the trim well to the head switch's well notched the buried layer (NBL.b) and
+  was undone. Compacting the keepers from ten rows to eight first ran the outp
+  link over the vss line and the vdd feed over a vss pad, both found by LVS and
+  moved.
+
+Driver runs with every cell extracted
+-------------------------------------
+
+The first ``signoff run signoff/mallard_drive.toml`` with all five cells
+extracted (2026-12-23, started 07:02 UTC, on the working tree of commit ff33b30
+with the three new layout keys) took 35 min and failed in three ways.
+
+- Bench powerdown stopped with a too-small step at tt and ff_hot, in its third
+  transient, with the outputs held at VDD - 0.9 V, about 1 us after en falls,
+  naming trim2 or trim1. A saved run showed the open string swinging down from
+  vdd at about 1 V/us there, and the extracted trim lines couple to the select
+  nodes through about 1 fF. An ideal source on trim2 moved the trouble to trim1,
+  a 20 fF load on each trim line and gmin of 1e-13 changed nothing, and a
+  truncation-error bound of 1 (``.option trtol=1``, default 7) ran it through.
+  The bench now sets that bound, and ran at all three corners in 75 s.
+- Bench reg_loop at ss_cold into 5 kOhm found its operating point only by the
+  transient fallback, which the bench refuses. With 1000 iterations in place of
+  the default 100 (``.option itl1=1000``), dynamic gmin stepping converges, and
+  the phase margin is the same to 1e-4 deg.
+- The three planted faults of the driver patched the schematics of md_cmfb,
+  md_input and md_bias. Once those cells were simulated from their layouts, no
+  row could see them, and the faults check failed. Each fault now patches the
+  cell's layout script (the trim tree's two levels exchanged, the degeneration
+  drawn at half length, the enable switch bridged by its own strap), with
+  ``build = "make layout"``, and each was seen to fail its row at tt in a
+  patched copy (trim_step 199 %, 687 uA pp, pd_idd 1745 uA).
+
+The run spent 23 min on the rows and 12 min on the faults. The model bench, last
+in the configuration, ran its seven ngspice runs one after another for 9 min a
+corner, so it set the end of both phases. It now runs its DC, power-down, wake
+and transient runs side by side after the AC run (3 min 20 s a corner, the same
+figures at tt), and the longest benches come first in the configuration. The
+mismatch benches take their DC level from a transient at 100 ns in place of
+10 ns, which gave the same current to seven digits on one sample.
+
 Model timing against the transistors
 ------------------------------------
 

@@ -62,79 +62,110 @@ A load behind a DC-blocking capacitor charges until an output reaches its
 compliance limit. If your electrodes block DC, the system must null the current
 through a differential input offset of I/Gm (bench dm_error prints it for each
 mismatch sample). Over the 30 samples of the extracted run below, that offset
-ranged from -3.6 mV to +5.7 mV.
+ranged from -5.9 mV to +6.5 mV.
 
 ## Results
 
-The four output mirrors are drawn, and the driver's rows are judged with the two
-mirror cells extracted (capacitance only) and the other three cells as
-schematics with wire loads. The table gives the worst figure over the row's
-corners from the clean-clone CI run of commit 7b57f7b on 2026-12-23
-(`HOME=$(mktemp -d) CI=true bash .ci/run`, SIGNOFF PASS on all three configurations, 30 min 43 s). The corners are tt
+Every cell is drawn, and the driver's rows are judged with all five cells
+extracted (capacitance only). The table gives the worst figure over the row's
+corners from two runs on commit 5e3f601 of 2026-12-23. *Extracted* is
+`signoff run signoff/mallard_drive.toml` (started 07:55 UTC, SIGNOFF PASS with
+its three planted faults caught, 22 min 43 s), and the last five rows come from
+`signoff run` on each cell's own configuration (08:18 to 08:24 UTC, SIGNOFF PASS
+for all five). *Schematic* is the same benches run with `--schematic` on every
+cell, as `make schematic` does (started 08:24 UTC for the driver, 08:29 UTC for
+the cells). Where names the corner of the extracted figure. The corners are tt
 (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 85 C), and every row of
 the specification is judged with en at vdd. The verdict of `make test` is the
-sign-off. The schematic comparison of the earlier release was not rerun for this
-circuit.
+sign-off.
 
-| Row | Limit | Figure | Where |
-|---|---|---|---|
-| function_typical: output current at 400 mV pp, 100 kHz, 1 kOhm | 360 to 440 uA pp | 397.6 uA pp | tt |
-| function_corners: the same at every corner | 280 to 520 uA pp | 371.6 to 429.2 uA pp | ss_cold, ff_hot |
-| zout_1meg: differential output impedance at 1 MHz | at least 100 kOhm | 230.4 kOhm | ss_cold |
-| zout_1k: the same at 1 kHz (stretch) | at least 20 MOhm | 170.9 MOhm | tt |
-| gm_flat: transconductance change, 10 kHz to 1 MHz | at most 2 % | 0.209 % | ff_hot |
-| thd_100k: THD at 400 uA pp, 100 kHz, 1 kOhm | at most -50 dBc | -71.1 dBc | tt |
-| thd_5k: THD at 400 uA pp, 10 kHz, 5 kOhm, slow, 3.0 V | at most -40 dBc | -71.2 dBc | ss_cold temp=85 |
-| thd_10k: THD at 400 uA pp, 10 kHz, 1 kOhm (stretch) | at most -60 dBc | -71.2 dBc | tt |
-| cm_error: output CM error, \|mean\| + 3 sigma, 30 samples | within 60 mV | 27.9 mV | tt, 3sigma of 30 samples |
-| cm_pm: CM loop phase margin, 1 pF and 10 pF | at least 50 deg | 58.8 deg | ff_hot cload=1p |
-| idd: supply current | at most 3.0 mA | 1.74 mA | tt |
-| step_overshoot: output current overshoot, +-100 mV step | at most 10 % | 1.1e-06 % | ff_hot |
-| startup: settling after a 10 us supply ramp | at most 20 us | 0.0 us | tt |
-| startup_cm: output CM after start-up | within 30 mV | 3.1 mV | ss_cold |
-| startup_idd: supply current after start-up, with the reference | 1.38 to 2.06 mA | 1.77 to 1.81 mA | ss_cold, ff_hot |
-| reg_pm_n: NMOS regulation loop phase margin, 200 Ohm and 5 kOhm | at least 50 deg | 85.3 deg | ss_cold rload=200 |
-| reg_pm_p: PMOS regulation loop phase margin, 200 Ohm and 5 kOhm | at least 50 deg | 83.1 deg | ss_cold rload=5k |
-| trim_step: each trim step against VDD/160 | within 10 % | 1.05 % | ss_cold |
-| trim_code4: output CM at code 4 | within 60 mV | 3.0 mV | ss_cold |
-| gate_stress: largest gate voltage of any device, every case of both modes | at most 3.3 V | 3.222 V | ff_hot |
-| dm_dc: differential DC current, \|mean\| + 3 sigma, 30 samples | within 10 uA | 8.0 uA | tt, 3sigma of 30 samples |
-| pd_idd: supply current 1 ms after en falls | at most 1 uA | 0.339 uA | ff_hot |
-| pd_leak: current into an output held at 0.9 V or VDD - 0.9 V, powered down | at most 10 nA | 7.60 nA | ff_hot |
-| wake_us: wake time, current within 1 %, CM within 30 mV | at most 10 us | 0.39 us | ss_cold |
-| mode_charge: charge into the load over 20 us after each edge of en | at most 1 nC | 3e-09 nC | ff_hot |
-| model_gm: model transconductance against transistors, 100 kHz, 400 uA pp | within 2 % | 0.21 % | ff_hot |
-| model_gm_fit: transconductance that the model carries | 0.7 to 1.3 mS | 0.930 to 1.074 mS | ss_cold, ff_hot |
-| mirror_zout_1meg: one NMOS mirror alone at 1 MHz | at least 150 kOhm | 991 kOhm | ff_hot |
-| mirror_zout_1meg: one PMOS mirror alone at 1 MHz | at least 150 kOhm | 1289 kOhm | ss_cold |
+| Row | Limit | Schematic | Extracted | Where (extracted) |
+|---|---|---|---|---|
+| function_typical: output current at 400 mV pp, 100 kHz, 1 kOhm | 360 to 440 uA pp | 397.6 uA pp | 394.2 uA pp | tt |
+| function_corners: the same at every corner | 280 to 520 uA pp | 371.6 to 429.2 uA pp | 368.4 to 425.4 uA pp | ss_cold, ff_hot |
+| zout_1meg: differential output impedance at 1 MHz | at least 100 kOhm | 227.8 kOhm | 224.4 kOhm | ss_cold |
+| zout_1k: the same at 1 kHz (stretch) | at least 20 MOhm | 170.0 MOhm | 168.4 MOhm | tt |
+| gm_flat: transconductance change, 10 kHz to 1 MHz | at most 2 % | 0.215 % | 0.212 % | ff_hot |
+| thd_100k: THD at 400 uA pp, 100 kHz, 1 kOhm | at most -50 dBc | -71.1 dBc | -71.2 dBc | tt |
+| thd_5k: THD at 400 uA pp, 10 kHz, 5 kOhm, slow, 3.0 V | at most -40 dBc | -71.2 dBc | -71.2 dBc | ss_cold temp=85 |
+| thd_10k: THD at 400 uA pp, 10 kHz, 1 kOhm (stretch) | at most -60 dBc | -71.2 dBc | -71.2 dBc | tt |
+| cm_error: output CM error, \|mean\| + 3 sigma, 30 samples | within 60 mV | 26.3 mV | 22.1 mV | tt, 3sigma of 30 samples |
+| cm_pm: CM loop phase margin, 1 pF and 10 pF | at least 50 deg | 60.9 deg | 62.7 deg | ff_hot cload=1p |
+| idd: supply current | at most 3.0 mA | 1.74 mA | 1.74 mA | tt |
+| step_overshoot: output current overshoot, +-100 mV step | at most 10 % | 9.7e-07 % | 0.00017 % | ss_cold |
+| startup: settling after a 10 us supply ramp | at most 20 us | 0.0 us | 0.0 us | tt |
+| startup_cm: output CM after start-up | within 30 mV | 3.1 mV | 3.1 mV | ss_cold |
+| startup_idd: supply current after start-up, with the reference | 1.38 to 2.06 mA | 1.77 to 1.81 mA | 1.77 to 1.81 mA | ss_cold, ff_hot |
+| reg_pm_n: NMOS regulation loop phase margin, 200 Ohm and 5 kOhm | at least 50 deg | 86.5 deg | 85.2 deg | ss_cold rload=200 |
+| reg_pm_p: PMOS regulation loop phase margin, 200 Ohm and 5 kOhm | at least 50 deg | 85.0 deg | 83.0 deg | ss_cold rload=5k |
+| trim_step: each trim step against VDD/160 | within 10 % | 1.05 % | 1.07 % | ss_cold |
+| trim_code4: output CM at code 4 | within 60 mV | 3.0 mV | 3.1 mV | ss_cold |
+| gate_stress: largest gate voltage of any device, every case of both modes | at most 3.3 V | 3.213 V | 3.223 V | ff_hot |
+| dm_dc: differential DC current, \|mean\| + 3 sigma, 30 samples | within 10 uA | 6.6 uA | 9.4 uA | tt, 3sigma of 30 samples |
+| pd_idd: supply current 1 ms after en falls | at most 1 uA | 0.340 uA | 0.339 uA | ff_hot |
+| pd_leak: current into an output held at 0.9 V or VDD - 0.9 V, powered down | at most 10 nA | 8.61 nA | 8.04 nA | ff_hot |
+| wake_us: wake time, current within 1 %, CM within 30 mV | at most 10 us | 0.32 us | 0.40 us | ss_cold |
+| mode_charge: charge into the load over 20 us after each edge of en | at most 1 nC | 2.5e-08 nC | 1.4e-05 nC | tt |
+| model_gm: model transconductance against transistors, 100 kHz, 400 uA pp | within 2 % | 0.22 % | 0.20 % | ff_hot |
+| model_gm_fit: transconductance that the model carries | 0.7 to 1.3 mS | 0.930 to 1.074 mS | 0.922 to 1.065 mS | ss_cold, ff_hot |
+| mirror_zout_1meg: one NMOS mirror alone at 1 MHz | at least 150 kOhm | 952 kOhm | 991 kOhm | ff_hot |
+| mirror_zout_1meg: one PMOS mirror alone at 1 MHz | at least 150 kOhm | 1217 kOhm | 1289 kOhm | ss_cold |
+| pair_thd_100k: md_input alone, 400 mV pp at 100 kHz | at most -60 dBc | -68.0 dBc | -68.2 dBc | ff_hot |
+| cmfb_lag_50meg: md_cmfb alone, lag to vcmc at 50 MHz | at most 30 deg | 29.1 deg | 27.4 deg | ss_cold |
+| bias_wake_us: md_bias alone, vbn and vbp within 1 % after en rises | at most 5 us | 0.20 us | 0.20 us | ff_hot |
 
-The rows from reg_pm_n onwards, except mirror_zout_1meg and model_gm, are the
-project's own. pd_idd, pd_leak, wake_us and mode_charge belong to the power-down
+The two mismatch rows draw different samples in the two runs, because the
+extraction lists every finger as its own device. dm_dc rose from 6.6 uA on the
+schematics (sigma 2.08 uA) to 9.4 uA extracted (mean -0.93 uA, sigma 2.81 uA),
+inside its 10 uA limit, and had been 8.0 uA with only the mirrors extracted. The
+extracted md_cmfb lags less than its schematic, because the schematic models add
+estimated overlap and fringe capacitance that the extracted devices replace with
+the drawn wiring.
+
+The rows from reg_pm_n to model_gm_fit, except model_gm, are the project's own. pd_idd, pd_leak, wake_us and mode_charge belong to the power-down
 mode (see the datasheet's Power-down section), and gate_stress holds over both
 modes, the settled power-down state, both edges of en and en raised before
-iref. At ss_cold some operating points were found only by ngspice's transient
-fallback, which the run notes for each bench.
+iref. Some operating points of the powerdown and wake decks were found only by
+ngspice's transient fallback, which the run notes for each bench.
 Open items, with their reasons, are in signoff/pending, which `make test` prints
 at its end. doc/crossings.rst records the runs at the crossings of the ranges,
 doc/design_review.rst the review cases and doc/failures.rst the failures met.
 
 ## Layout
 
-Each output mirror is drawn by one KLayout script from the kit's nmosHV and
-pmosHV cells (`make layout` writes build/gds/CELL.gds). The units of each mirror
-pair are interleaved in common centroid with dummies at the row ends, and the
-cascode, regulation, balancing and clamp devices, with the series devices and
-cascode-gate clamps of the power-down mode, sit beside the array. Both cells
-pass the kit's DRC with zero errors and match their schematics in LVS.
+Every cell is drawn by one KLayout script from the kit's nmosHV, pmosHV, rppd,
+rhigh, cmim and tap cells (`make layout` writes build/gds/CELL.gds). The scripts
+share the placing, strapping, tap and label helpers of layout/draw.py, and each
+keeps its own placement and wiring. Matched devices are interleaved unit fingers
+in common centroid with dummies at the row ends: the mirror units, the two pair
+devices (ABBA over two rows) with the rppd halves interleaved and the four tails
+crossed around the pair, the CMFB's differential-difference devices as a
+cross-quad with the load units in one row and the 160 string units in four rows
+of 40, and the reference diode with its NMOS copy. Every cell has zero DRC
+errors, matches its schematic in LVS and is extracted with capacitance only by
+its own configuration (signoff/CELL.toml), which also judges the cell's own row.
 
-| Cell | Size | Area | Mirror units |
+| Cell | Size | Area | Own row, limit |
 |---|---|---|---|
-| md_mirror_n | 61.0 um x 44.0 um | 2688 um2 | 4 input and 20 output units of 6.5u x 3.2u, two rows |
-| md_mirror_p | 95.3 um x 48.3 um | 4602 um2 | 10 input, 50 output and 9 copy units of 6.4u x 2.2u, three rows |
+| md_mirror_n | 61.0 um x 44.0 um | 2688 um2 | mirror_zout_1meg, at least 150 kOhm |
+| md_mirror_p | 95.3 um x 48.3 um | 4602 um2 | mirror_zout_1meg, at least 150 kOhm |
+| md_input | 103.6 um x 44.6 um | 4615 um2 | pair_thd_100k, at most -60 dBc |
+| md_cmfb | 214.9 um x 98.3 um | 21120 um2 | cmfb_lag_50meg, at most 30 deg |
+| md_bias | 37.5 um x 44.6 um | 1673 um2 | bias_wake_us, at most 5 us |
+
+The five cells add up to 34,700 um2 before the top level is drawn. Until then,
+spice/mallard_drive.spice keeps cparasitic loads for the wires between cells,
+and every cell has lost its own.
 
 ![md_mirror_n](doc/md_mirror_n.png)
 
 ![md_mirror_p](doc/md_mirror_p.png)
+
+![md_input](doc/md_input.png)
+
+![md_cmfb](doc/md_cmfb.png)
+
+![md_bias](doc/md_bias.png)
 
 ## Using it
 
@@ -147,9 +178,9 @@ on the open list in signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make demo` | draws the mirrors, then runs the whole driver at the typical corner and prints its output current, output common mode and THD |
-| `make layout` | draws the two output mirrors into build/gds |
-| `make schematic` | runs every bench of the driver on the schematic mirrors, outside CI |
+| `make demo` | draws the cells, then runs the whole driver at the typical corner and prints its output current, output common mode and THD |
+| `make layout` | draws the five cells into build/gds |
+| `make schematic` | runs every bench of the driver on the schematics of every cell, outside CI |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI |
 | `make model` | compiles the real-number model with its self-checking testbench in Icarus and runs it |
 | `make mode-curves` | runs the power-down and wake benches at every corner and draws doc/mode_curves.png (outside CI) |
@@ -163,7 +194,7 @@ CI runs `bash .ci/run`, which installs what is missing, runs `make demo` and cal
 | Folder | Contents |
 |---|---|
 | spice/ | one cell a file (md_bias, md_input, md_mirror_p, md_mirror_n, md_cmfb) and the top cell mallard_drive.spice |
-| layout/ | the KLayout scripts of the two mirrors and the PNG writer |
+| layout/ | one KLayout script a cell, the drawing helpers that they share (draw.py) and the PNG writer |
 | bench/ | one ngspice deck a bench, the PMOS reference copy that the start-up, power-down, wake and gate-stress benches share, the scripts of the common-mode loop, regulation-loop, gate-stress and model benches, the sweeps and mode curves, and the crossings configuration |
 | model/ | the real-number SystemVerilog model, its testbench and the sine runner that the model bench and the sweeps use |
 | mallard/ | the THD, impedance and model-fit measures that the benches run |
@@ -171,6 +202,6 @@ CI runs `bash .ci/run`, which installs what is missing, runs `make demo` and cal
 | signoff/ | configurations, the locked limits and the open list |
 | doc/ | datasheet, design review, design failure notes, crossings and sweep records, curves and layout plots |
 
-md_bias, md_input and md_cmfb are simulated as schematics with junction areas from
-the kit's models and cparasitic wire loads. The two mirror cells are simulated
-from their extracted netlists in every configuration.
+Every configuration simulates the five cells from their extracted netlists, and
+`make schematic` runs the same benches on their schematics, whose junction areas
+come from the kit's models.
