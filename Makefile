@@ -59,9 +59,12 @@ mode-curves: venv layout
 # drawn cells, one KLayout script a cell on the shared helpers in layout/draw.py
 layout: $(LAYOUTS)
 
+# The kit's PCell library writes and deletes fixed names in the temporary folder
+# each time KLayout starts, so concurrent runs get their own folder.
 build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p build/gds
-	klayout -zz -rd output=$@ -r $<
+	@echo "klayout -zz -rd output=$@ -r $<"
+	@scratch=$$(mktemp -d); TMPDIR=$$scratch klayout -zz -rd output=$@ -r $<; status=$$?; rm -rf $$scratch; exit $$status
 
 # real-number model testbench in Icarus
 model:
@@ -79,14 +82,16 @@ pytest: venv
 
 # Run every configuration even when one fails, then fail at the end.
 # The cell configurations run beside the driver's, whose longest benches leave
-# cores idle, and each log is printed as its run ends, cells first.
+# cores idle, each with its own temporary folder, and each log is printed as its
+# run ends, cells first.
 CELL_CONFIGS := $(filter signoff/md_%,$(CONFIGS))
 signoff: venv layout
 	@mkdir -p build/logs; rm -f build/logs/*.rc; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config started"; \
-	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc ) & \
+	  ( scratch=$$(mktemp -d); TMPDIR=$$scratch signoff run $$config > build/logs/$$name.log 2>&1; \
+	    echo $$? > build/logs/$$name.rc; rm -rf $$scratch ) & \
 	done; \
 	failed=""; \
 	for config in $(CELL_CONFIGS) $(filter-out $(CELL_CONFIGS),$(CONFIGS)); do \

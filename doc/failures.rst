@@ -185,6 +185,20 @@ figures at tt), and the longest benches come first in the configuration. The
 mismatch benches take their DC level from a transient at 100 ns in place of
 10 ns, which gave the same current to seven digits on one sample.
 
+Layout builds side by side
+--------------------------
+
+The first clean-clone CI run with every cell drawn (commit 420ca42, 2026-12-23)
+signed off the five cell configurations but failed the driver's faults check
+(24 min in all), because the builds of two planted faults stopped in KLayout. The
+kit's PCell library writes each PCell module to a fixed name in the temporary
+folder, loads it and deletes it whenever KLayout starts, and the fault copies
+ran ``make layout`` at the same time as each other and as the cell
+configurations, so one run deleted a file that another was loading. Every
+KLayout run of ``make layout``, and every ``signoff run`` of ``make signoff``,
+now has a temporary folder of its own. Four copies of the project then ran
+``make -B layout`` at once without an error.
+
 Model timing against the transistors
 ------------------------------------
 
