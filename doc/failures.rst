@@ -199,6 +199,11 @@ KLayout run of ``make layout``, and every ``signoff run`` of ``make signoff``,
 now has a temporary folder of its own. Four copies of the project then ran
 ``make -B layout`` at once without an error.
 
+The next clean-clone CI run (commit d6f1f84) signed off all six configurations
+in 29 min 38 s, with 18 min for the driver's rows and 7 min for its three faults,
+while the five cell configurations ran beside it. That leaves 22 s under the
+30 minutes that CI aims at, so a slower bench must come with time saved elsewhere.
+
 Model timing against the transistors
 ------------------------------------
 
