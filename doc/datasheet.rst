@@ -1013,3 +1013,6 @@ its end.
        crossings of the ranges (slow at 3.6 V and -40 C, fast at 3.0 V and
        85 C), where the keeper and clamp stacks sit furthest from their design
        point.
+   * - top_level
+     - The five cells are drawn but the top level is not, so the wires between
+       cells are still cparasitic estimates in spice/mallard_drive.spice.

@@ -280,7 +280,7 @@ for source, x0 in degen.items():
     other = "rp" if source == "sp" else "rn"
     for index in range(DEGEN_SEGMENTS):
         x = x0 + index * 1.82
-        cell.place("rppd", {"w": f"{DEGEN_W:g}u", "l": f"{DEGEN_L:g}u"}, x, R0)
+        cell.resistor("rppd", DEGEN_W, DEGEN_L, x, R0)
         if index:
             y = R0 + DEGEN_L + 0.28 if index % 2 else R0 - 0.28
             cell.wire(f"{source}_{index}", 0, x - 1.8, y - 0.15, x + 0.98, y + 0.15)
