@@ -21,8 +21,7 @@ $(VENV)/done: requirements.txt
 
 # whole driver at the typical corner: output current, output common mode, THD
 demo: venv layout
-	signoff sim signoff/mallard_drive.toml drive --corner tt
-	signoff sim signoff/mallard_drive.toml thd_100k --corner tt
+	signoff sim signoff/mallard_drive.toml drive thd_100k --corner tt -j 2
 
 # every bench of the driver on the schematic mirrors, for the README's side-by-side table
 BENCHES := $(shell awk '/^\[\[/ {bench = ($$0 == "[[bench]]")} bench && /^name = / {gsub(/"/, "", $$3); print $$3}' signoff/mallard_drive.toml)

@@ -201,8 +201,11 @@ now has a temporary folder of its own. Four copies of the project then ran
 
 The next clean-clone CI run (commit d6f1f84) signed off all six configurations
 in 29 min 38 s, with 18 min for the driver's rows and 7 min for its three faults,
-while the five cell configurations ran beside it. That leaves 22 s under the
-30 minutes that CI aims at, so a slower bench must come with time saved elsewhere.
+while the five cell configurations ran beside it. The run of commit e6382d0,
+whose cells drew the same layouts, took 30 min 18 s, over the 30 minutes that CI
+aims at. .ci/run now builds the venv and the cells once and runs ``make demo``
+beside ``make test``, printing the demo's log at the end, and the demo runs its
+two benches in one call.
 
 Model timing against the transistors
 ------------------------------------

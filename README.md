@@ -187,7 +187,7 @@ on the open list in signoff/pending.
 | `make sweeps` | fits the model at tt, sweeps THD, Gm and current error on it, and sweeps Zout on the transistors at every corner, into doc/ (outside CI; doc/sweeps.rst records the run) |
 | `make test` | sets up build/venv, runs the pytest cases, the model testbench, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
-CI runs `bash .ci/run`, which installs what is missing, runs `make demo` and calls `make test`.
+CI runs `bash .ci/run`, which installs what is missing, builds the venv and the cells, and runs `make demo` beside `make test`, printing the demo's log at the end.
 
 ## Repository
 
