@@ -206,6 +206,8 @@ whose cells drew the same layouts, took 30 min 18 s, over the 30 minutes that CI
 aims at. .ci/run now builds the venv and the cells once and runs ``make demo``
 beside ``make test``, printing the demo's log at the end, and the demo runs its
 two benches in one call.
+The clean-clone CI run of that change (commit 206b4ac) signed off all six
+configurations in 24 min 20 s.
 
 Model timing against the transistors
 ------------------------------------
