@@ -6,14 +6,14 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import NWELL, PSD, Cell, bands
 
 # device sizes in um: finger width, length, fingers
-PAIR_W, PAIR_L, PAIR_NG = 6.0, 0.45, 4
+PAIR_W, PAIR_L, PAIR_NG = 6.0, 0.6, 4
 TAIL_W, TAIL_L, TAIL_NG = 8.0, 2.0, 5
-SERIES_W, SERIES_L, SERIES_NG = 6.0, 0.45, 8
+SERIES_W, SERIES_L, SERIES_NG = 6.0, 0.6, 8
 LOAD_W, LOAD_L = 4.0, 0.5
 COPY_W, COPY_L, COPY_NG = 8.0, 0.5, 2
 DIODE_W, DIODE_L, DIODE_NG = 8.0, 1.0, 2
 HEAD_W, HEAD_L, HEAD_NG = 10.0, 0.5, 4
-FOOT_W, FOOT_L, FOOT_NG = 8.0, 0.5, 2
+FOOT_W, FOOT_L, FOOT_NG = 8.0, 0.6, 2
 KEEP_W, KEEP_L = 4.0, 1.0
 OUT_W, OUT_L, OUT_LONG = 0.5, 40.0, 160.0
 TRIM_W, TRIM_NL, TRIM_PL = 2.0, 0.6, 0.5
@@ -344,8 +344,9 @@ sense_units = [unit for unit, kind in zip(loads, LOADS) if kind in "SC"]
 cell.wire("sense", 1, sense_units[0].x + 0.07, RY - 0.63, sense_units[-1].right - 0.07, RY - 0.25)
 ref_units = [unit for unit, kind in zip(loads, LOADS) if kind in "RM"]
 cell.wire("ref", 1, ref_units[0].x + 0.07, RY + LOAD_W + 0.25, ref_units[-1].right - 0.07, RY + LOAD_W + 0.63)
-drop = sense_units[1]
-cell.wire("sense", 0, drop.right - 0.1, xmsc.top - 0.3, drop.right + 0.55, RY - 0.25)
+# Drop sense from a drain stripe of xmsc to the sense diode's gate bar above it. The
+# line is kept narrow, so that it gets no via of its own beside the bar's.
+cell.extend("sense", xmsc.stripe(3), xmsc.top - 0.3, RY - 0.25)
 cell.trunk("ref", xmrc.x + 1.6, d0, rails["ref"].top, width=0.5)
 cell.ntap(RX - 2.0, RY, LOAD_W)
 cell.shape(PSD, RX - 0.18, RY - 0.4, loads[-1].right + 0.18, RY + LOAD_W + 0.4)

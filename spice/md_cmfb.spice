@@ -2,18 +2,18 @@
 
 .subckt md_cmfb vdd vss outp outn trim2 trim1 trim0 vcmc vbn vbp
 
-* outp pair, wide inputs keep Vgs low for tail headroom at 1.0 V
-xm1 sensed outp sp vss sg13_hv_nmos w=24u l=0.45u ng=4
-xm2 refd vref rp vss sg13_hv_nmos w=24u l=0.45u ng=4
+* outp pair at the rated 0.6 um, wide for tail headroom and a low lag at 50 MHz
+xm1 sensed outp sp vss sg13_hv_nmos w=24u l=0.6u ng=4
+xm2 refd vref rp vss sg13_hv_nmos w=24u l=0.6u ng=4
 * 11.4 kOhm degeneration for +-0.6 V range
 xr1 sp rp vss rppd w=1u l=44u
 * split tails, 50 uA each on vbn
 xm3 sp vbn vss vss sg13_hv_nmos w=40u l=2u ng=5
 xm4 rp vbn vss vss sg13_hv_nmos w=40u l=2u ng=5
 
-* outn pair
-xm5 sensed outn sn vss sg13_hv_nmos w=24u l=0.45u ng=4
-xm6 refd vref rn vss sg13_hv_nmos w=24u l=0.45u ng=4
+* outn pair, sized as the outp pair
+xm5 sensed outn sn vss sg13_hv_nmos w=24u l=0.6u ng=4
+xm6 refd vref rn vss sg13_hv_nmos w=24u l=0.6u ng=4
 xr2 sn rn vss rppd w=1u l=44u
 xm7 sn vbn vss vss sg13_hv_nmos w=40u l=2u ng=5
 xm8 rn vbn vss vss sg13_hv_nmos w=40u l=2u ng=5
@@ -22,8 +22,9 @@ xm8 rn vbn vss vss sg13_hv_nmos w=40u l=2u ng=5
 * output is clipped at vss, the stopped sense diode lets sense rise to vdd over
 * the sense device whose gate sits on that output, so its drain stops a threshold
 * below vdd. The reference side has its twin, so the pairs keep equal drain levels.
-xmsc sense vdd sensed vss sg13_hv_nmos w=48u l=0.45u ng=8
-xmrc ref vdd refd vss sg13_hv_nmos w=48u l=0.45u ng=8
+* Both at the rated 0.6 um, and wide for a low lag at 50 MHz.
+xmsc sense vdd sensed vss sg13_hv_nmos w=48u l=0.6u ng=8
+xmrc ref vdd refd vss sg13_hv_nmos w=48u l=0.6u ng=8
 
 * reference load, four 25 uA units, short L for a high pole
 xm10 ref ref vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
@@ -213,10 +214,10 @@ xr257 s157 s158 vss rhigh w=2u l=5u
 xr258 s158 s159 vss rhigh w=2u l=5u
 xr259 s159 head vss rhigh w=2u l=5u
 
-* String switches on the bias lines, so the string opens when they go. Each drops
-* under 2 mV at 7 uA.
+* String switches on the bias lines, so the string opens when they go. Both have
+* the rated length for a 3.3 V gate, and each drops under 20 mV at every corner.
 xmhead head vbp vdd vdd sg13_hv_pmos w=40u l=0.5u ng=4
-xmfoot foot vbn vss vss sg13_hv_nmos w=16u l=0.5u ng=2
+xmfoot foot vbn vss vss sg13_hv_nmos w=16u l=0.6u ng=2
 
 * String keeper, eight stacked PMOS diodes in their own wells with the middle on
 * tap4. It holds the open string near VDD/2, so that no trim switch faces a rail.
