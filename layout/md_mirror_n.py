@@ -6,14 +6,14 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import NWELL, PSD, Cell, bands, snap
 
 # device sizes in um: finger width, length, fingers
-UNIT_W, UNIT_L = 6.5, 3.2
-M2_W, M2_L, M2_NG = 4.0, 0.45, 18
-M5_W, M5_L, M5_NG = 10.0, 0.45, 36
+UNIT_W, UNIT_L = 6.5, 4.8
+M2_W, M2_L, M2_NG = 4.0, 0.6, 18
+M5_W, M5_L, M5_NG = 10.0, 0.6, 36
 INJ_W, INJ_L, INJ_NG = 8.0, 1.0, 2
 M6_W, M6_L, M6_NG = 8.0, 0.6, 6
 M6L_W, M6L_L, M6L_NG = 11.5, 2.0, 2
 M6BB_W, M6BB_L, M6BB_NG = 8.0, 0.6, 6
-M2BB_W, M2BB_L, M2BB_NG = 4.0, 0.45, 2
+M2BB_W, M2BB_L, M2BB_NG = 4.0, 0.6, 2
 M2BBL_W, M2BBL_L, M2BBL_NG = 11.5, 2.0, 2
 SERIES_W, SERIES_L = 8.0, 0.5
 CLAMP_W, CLAMP_L = 2.0, 1.0

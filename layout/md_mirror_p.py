@@ -6,18 +6,18 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import NWELL, PSD, Cell, bands
 
 # set the sizes: finger width and length in um, finger or unit count
-UNIT_W, UNIT_L = 6.4, 2.2
+UNIT_W, UNIT_L = 6.4, 3.3
 M3_UNITS, M4_UNITS, M4C_UNITS = 10, 50, 9
 ARRAY = ["DBBABBBCBBBABBBCBBBABBCBD",
          "DBBCBBABBBABCBABBBABBCBBD",
          "DBCBBABBBCBBBABBBCBBBABBD"]
-M2_W, M2_L, M2_NG = 10.0, 0.4, 20
-M5_W, M5_L, M5_NG = 8.0, 0.4, 50
-M5C_W, M5C_L, M5C_NG = 10.0, 0.4, 18
+M2_W, M2_L, M2_NG = 10.0, 0.5, 20
+M5_W, M5_L, M5_NG = 8.0, 0.5, 50
+M5C_W, M5C_L, M5C_NG = 10.0, 0.5, 18
 M5CC_W, M5CC_L, M5CC_NG = 8.0, 0.5, 8
 M6_W, M6_L, M6_NG = 9.0, 0.6, 8
 M6L_W, M6L_L, M6L_NG = 4.0, 2.0, 2
-M2BB_W, M2BB_L, M2BB_NG = 10.0, 0.4, 2
+M2BB_W, M2BB_L, M2BB_NG = 10.0, 0.5, 2
 SERIES_W, SERIES_L = 4.0, 0.6
 CLAMP_W, CLAMP_L = 8.0, 1.0
 DIODE_W, DIODE_L, DIODES = 2.0, 1.0, 4
@@ -195,7 +195,7 @@ cell.trunk("vdd", vdd_x, tie_above.bottom + 0.05, series_gates[-1].top)
 
 # drop the trunks
 vdd_trunks = [1.0, 6.0, 11.0, xm2.x + 3.5, xm2.x + 11.0, xm5c.x + 3.6,
-              xm6bb.x - 2.3, xm6bb.x + 3.7]
+              xm6bb.x - 2.3, xm6bb.x + 3.7, array_right - 13.0, array_right - 2.0]
 for x in vdd_trunks + [xm6.x + 3.0]:
     cell.trunk("vdd", x, tie_below.bottom, tie_above.top if x in vdd_trunks else base + 3.1, width=1.0)
     for tie in (tie_below, tie_above):

@@ -3,16 +3,17 @@
 .subckt md_mirror_n vdd vss in out vbp vcmc
 
 * input cascoded diode
-* 4 units of 6.5u x 3.2u, gm/I 4.2, area for 0.4 % ratio sigma
-xm3 a in vss vss sg13_hv_nmos w=26u l=3.2u ng=4
-* 9x xm2bb density, high gm keeps vds(xm3) steady with signal
-xm2 in vc2 a vss sg13_hv_nmos w=72u l=0.45u ng=18
+* 4 units of 6.5u x 4.8u, long for a low gm/I, since the 1:5 ratio is the third
+* largest part of the differential DC current
+xm3 a in vss vss sg13_hv_nmos w=26u l=4.8u ng=4
+* 9x xm2bb density, high gm keeps vds(xm3) steady with signal, rated length
+xm2 in vc2 a vss sg13_hv_nmos w=72u l=0.6u ng=18
 
 * output device and cascode
 * 20 units, ratio 5
-xm4 x in vss vss sg13_hv_nmos w=130u l=3.2u ng=20
-* Vdsat 0.13 V at 500 uA
-xm5 out g5 x vss sg13_hv_nmos w=360u l=0.45u ng=36
+xm4 x in vss vss sg13_hv_nmos w=130u l=4.8u ng=20
+* rated length, width kept so the output capacitance stays
+xm5 out g5 x vss sg13_hv_nmos w=360u l=0.6u ng=36
 
 * common-mode injection, 50 uA at balance
 xminj x vcmc vss vss sg13_hv_nmos w=16u l=1u ng=2
@@ -29,8 +30,8 @@ xm6lc g5 vss g6 vdd sg13_hv_pmos w=8u l=0.5u ng=1
 * balancing stack
 * same size and current as xm6
 xm6bb b b vss vss sg13_hv_nmos w=48u l=0.6u ng=6
-* xm2 density at 10 uA
-xm2bb vc2 vc2 b vss sg13_hv_nmos w=8u l=0.45u ng=2
+* xm2 density at 10 uA, rated length
+xm2bb vc2 vc2 b vss sg13_hv_nmos w=8u l=0.6u ng=2
 * 10 uA feed
 xm2bbl vc2l vbp vdd vdd sg13_hv_pmos w=23u l=2u ng=2
 * series device with its gate at vss, as for the load

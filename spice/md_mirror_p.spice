@@ -3,22 +3,25 @@
 .subckt md_mirror_p vdd vss in out copy vbn
 
 * input cascoded diode
-* 10 units of 6.4u x 2.2u, long so that the kit's dl mismatch stays near 0.14 %
-xm3 a in vdd vdd sg13_hv_pmos w=64u l=2.2u ng=10
-* 10x xm2bb density, high gm keeps vds(xm3) steady with signal
-xm2 in vc2 a vdd sg13_hv_pmos w=200u l=0.4u ng=20
+* 10 units of 6.4u x 3.3u. The 1:5 ratio is the second largest part of the
+* differential DC current, and the longer units cut its share by a third while
+* the input pole keeps the transconductance within 1 % from 10 kHz to 1 MHz.
+xm3 a in vdd vdd sg13_hv_pmos w=64u l=3.3u ng=10
+* 10x xm2bb density, high gm keeps vds(xm3) steady with signal, rated length
+xm2 in vc2 a vdd sg13_hv_pmos w=200u l=0.5u ng=20
 
 * output device and cascode
 * 50 units, ratio 5
-xm4 x in vdd vdd sg13_hv_pmos w=320u l=2.2u ng=50
-* 50 units of 10 uA, Vdsat 0.17 V
-xm5 out g5 x vdd sg13_hv_pmos w=400u l=0.4u ng=50
+xm4 x in vdd vdd sg13_hv_pmos w=320u l=3.3u ng=50
+* 50 units of 10 uA at the rated length, width kept so the output capacitance stays
+xm5 out g5 x vdd sg13_hv_pmos w=400u l=0.5u ng=50
 
 * copy device and cascode
 * 9 units, ratio 0.9
-xm4c xc in vdd vdd sg13_hv_pmos w=57.6u l=2.2u ng=9
-* 9 units at xm2bb density on the still vc2, so xc sits at the level of x and a
-xm5c xcc vc2 xc vdd sg13_hv_pmos w=180u l=0.4u ng=18
+xm4c xc in vdd vdd sg13_hv_pmos w=57.6u l=3.3u ng=9
+* 9 units at xm2bb density on the still vc2, so xc sits at the level of x and a,
+* rated length
+xm5c xcc vc2 xc vdd sg13_hv_pmos w=180u l=0.5u ng=18
 * Gate at vss, so that the copy cascode's drain stops a threshold above vss when
 * the NMOS mirror input falls to vss in power-down. 90 uA with under 0.1 V drop.
 xm5cc copy vss xcc vdd sg13_hv_pmos w=64u l=0.5u ng=8
@@ -35,8 +38,8 @@ xm6lc g5 vdd g6 vss sg13_hv_nmos w=4u l=0.6u ng=1
 * balancing stack
 * same size and current as xm6
 xm6bb b b vdd vdd sg13_hv_pmos w=72u l=0.6u ng=8
-* xm2 density at 10 uA
-xm2bb vc2 vc2 b vdd sg13_hv_pmos w=20u l=0.4u ng=2
+* xm2 density at 10 uA, rated length
+xm2bb vc2 vc2 b vdd sg13_hv_pmos w=20u l=0.5u ng=2
 * 10 uA feed
 xm2bbl vc2l vbn vss vss sg13_hv_nmos w=8u l=2u ng=2
 * series device with its gate at vdd, as for the load
