@@ -8,9 +8,12 @@ vdd vdd 0 {vdd}
 iref vdd iref 20u
 xbias vdd 0 iref vdd vbn vbp md_bias
 
-* 400 mV peak-to-peak differential at 100 kHz on a mid-supply common mode
-vinp inp 0 dc {vdd/2} sin({vdd/2} 0.1 100k)
-vinn inn 0 dc {vdd/2} sin({vdd/2} -0.1 100k)
+* 400 mV peak-to-peak differential at 100 kHz on a mid-supply common mode,
+* through the 1 kOhm source resistance of the driver's benches
+vsp sp 0 dc {vdd/2} sin({vdd/2} 0.1 100k)
+vsn sn 0 dc {vdd/2} sin({vdd/2} -0.1 100k)
+rsp sp inp 1k
+rsn sn inn 1k
 
 xdut 0 inp inn da db vbn md_input
 
