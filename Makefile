@@ -35,7 +35,7 @@ schematic: venv layout
 crossings: venv
 	@failed=""; \
 	echo "== crossings of process, supply, temperature and passives"; \
-	signoff sim bench/crossings.toml mirror_n mirror_p idd drive cm_loop startup --schematic -j 3 \
+	signoff sim bench/crossings.toml mirror_n mirror_p idd drive cm_loop startup powerdown wake overstress --schematic -j 3 \
 	  --corner ff_3v0_hot,ss_3v6_cold,tt_wcs,tt_bcs --out build/signoff/crossings || failed="$$failed crossings"; \
 	echo "== start-up with a 1 ms supply ramp"; \
 	signoff sim bench/crossings.toml startup --schematic -j 3 --corner tt,ss_cold,ff_hot \
@@ -49,6 +49,11 @@ crossings: venv
 .PHONY: sweeps
 sweeps: venv layout
 	$(PYTHON) bench/sweeps.py
+
+# spread of the differential DC current by mismatch group, schematic, outside CI
+.PHONY: dm-shares
+dm-shares: venv
+	$(PYTHON) bench/dm_shares.py 4
 
 # power-down and wake curves at the three locked corners for the datasheet, outside CI
 .PHONY: mode-curves
