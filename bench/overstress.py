@@ -11,6 +11,11 @@ INSTANCE = "xdut"
 MOS = re.compile(r"(?i)sg13_(hv|lv)_(nmos|pmos)$")
 GROUND = {"0", "gnd"}
 
+# rated current density in mA per um of width, SG13G2 Process Specification,
+# Sections 2.8 (Rppd) and 2.9 (Rhigh)
+RESISTOR_RATING = {"rppd": 1.2, "rhigh": 0.6}
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
 # bench nets of the top-cell ports, in port order
 PORTS = ["vdd", "0", "inp", "inn", "outp", "outn", "iref", "trim2", "trim1", "trim0", "en"]
 
@@ -34,7 +39,7 @@ def subcircuits(lines):
     return cells
 
 
-def flatten(cells, cell, path, nets, devices):
+def flatten(cells, cell, path, nets, devices, resistors):
     ports, body = cells[cell]
     for words in body:
         positional = [word for word in words if "=" not in word]
@@ -48,11 +53,45 @@ def flatten(cells, cell, path, nets, devices):
             child_ports = cells[model][0]
             if len(child_ports) != len(pins):
                 fail(f"{name} has {len(pins)} pins, but {model} has {len(child_ports)} ports")
-            flatten(cells, model, name, dict(zip(child_ports, pins)), devices)
+            flatten(cells, model, name, dict(zip(child_ports, pins)), devices, resistors)
         elif MOS.match(model):
             if len(pins) != 4:
                 fail(f"{name} has {len(pins)} pins, not drain, gate, source and bulk")
             devices.append((name, model, *pins))
+        elif model in RESISTOR_RATING:
+            width = parameter(words, "w")
+            if width is None or width <= 0:
+                fail(f"{name} has no width")
+            resistors.append((name, model, width * 1e6, f"v.{path}.{probe(positional[0])}#branch"))
+
+
+def parameter(words, key):
+    for word in words:
+        if word.startswith(f"{key}="):
+            match = re.fullmatch(r"([-+.\deE]+)(meg|[tgkmunpf])?", word[len(key) + 1:])
+            if not match:
+                fail(f"cannot read {word}")
+            return float(match[1]) * SCALE.get(match[2] or "", 1.0)
+    return None
+
+
+def probe(instance):
+    return f"vprobe_{instance.lower()}"
+
+
+# copy the cells with a 0 V source in series with every resistor, so its current can be read
+def probed(lines):
+    out = []
+    for line in lines:
+        words = line.split()
+        positional = [word for word in words if "=" not in word]
+        if (words[0][0] in "xX" and len(positional) == 5 and positional[-1].lower() in RESISTOR_RATING):
+            tail = f"{positional[0].lower()}_probe"
+            out.append(" ".join([words[0], words[1], tail, *words[3:]]))
+            out.append(f"{probe(words[0])} {tail} {words[2]} 0")
+        else:
+            out.append(line)
+    return out
 
 
 def local(pin, path, ports, nets):
@@ -169,8 +208,9 @@ def clip_case():
             "clip")
 
 
-def run_deck(folder, number, sources, runs, header, netlist, top, devices, nets):
-    saves = [f"save {' '.join(voltage(net) for net in nets[start:start + 20])}" for start in range(0, len(nets), 20)]
+def run_deck(folder, number, sources, runs, header, netlist, top, devices, nets, resistors):
+    vectors = [voltage(net) for net in nets] + [vector for *_, vector in resistors]
+    saves = [f"save {' '.join(vectors[start:start + 20])}" for start in range(0, len(vectors), 20)]
     control = []
     for run, (title, lines) in enumerate(runs):
         control += [f"echo case: {title}", *lines]
@@ -182,6 +222,9 @@ def run_deck(folder, number, sources, runs, header, netlist, top, devices, nets)
             control.append(f"let r{run}_vgs_{index} = vecmax(abs({voltage(gate)} - {voltage(source)}))")
             control.append(f"let r{run}_vgd_{index} = vecmax(abs({voltage(gate)} - {voltage(drain)}))")
             control.append(f"print r{run}_vgs_{index} r{run}_vgd_{index}")
+        for index, (*_, vector) in enumerate(resistors):
+            control.append(f"let r{run}_ir_{index} = vecmax(abs({vector}))")
+            control.append(f"print r{run}_ir_{index}")
     deck = "\n".join([
         f"mallard-drive gate stress bench, {runs[0][0]}",
         f".include {header}",
@@ -215,6 +258,7 @@ def run_deck(folder, number, sources, runs, header, netlist, top, devices, nets)
     for run, (title, lines) in enumerate(runs):
         missing = [f"r{run}_{kind}_{index}" for index in range(len(devices)) for kind in ("vgs", "vgd")
                    if f"r{run}_{kind}_{index}" not in found]
+        missing += [f"r{run}_ir_{index}" for index in range(len(resistors)) if f"r{run}_ir_{index}" not in found]
         if missing:
             fail(f"ngspice printed no {', '.join(missing[:5])}{' and more' if len(missing) > 5 else ''}, see {log}")
         stress = []
@@ -223,7 +267,11 @@ def run_deck(folder, number, sources, runs, header, netlist, top, devices, nets)
             stress.append((found[f"r{run}_vgs_{index}"], "vgs", label))
             stress.append((found[f"r{run}_vgd_{index}"], "vgd", label))
         swing = {f"{name}_{end}_v": found[f"r{run}_{name}_{end}_v"] for name in ("outp", "outn") for end in ("min", "max")}
-        results.append((title, stress, swing))
+        density = []
+        for index, (name, model, width, vector) in enumerate(resistors):
+            milliamps = found[f"r{run}_ir_{index}"] * 1e3 / width
+            density.append((100 * milliamps / RESISTOR_RATING[model], milliamps, f"{name} ({model}, w {width:g} um)"))
+        results.append((title, stress, swing, density))
     return results
 
 
@@ -232,18 +280,27 @@ def main():
     netlist = setting("SIGNOFF_NETLIST")
     folder = Path(setting("SIGNOFF_DIR"))
 
-    # find every MOS device below the driver
+    # find every MOS device and resistor below the driver
     top = bench.top_cell()
-    cells = subcircuits(lines_of(Path(netlist).read_text()) + top)
+    cell_lines = lines_of(Path(netlist).read_text())
+    cells = subcircuits(cell_lines + top)
     ports = cells[TOP][0]
     if len(ports) != len(PORTS):
         fail(f"{TOP} has {len(ports)} ports, the bench drives {len(PORTS)}")
     devices = []
-    flatten(cells, TOP, INSTANCE, dict(zip(ports, PORTS)), devices)
+    resistors = []
+    flatten(cells, TOP, INSTANCE, dict(zip(ports, PORTS)), devices, resistors)
     if not devices:
         fail(f"no MOS device found below {TOP}")
+    if not resistors:
+        fail(f"no rppd or rhigh found below {TOP}")
+    found_models = {model for _, model, *_ in resistors}
+    if found_models != set(RESISTOR_RATING):
+        fail(f"found only {', '.join(sorted(found_models))} of {', '.join(sorted(RESISTOR_RATING))}")
+    probed_netlist = folder / "probed_cells.spice"
+    probed_netlist.write_text("\n".join(probed(cell_lines)) + "\n")
     nets = sorted(({net for device in devices for net in device[2:5]} | {"outp", "outn"}) - {"0"})
-    say(f"{len(devices)} MOS devices on {len(nets)} nets")
+    say(f"{len(devices)} MOS devices on {len(nets)} nets, {len(resistors)} resistors probed")
 
     # run every deck and keep the worst of each kind
     worst = {}
@@ -254,16 +311,21 @@ def main():
     # Run three decks at a time, each ngspice on one thread, because the clip and edge
     # transients set the bench's time.
     with ThreadPoolExecutor(max_workers=3) as pool:
-        jobs = [pool.submit(run_deck, folder, number, sources, runs, header, netlist, top, devices, nets)
+        jobs = [pool.submit(run_deck, folder, number, sources, runs, header, probed_netlist, top, devices, nets,
+                            resistors)
                 for number, (sources, runs, kind) in enumerate(decks)]
         results = [job.result() for job in jobs]
     for number, ((sources, runs, kind), deck_results) in enumerate(zip(decks, results)):
         say(f"deck {number + 1} of {len(decks)}: {len(runs)} case{'s' if len(runs) > 1 else ''}, {kind}")
-        for title, stress, swing in deck_results:
+        for title, stress, swing, density in deck_results:
             top_entry = max(stress)
             say(f"  {title}: worst {top_entry[2]} {top_entry[1]} {top_entry[0]:.3f} V")
             if kind == "clip":
                 swings = swing
+            for entry, (_, model, *_) in zip(density, resistors):
+                for key in ("density", f"density_{model}"):
+                    if key not in worst or entry[0] > worst[key][0]:
+                        worst[key] = (*entry, title)
             for value, measure, label in stress:
                 for key in (kind, "all", f"all_{measure}"):
                     if key not in worst or value > worst[key][0]:
@@ -280,6 +342,10 @@ def main():
     print(f"vgd_max_v = {worst['all_vgd'][0]:.4g}")
     print(f"vgs_only_max_v = {worst['all_vgs'][0]:.4g}")
     print(f"overstress: worst device {worst['all'][2]}, {worst['all'][1]} {worst['all'][0]:.3f} V, {worst['all'][3]}")
+    print(f"res_density_pct = {worst['density'][0]:.4g}")
+    for model in RESISTOR_RATING:
+        percent, milliamps, label, title = worst[f"density_{model}"]
+        print(f"overstress: densest {model} {label}, {milliamps * 1e3:.3g} uA/um, {percent:.3g} % of its rating, {title}")
 
 
 main()
