@@ -12,8 +12,13 @@ cascode's gate, the drawn mirrors) were reviewed in the same way, by hand and
 from logged runs, and added R13 and R14. The plan of the power-down mode was
 read against the netlists of every cell by a reviewer with no part in it, by
 hand, which added R15 to R19. A probe deck measured the starved operating point
-of the netlists before the change (R15) and the split of the CMFB's lag (R19). The last column names the row or run that now covers each
-case.
+of the netlists before the change (R15) and the split of the CMFB's lag (R19).
+The plan for the rated gate lengths and the drawn top level was read in the same
+way against the netlists, scripts and configurations of the five drawn cells,
+with schematic probes of resized copies of md_cmfb and md_mirror_n, DRC and
+extraction of the cells, and a two-line ngspice deck, which added R20 to R24.
+The last column names the row or run that now covers each case, or says that
+the case is still open.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +217,50 @@ case.
        lag at 50 MHz, above the highest crossover, at most 30 degrees.
      - row cmfb_lag_50meg on the drawn md_cmfb at every corner; row cm_pm at
        every corner
+   * - R20
+     - The four command benches (cm_loop, reg_loop, overstress, model) take the
+       cells from the sign-off netlist and append the schematic top cell. With
+       the top drawn and its wire loads gone they would simulate the cells with
+       no wiring between them and pass. Switched naively to the flat macro,
+       ngspice keeps the first of two subcircuits of one name, so the benches'
+       own edited top would be ignored.
+     - blocking
+     - The command benches take the flat macro, find their loop breaks and
+       device lists by the extracted net names, and fail on a missing net.
+     - open: the top level is not drawn yet (signoff/pending, top_level)
+   * - R21
+     - Lengthening the CMFB's 0.45 um NMOS to the rated 0.6 um at constant W/L
+       raises the schematic's lag at 50 MHz at ss_cold from 29.1 to 32.1
+       degrees (series devices alone), over the locked 30 degrees.
+     - serious
+     - md_cmfb's devices keep their widths when lengthened. The lag at
+       ss_cold is now 27.4 degrees on the schematic and 25.7 degrees
+       extracted.
+     - row cmfb_lag_50meg on the drawn md_cmfb at every corner; row cm_pm at
+       every corner
+   * - R22
+     - Drawn as mirror images, the copy lines would meet at one point on the
+       axis on one metal, and md_cmfb's output pins differ in height and
+       inner wiring (60.3 fF against 53.4 fF), so a 1 % match of each pair
+       cannot be met by the top level alone.
+     - minor
+     - A balanced crossing for the copy lines, a vcmc trunk to the axis, and
+       each pair's extracted capacitance printed with its difference.
+     - open: the top level is not drawn yet (signoff/pending, top_level)
+   * - R23
+     - Without the wire loads in the top cell's netlist, the schematic runs
+       (``make schematic``, ``make crossings``) would have no wire loads, and
+       dropping the 40 fF vcmc estimate alone flatters cm_pm by about 1.4
+       degrees.
+     - minor
+     - The estimates move to a file that only the schematic runs include.
+     - open: the top level is not drawn yet (signoff/pending, top_level)
+   * - R24
+     - dm_dc stood at 9.36 uA against 10 uA. Each new extraction renumbers
+       the devices and draws new samples, and with sigma 2.6 to 2.8 uA a
+       fresh draw misses the row in 4 to 14 % of draws.
+     - minor
+     - The largest parts of the spread, found by ``make dm-shares``, were
+       resized: three stacked tail devices in place of two, and longer units
+       in both output mirrors.
+     - row dm_dc (bench dm_error, 30 samples); ``make dm-shares``
