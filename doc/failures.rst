@@ -209,6 +209,54 @@ two benches in one call.
 The clean-clone CI run of that change (commit 206b4ac) signed off all six
 configurations in 24 min 20 s.
 
+Rated lengths and the differential DC current
+---------------------------------------------
+
+The process specification rates HV NMOS for 3.3 V on the gate only from 0.6 um
+and HV PMOS only from 0.5 um, and 21 devices of the mirrors and the CMFB were
+shorter. Lengthening them was combined with a cut in the spread of row dm_dc,
+which read 9.4 uA extracted (sigma 2.81 uA) against its 10 uA. The first
+``make dm-shares`` run (schematic, 60 fixed-seed samples a group at tt, on the
+cells of commit 503782f) gave a sigma of 2.49 uA for the whole driver and split
+it as follows: the split tails 1.75 uA (44 % of the variance), the PMOS 1:5 ratio
+1.34 uA (26 %), the NMOS 1:5 ratio 1.11 uA (17 %), the PMOS copy 0.75 uA (8 %),
+the pair 0.46 uA and the injection devices 0.39 uA. The degeneration, the CMFB,
+the bias and the cascodes add nothing that 60 samples resolve.
+
+Attempt 1 stacked three 240u x 2u tail devices in place of two 160u x 2u,
+lengthened the PMOS mirror units from 2.2 um to 4.4 um and the NMOS units from
+3.2 um to 4.8 um, and brought the cascodes to their rated lengths at their
+widths. The sigma fell to 1.71 uA, but row gm_flat at ff_hot rose from 0.21 % to
+1.77 %, against its 2 %. Variants run with ``signoff sim signoff/mallard_drive.toml
+gm_flat --schematic --corner ff_hot`` put the cause in the PMOS units, whose
+doubled gate area and lower gm moved the pole at the mirror input: 0.30 % with
+the PMOS units at 2.2 um and the NMOS ones at 4.8 um, 1.68 % with 4.4 um and
+3.2 um.
+
+Attempt 2, kept, draws the PMOS units at 3.3 um. The whole driver's sigma is
+1.91 uA in the same kind of run, and gm_flat is 0.74 % at ff_hot, 0.55 % at tt
+and 0.41 % at ss_cold on the schematic.
+
+Redrawing the longer devices gave these failures, each found by the cell's own
+``signoff run`` and mended in its script.
+
+- md_cmfb. The sense drop was a Metal1 line at a fixed offset from the sense
+  diode, and with the longer fingers of xmsc it landed on a source stripe, which
+  LVS found as sense shorted to sensed. It now starts from a drain stripe of
+  xmsc. Drawn 0.45 um wide, that drop got a Via1 of its own that overlapped one
+  of the gate bar's (V1.a), so it is now a narrow Metal1 line.
+- md_mirror_p. Two vdd trunks were added over the longer array, so that its
+  right end is not fed through Metal2 alone. The first one's pad overlapped the
+  vdd feed on the tie above the array, and the two Metal2 shapes over one Metal1
+  gave overlapping vias (V1.a, V2.b). The trunk moved 1 um left.
+- md_input. The driver's fault half_degeneration stopped applying, because its
+  context held the old tail finger count. Its context line was refreshed.
+
+Every configuration failed its lock check once, because the lock had gained the
+macro's limits file, which the project had not copied. The rsync line of the
+lock copy brought it in, and top_level in signoff/pending lists it until the
+macro has a configuration.
+
 Model timing against the transistors
 ------------------------------------
 
