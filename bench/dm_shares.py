@@ -22,7 +22,7 @@ CELLS = ("md_bias", "md_input", "md_mirror_p", "md_mirror_n", "md_cmfb")
 GROUPS = {
     "pair": {"md_input": ["xm1a", "xm1b"]},
     "degeneration": {"md_input": ["xrda", "xrdb"]},
-    "tails": {"md_input": ["xm2a", "xm2am", "xm2as", "xm2b", "xm2bm", "xm2bs"]},
+    "tails": {"md_input": ["xm2a", "xm2as", "xm2b", "xm2bs"]},
     "p_ratio": {"md_mirror_p": ["xm3", "xm4"]},
     "p_copy": {"md_mirror_p": ["xm4c"]},
     "p_rest": {"md_mirror_p": "rest"},

@@ -79,7 +79,7 @@ alter itest acmag=1
 ac dec 20 100 10meg
 write zout.raw v(outp) v(outn)
 .endc"""
-    bench.run(folder, deck("AC", header, netlist, body), stem="ac")
+    run_noting_fallback(folder, deck("AC", header, netlist, body), "AC", "ac")
     opened, shunted = read_raw(folder / "open.raw"), read_raw(folder / "zout.raw")
     freq = opened.vector("frequency").real
     v_open = opened.vector("v(outp)") - opened.vector("v(outn)")
@@ -146,7 +146,7 @@ write falling.raw v(outp) v(outn) i(vforce)
 
 def run_noting_fallback(folder, text, title, stem):
     # Powered-down operating points, those of the compliance sweeps with the outputs near
-    # the rails, and the enabled one at ss_cold hang on subthreshold currents in the
+    # the rails, and the enabled ones at ss_cold hang on subthreshold currents in the
     # keeper and clamp stacks, so ngspice may find them only by source stepping or its
     # transient fallback, as sign-off notes for a deck. Either is reported, and a run
     # that finds none fails.

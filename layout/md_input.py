@@ -7,7 +7,7 @@ from draw import Cell, bands, snap
 
 # device sizes in um: finger width, length, fingers
 PAIR_W, PAIR_L, PAIR_NG = 10.0, 1.0, 2
-TAIL_W, TAIL_L, TAIL_NG = 8.0, 2.0, 30
+TAIL_W, TAIL_L, TAIL_NG = 8.0, 2.0, 20
 RES_W, RES_L = 2.0, 13.25
 
 # The rppd PCell draws SalBlock 0.2 um beyond its body, so the segments stand
@@ -35,40 +35,26 @@ for kind, name in zip("AB", ("xm1a", "xm1b")):
     row = sum(spot[1] for spot in units[kind]) / len(units[kind])
     print(f"md_input: {name} {len(units[kind])} units, centroid at column {column:.3f}, row {row:.3f}")
 
-# lay out the tail rows: the middle one holds xm2am and xm2bm in halves as A B B A,
-# the outer ones a whole tail at each end
-def span(fingers):
-    return fingers * (TAIL_L + 0.38) + 0.3
-
-
-middle_fingers = [1] + [TAIL_NG // 2] * 4 + [1]
-middle_starts = [snap(sum(span(count) + GAP for count in middle_fingers[:index])) for index in range(6)]
-outer_fingers = [1, TAIL_NG, TAIL_NG, 1]
-outer_starts = [0.0, middle_starts[1], snap(middle_starts[-1] - GAP - span(TAIL_NG)), middle_starts[-1]]
-
-
-def tail_row(y, starts, fingers):
-    return [cell.device("nmosHV", TAIL_W, TAIL_L, count, x, y) for x, count in zip(starts, fingers)]
+# place a tail row: dummy, two tails, dummy
+def tail_row(y):
+    row = [cell.device("nmosHV", TAIL_W, TAIL_L, 1, 0.0, y)]
+    for fingers in (TAIL_NG, TAIL_NG, 1):
+        row.append(cell.device("nmosHV", TAIL_W, TAIL_L, fingers, row[-1].right + GAP, y))
+    return row
 
 
 # place the lower tail row over the bottom substrate tie
 tie_y = 0.0
 lower_y = tie_y + 1.8
-lower = tail_row(lower_y, outer_starts, outer_fingers)
+lower = tail_row(lower_y)
 xm2bs, xm2as = lower[1], lower[2]
 width = lower[-1].right
 middle = width / 2
 
-# place the middle tail row on the lower one
-# The two rows share one gate channel, and the dummies of both are tied across it.
-middle_y = lower[0].top + 0.88
-halves = tail_row(middle_y, middle_starts, middle_fingers)
-xm2am, xm2bm = halves[1::3], halves[2:4]
-
 # place the pair rows above, centred on the tails
 pair_width = len(ARRAY[0]) * (PAIR_NG * (PAIR_L + 0.38) + 0.3 + GAP) - GAP
 pair_x = snap(middle - pair_width / 2)
-pair_y = halves[0].top + 1.3
+pair_y = lower[0].top + 1.3
 channel_height = 1.7
 rows = []
 for row in range(len(ARRAY)):
@@ -82,7 +68,7 @@ first, last = rows[0][1], rows[0][-2]
 
 # place the upper tail row, crossed with the lower one
 upper_y = pair_top + 1.3
-upper = tail_row(upper_y, outer_starts, outer_fingers)
+upper = tail_row(upper_y)
 xm2a, xm2b = upper[1], upper[2]
 top_tie_y = upper[0].top + 0.8
 
@@ -143,10 +129,9 @@ upper_gate = cell.gate_bar("vbn", xm2a.x + 0.34, xm2b.right - 0.34, upper_y - 0.
 cell.label("vbn", 0, lower_gate)
 
 # Tie each tail dummy's gate, source and drain to the nearer substrate tie, so that LVS drops it.
-# The middle dummies reach the tie through the lower ones.
 for unit in (lower[0], lower[-1]):
     unit.gate("vss")
-    cell.wire("vss", 0, unit.x + 0.07, unit.top, unit.right - 0.07, middle_y)
+    cell.wire("vss", 0, unit.x + 0.07, unit.top, unit.right - 0.07, unit.top + 0.7)
     for x in unit.stripes(0) + unit.stripes(1):
         cell.extend("vss", x, bottom_tie.center().y, unit.y)
 for unit in (upper[0], upper[-1]):
@@ -162,14 +147,9 @@ for device in (xm2bs, xm2as):
 
 # strap the tails
 lower_bands = {}
-for net, (y0, y1) in zip(["tam", "tbm"], bands(lower_y, lower[0].top, 2)):
-    stripes = xm2as.stripes(1) if net == "tam" else xm2bs.stripes(1)
+for net, (y0, y1) in zip(["ta", "tb"], bands(lower_y, lower[0].top, 2)):
+    stripes = xm2as.stripes(1) if net == "ta" else xm2bs.stripes(1)
     lower_bands[net] = cell.band(net, stripes, y0, y1, x0=xm2bs.x - 0.15, x1=xm2as.right + 0.15)
-middle_bands = {}
-for net, (y0, y1) in zip(["ta", "tb", "tam", "tbm"], bands(middle_y, halves[0].top, 4)):
-    pair, parity = {"ta": (xm2am, 0), "tb": (xm2bm, 0), "tam": (xm2am, 1), "tbm": (xm2bm, 1)}[net]
-    stripes = [x for half in pair for x in half.stripes(parity)]
-    middle_bands[net] = cell.band(net, stripes, y0, y1, x0=halves[1].x - 0.15, x1=halves[-2].right + 0.15)
 upper_bands = {}
 for net, (y0, y1) in zip(["sa", "sb", "ta", "tb"], bands(upper_y, upper[0].top, 4)):
     stripes = {"sa": xm2a.stripes(1), "sb": xm2b.stripes(1), "ta": xm2a.stripes(0), "tb": xm2b.stripes(0)}[net]
@@ -226,10 +206,8 @@ for index, net in ((a_first, "sa"), (b_second, "sb")):
     cell.trunk(net, x, head_pads[index, 1].bottom, upper_bands[net].top)
 
 # join the tail nodes and gates beside the pair
-for net, x in (("tam", 4.0), ("tbm", 6.0)):
-    cell.trunk(net, x, lower_bands[net].bottom, middle_bands[net].top)
-for net, x in (("ta", 8.0), ("tb", 10.0)):
-    cell.trunk(net, x, middle_bands[net].bottom, upper_bands[net].top)
+for net, x in (("ta", 4.0), ("tb", 8.0)):
+    cell.trunk(net, x, lower_bands[net].bottom, upper_bands[net].top)
 vbn_x = 12.0
 cell.trunk("vbn", vbn_x, lower_gate.bottom - 0.05, upper_gate.top + 0.05)
 for bar in (lower_gate, upper_gate):

@@ -12,14 +12,11 @@ xrda sa sm vss rppd w=2u l=26.5u
 xrdb sm sb vss rppd w=2u l=26.5u
 
 * split tails, 100 uA each at Vdsat near 0.2 V
-* Each tail is three 2 um devices in series, so every part matches the reference
-* diode in length. Tail mismatch is the largest part of the differential DC
-* current, and the three 240u devices give 2.25 times the area of two 160u ones.
-xm2a sa vbn ta vss sg13_hv_nmos w=240u l=2u ng=30
-xm2am ta vbn tam vss sg13_hv_nmos w=240u l=2u ng=30
-xm2as tam vbn vss vss sg13_hv_nmos w=240u l=2u ng=30
-xm2b sb vbn tb vss sg13_hv_nmos w=240u l=2u ng=30
-xm2bm tb vbn tbm vss sg13_hv_nmos w=240u l=2u ng=30
-xm2bs tbm vbn vss vss sg13_hv_nmos w=240u l=2u ng=30
+* Each tail is two 2 um devices in series, so every part matches the reference
+* diode in length while the area grows four times for 0.3 % tail mismatch.
+xm2a sa vbn ta vss sg13_hv_nmos w=160u l=2u ng=20
+xm2as ta vbn vss vss sg13_hv_nmos w=160u l=2u ng=20
+xm2b sb vbn tb vss sg13_hv_nmos w=160u l=2u ng=20
+xm2bs tb vbn vss vss sg13_hv_nmos w=160u l=2u ng=20
 
 .ends md_input
