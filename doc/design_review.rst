@@ -260,7 +260,8 @@ the case is still open.
        the devices and draws new samples, and with sigma 2.6 to 2.8 uA a
        fresh draw misses the row in 4 to 14 % of draws.
      - minor
-     - The largest parts of the spread, found by ``make dm-shares``, were
-       resized: three stacked tail devices in place of two, and longer units
-       in both output mirrors.
+     - ``make dm-shares`` splits the spread by device group. The output
+       mirrors' units are longer (PMOS 3.3 um, NMOS 4.8 um). Larger tails,
+       the largest part, raised the powered-down output leakage over its row
+       and were not kept (see the design failure notes).
      - row dm_dc (bench dm_error, 30 samples); ``make dm-shares``

@@ -233,9 +233,27 @@ doubled gate area and lower gm moved the pole at the mirror input: 0.30 % with
 the PMOS units at 2.2 um and the NMOS ones at 4.8 um, 1.68 % with 4.4 um and
 3.2 um.
 
-Attempt 2, kept, draws the PMOS units at 3.3 um. The whole driver's sigma is
-1.91 uA in the same kind of run, and gm_flat is 0.74 % at ff_hot, 0.55 % at tt
-and 0.41 % at ss_cold on the schematic.
+Attempt 2 drew the PMOS units at 3.3 um. The whole driver's sigma was 1.91 uA in
+the same kind of run, and gm_flat was 0.74 % at ff_hot on the schematic. The
+first ``signoff run signoff/mallard_drive.toml`` of it (started 15:45 UTC) met
+every row but pd_leak, which read 13.7 nA at ff_hot with every cell extracted,
+against its 10 nA (8.04 nA before). Schematic runs of the powerdown bench at
+ff_hot, each with one cell changed from the old netlists, put the rise on the
+three-device tails alone: 12.9 nA with the new md_input, 8.7 nA and 9.2 nA with
+the new NMOS and PMOS mirrors, 8.6 nA with the new md_cmfb and with none. The
+larger tail stack leaks more at 85 C below the pair, whose drains are the PMOS
+mirror inputs, and the mirrors pass that on to the outputs. The same run's
+planted fault half_degeneration was not seen, because the model bench's AC run
+at ss_cold reached its operating point only by the transient fallback and the
+bench refused it; the AC run now notes the fallback as the bench's other runs
+do.
+
+Attempt 3, kept, returns the tails to two 160u x 2u devices and keeps the
+longer mirror units. Row dm_dc reads 6.55 uA with every cell extracted (mean
++0.29 uA, sigma 2.09 uA, ``signoff sim signoff/mallard_drive.toml dm_error
+--corner tt --samples 30``), and the powerdown bench gives 8.82 nA at ff_hot
+extracted and 9.26 nA on the schematic. The tails stay the largest part of the
+spread (see the datasheet).
 
 Redrawing the longer devices gave these failures, each found by the cell's own
 ``signoff run`` and mended in its script.
@@ -249,8 +267,9 @@ Redrawing the longer devices gave these failures, each found by the cell's own
   right end is not fed through Metal2 alone. The first one's pad overlapped the
   vdd feed on the tie above the array, and the two Metal2 shapes over one Metal1
   gave overlapping vias (V1.a, V2.b). The trunk moved 1 um left.
-- md_input. The driver's fault half_degeneration stopped applying, because its
-  context held the old tail finger count. Its context line was refreshed.
+- md_input, attempt 2. The driver's fault half_degeneration stopped applying,
+  because its context held the old tail finger count. Its context line was
+  refreshed, and returned with the script when the tails went back.
 
 Every configuration failed its lock check once, because the lock had gained the
 macro's limits file, which the project had not copied. The rsync line of the

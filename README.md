@@ -143,9 +143,8 @@ rhigh, cmim and tap cells (`make layout` writes build/gds/CELL.gds). The scripts
 share the placing, strapping, tap and label helpers of layout/draw.py, and each
 keeps its own placement and wiring. Matched devices are interleaved unit fingers
 in common centroid with dummies at the row ends: the mirror units, the two pair
-devices (ABBA over two rows) with the rppd halves interleaved and the six tail
-devices in three rows, the outer two crossed around the pair and the middle one
-split as ABBA, the CMFB's differential-difference devices as a
+devices (ABBA over two rows) with the rppd halves interleaved and the four tails
+crossed around the pair, the CMFB's differential-difference devices as a
 cross-quad with the load units in one row and the 160 string units in four rows
 of 40, and the reference diode with its NMOS copy. Every cell has zero DRC
 errors, matches its schematic in LVS and is extracted with capacitance only by
@@ -155,11 +154,11 @@ its own configuration (signoff/CELL.toml), which also judges the cell's own row.
 |---|---|---|---|
 | md_mirror_n | 83.4 um x 44.0 um | 3674 um2 | mirror_zout_1meg, at least 150 kOhm |
 | md_mirror_p | 122.3 um x 48.3 um | 5909 um2 | mirror_zout_1meg, at least 150 kOhm |
-| md_input | 152.6 um x 53.4 um | 8155 um2 | pair_thd_100k, at most -60 dBc |
+| md_input | 103.6 um x 44.6 um | 4615 um2 | pair_thd_100k, at most -60 dBc |
 | md_cmfb | 214.9 um x 98.3 um | 21120 um2 | cmfb_lag_50meg, at most 30 deg |
 | md_bias | 37.5 um x 44.6 um | 1673 um2 | bias_wake_us, at most 5 us |
 
-The five cells add up to 40,500 um2 before the top level is drawn. Until then,
+The five cells add up to 37,000 um2 before the top level is drawn. Until then,
 spice/mallard_drive.spice keeps cparasitic loads for the wires between cells,
 and every cell has lost its own.
 
