@@ -267,3 +267,42 @@ corner alone, but the system's calibration must cover the resistor spread
 
 The two tt crossings of mirror_n agree exactly, because the bench's only
 resistor is the pin resistor of md_bias, which sets no current.
+
+Power-down, wake and gate stress at the crossings
+-------------------------------------------------
+
+``make crossings`` now also runs the powerdown, wake and overstress benches. Its
+run on commit bc10573 (schematic, ended 17:47 UTC, with the cells at their
+rated gate lengths) met every row at every crossing but one. The tables above
+come from the earlier run and were not refreshed from this one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, limit
+     - ff_3v0_hot
+     - ss_3v6_cold
+     - tt_wcs
+     - tt_bcs
+   * - gate_stress, at most 3.3 V
+     - 2.712 V
+     - **3.537 V**
+     - 3.162 V
+     - 3.163 V
+   * - pd_idd, at most 1 uA
+     - 0.118 uA
+     - 0.053 uA
+     - 0.070 uA
+     - 0.070 uA
+   * - pd_leak, at most 10 nA
+     - 6.93 nA
+     - 1.72 nA
+     - 2.33 nA
+     - 2.33 nA
+
+wake_us stays under 0.31 us, mode_charge under 1e-8 nC and res_density under
+5.1 % at every crossing. The miss at ss_3v6_cold is the series device xm6lc of
+a PMOS mirror, whose gate is tied to vdd. While the enabled outputs clip into
+an open load, the regulation amplifier pulls its source g6 to vss, and at 3.6 V
+on the slow process that leaves 3.537 V from gate to source. It is not mended
+yet and stays in signoff/pending as pd_crossings.

@@ -35,80 +35,80 @@ real-number model with those transistors.
      - Error in the load current
    * - Load over output impedance, 5 kOhm at 1 MHz
      - zout_1meg
-     - Zdiff 224.4 kOhm
-     - ss_cold
+     - Zdiff 220.0 kOhm
+     - ff_hot
      - extracted
-     - 2.23 % (5 kOhm / 224.4 kOhm) as a vector, 0.025 % in magnitude and
-       1.28 degrees of lag
+     - 2.27 % (5 kOhm / 220.0 kOhm) as a vector, 0.026 % in magnitude and
+       1.30 degrees of lag
    * - Load over output impedance, 5 kOhm at 1 kHz
      - zout_1k (stretch)
-     - Zdiff 168.4 MOhm
+     - Zdiff 195.7 MOhm
      - tt
      - extracted
      - 0.003 %
    * - Transconductance droop, 10 kHz to 1 MHz, 1 kOhm
      - gm_flat
-     - 0.212 %
+     - 0.749 %
      - ff_hot
      - extracted
-     - 0.21 %
+     - 0.75 %
    * - Distortion, 100 kHz, 1 kOhm
      - thd_100k
-     - -71.2 dBc
+     - -71.5 dBc
      - tt
      - extracted
-     - 0.028 % of the fundamental
+     - 0.026 % of the fundamental
    * - Distortion, 10 kHz, 5 kOhm, slow, 3.0 V
      - thd_5k
-     - -71.2 dBc
-     - ss_cold at 85 C
+     - -73.2 dBc
+     - ss_cold
      - extracted
-     - 0.028 % of the fundamental
+     - 0.022 % of the fundamental
    * - Output common-mode error before trim, 30 samples
      - cm_error
-     - 22.1 mV
+     - 29.0 mV
      - tt
      - extracted
      - none in a floating load, see below
    * - Differential DC current, 30 samples
      - dm_dc
-     - 9.4 uA
+     - 6.6 uA
      - tt
      - extracted
-     - DC, 4.7 % of the 200 uA peak
+     - DC, 3.3 % of the 200 uA peak
    * - Model against transistors, 100 kHz, 1 kOhm
      - model_gm
-     - 0.20 %
+     - 0.28 %
      - ff_hot
      - model against extracted
-     - 0.20 % in a system simulation that uses the model
+     - 0.28 % in a system simulation that uses the model
 
 The current error from the load is Rload / Zdiff, so you can scale it to your
 own load. At 200 Ohm and 1 MHz it is 0.09 %. This is the magnitude of the vector
 error, because at 1 MHz Zdiff is almost a pure capacitance, set by the 1 pF pad
-on each output and about 0.4 pF of the driver's own. At ss_cold, the worst
-corner of zout_1meg, the zout bench of run *ext* gives Z = 224.4 kOhm
+on each output and about 0.4 pF of the driver's own. At ff_hot, the worst
+corner of zout_1meg, the zout bench of run *ext* gives Z = 220.0 kOhm
 (zdiff_1meg_kohm) at phi = -89.98 degrees (zdiff_1meg_deg). The load current is
 I Z / (Z + Rload), and at 5 kOhm::
 
-  Z / (Z + Rload) = 1 / (1 + 5 kOhm / (224.4 kOhm at -89.98 degrees))
-  = 0.99975 at -1.28 degrees
+  Z / (Z + Rload) = 1 / (1 + 5 kOhm / (220.0 kOhm at -89.98 degrees))
+  = 0.99974 at -1.30 degrees
 
-The 2.23 % therefore appears as a phase lag of 1.28 degrees in the load current,
-and its magnitude falls by only 0.025 %. Capacitance that you add at the outputs
+The 2.27 % therefore appears as a phase lag of 1.30 degrees in the load current,
+and its magnitude falls by only 0.026 %. Capacitance that you add at the outputs
 (cable, electrode shield) lowers Zdiff at 1 MHz in inverse proportion to the
 total, so count it in your own budget.
 
 The mismatch rows are |mean| + 3 sigma of 30 fixed-seed samples. The output
-common-mode error (mean +1.1 mV, sigma 8.9 mV) moves both outputs together, so
+common-mode error (mean +4.4 mV, sigma 8.2 mV) moves both outputs together, so
 it drives no current through a floating load, but it shifts the compliance
 window, and the trim removes it in steps of VDD/160. The differential DC
-current (mean +0.26 uA, sigma 2.59 uA) flows through every load that conducts
+current (mean +0.29 uA, sigma 2.09 uA) flows through every load that conducts
 DC, and the rule for a DC-blocked load is given under Ports.
 
 The absolute transconductance is not part of the budget, because the system
 calibrates it against a reference impedance. Before calibration the output
-current at the nominal input is 371.6 uA to 429.2 uA peak-to-peak over the three
+current at the nominal input is 367.8 uA to 425.5 uA peak-to-peak over the three
 corners (row function_corners).
 
 Ports
@@ -159,7 +159,7 @@ until an output reaches its compliance limit, for example at 2 V/s with 2 uA
 into 1 uF. If your electrodes block DC, the system must null the current with a
 differential input offset of I/Gm. Bench dm_error prints that offset
 (null_offset_mv) for each mismatch sample. Over the 30 samples of run *ext* at tt
-it ranged from -5.9 mV to +6.5 mV, and the offset that your system applies must
+it ranged from -3.9 mV to +4.8 mV, and the offset that your system applies must
 cover at least that range.
 
 Trim
@@ -185,63 +185,63 @@ without mismatch. In the pin columns 1 is vdd and 0 is vss.
      - 0 0 0
      - VDD/2 - 4 VDD/160
      - -82.5
-     - -80.4
-     - -71.1
-     - -88.3
+     - -78.7
+     - -70.0
+     - -85.1
    * - 1
      - 0 0 1
      - VDD/2 - 3 VDD/160
      - -61.9
-     - -60.0
-     - -52.6
-     - -66.0
+     - -58.3
+     - -51.4
+     - -62.9
    * - 2
      - 0 1 0
      - VDD/2 - 2 VDD/160
      - -41.3
-     - -39.5
-     - -34.0
-     - -43.7
+     - -37.9
+     - -32.9
+     - -40.6
    * - 3
      - 0 1 1
      - VDD/2 - VDD/160
      - -20.6
-     - -19.1
-     - -15.5
-     - -21.5
+     - -17.5
+     - -14.4
+     - -18.4
    * - 4
      - 1 0 0
      - VDD/2
      - 0
-     - 1.3
-     - 3.1
-     - 0.8
+     - 2.9
+     - 4.2
+     - 3.8
    * - 5
      - 1 0 1
      - VDD/2 + VDD/160
      - 20.6
-     - 21.8
-     - 21.7
-     - 23.1
+     - 23.4
+     - 22.7
+     - 26.1
    * - 6
      - 1 1 0
      - VDD/2 + 2 VDD/160
      - 41.3
-     - 42.2
-     - 40.2
-     - 45.4
+     - 43.8
+     - 41.3
+     - 48.3
    * - 7
      - 1 1 1
      - VDD/2 + 3 VDD/160
      - 61.9
-     - 62.7
-     - 58.8
-     - 67.6
+     - 64.2
+     - 59.8
+     - 70.6
 
-At tt the output common mode at code 4 is 1.651 V. Every step lies within
-1.07 % of VDD/160 (row trim_step). To trim, measure the output common mode at
+At tt the output common mode at code 4 is 1.653 V. Every step lies within
+1.19 % of VDD/160 (row trim_step). To trim, measure the output common mode at
 code 4 and choose the code that brings it closest to VDD/2. The residual is then
-about half a step or less, 10 mV at 3.3 V, against the 22.1 mV of the cm_error
+about half a step or less, 10 mV at 3.3 V, against the 29.0 mV of the cm_error
 row before trim.
 
 Operating conditions
@@ -292,6 +292,81 @@ Operating conditions
      - static, tied to vdd or vss
      - through 10 kOhm, code 4 unless the bench steps the code
 
+Device ratings
+--------------
+
+Every HV NMOS is at least 0.6 um long and every HV PMOS at least 0.5 um. These
+are the shortest lengths for which the SG13G2 Process Specification (Sections
+2.4 to 2.6) rates a gate-source voltage of 3.3 V, and it gives no rating below
+them. The gate stress bench holds every gate within 3.3 V of its source and of
+its drain over every case of both modes (row gate_stress, listed under Results).
+In run *ext* the largest voltage is 3.161 V at tt, on the series device xm6lc of
+a PMOS mirror (gate at vdd) while the open outputs clip, and 3.151 V at ff_hot,
+from gate to drain of an NMOS output cascode xm5 on an edge of en with the
+outputs open.
+
+The process specification gives rppd a current density limit of 1.2 mA per um
+of width (Section 2.8) and rhigh 0.6 mA/um (Section 2.9), and no voltage rating
+for either. The kit's rppd model warns that V(i1,c) exceeds vmax in every run,
+because its model card sets no vmax, so the warning is not a rating. The gate
+stress bench puts a 0 V probe in series with every rppd and rhigh of the
+extracted driver and takes the largest current over all of its cases (row
+res_density, at most 100 % of the rating). In run *ext* the densest resistor is
+the rppd at the iref pin of md_bias, with 63.8 uA/um (5.3 % of its rating) on an
+edge of en at ff_hot. The densest rhigh is a segment of the en divider in
+md_bias, with 26.6 uA/um (4.4 %) at ff_hot.
+
+Differential DC current by device group
+---------------------------------------
+
+``make dm-shares`` runs bench dm_error at tt on the schematics once for each
+group of devices, with 60 fixed-seed samples and every device outside the group
+at its nominal size (the kit's mm_ok=0), and once with every device drawn. The
+table is its run on commit b83a146 (ended 17:34 UTC). The share is each group's
+part of the sum of the groups' variances. The whole driver's sigma there is
+2.09 uA, and the root sum of the groups is 2.24 uA, the difference being the
+spread of 60 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Sigma
+     - Share
+   * - Split tails
+     - md_input xm2a, xm2as, xm2b, xm2bs
+     - 1.75 uA
+     - 61 %
+   * - PMOS 1:5 ratio
+     - md_mirror_p xm3, xm4
+     - 0.88 uA
+     - 15 %
+   * - NMOS 1:5 ratio
+     - md_mirror_n xm3, xm4
+     - 0.76 uA
+     - 11 %
+   * - PMOS 0.9 copy
+     - md_mirror_p xm4c
+     - 0.50 uA
+     - 5 %
+   * - Input pair
+     - md_input xm1a, xm1b
+     - 0.46 uA
+     - 4 %
+   * - Injection devices
+     - md_mirror_n xminj
+     - 0.39 uA
+     - 3 %
+
+The cascodes and regulation devices of both mirrors, the degeneration, the CMFB
+and the bias add under 0.05 uA each. The tails set most of the spread, but
+larger tails raised the powered-down output leakage over row pd_leak, so they
+keep their size (see the design failure notes). The mirror units were
+lengthened instead, which took the PMOS ratio from 1.34 uA and the NMOS ratio
+from 1.11 uA, and the copy from 0.75 uA, in the same kind of run on the earlier
+cells.
+
 Results
 -------
 
@@ -307,16 +382,17 @@ ff_hot (fast, 3.6 V, 85 C). The verdict of ``make test`` is the sign-off.
      - Ended (UTC)
      - Netlist
    * - ext
-     - ``signoff run signoff/mallard_drive.toml`` at commit 5e3f601: every row
-       at every corner and every planted fault, verdict SIGNOFF PASS, 22 min
-       43 s
-     - 2026-12-23 08:18
+     - ``signoff run signoff/mallard_drive.toml`` at commit b83a146: every row
+       at every corner and every planted fault, verdict SIGNOFF PASS, 35 min
+       21 s
+     - 2026-12-23 17:20
      - every cell extracted (capacitance only)
    * - nmirror, pmirror
      - ``signoff run signoff/md_mirror_n.toml`` and
-       ``signoff run signoff/md_mirror_p.toml`` at commit 5e3f601, verdict
-       SIGNOFF PASS for both
-     - 2026-12-23 08:23
+       ``signoff run signoff/md_mirror_p.toml`` at commit 9777e62, whose
+       mirror netlists and layouts are those of b83a146, verdict SIGNOFF PASS
+       for both
+     - 2026-12-23 16:09
      - the mirror cell alone, extracted
 
 Kind *spec* marks a row of the specification's locked limits, *stretch* a
@@ -337,44 +413,44 @@ mismatch rows give |mean| + 3 sigma of 30 fixed-seed samples at tt.
    * - function_typical, output current at 400 mV peak-to-peak, 100 kHz, 1 kOhm
      - spec
      - 360 to 440 uA pp
-     - 394.2
+     - 393.5
      -
      -
      - ext
    * - function_corners, the same
      - spec
      - 280 to 520 uA pp
-     - 394.2
-     - 368.4
-     - 425.4
+     - 393.5
+     - 367.8
+     - 425.5
      - ext
    * - zout_1meg, differential output impedance at 1 MHz
      - spec
      - at least 100 kOhm
-     - 225.9
-     - 224.4
-     - 225.0
+     - 224.0
+     - 222.6
+     - 220.0
      - ext
    * - zout_1k, the same at 1 kHz
      - stretch
      - at least 20 MOhm
-     - 168.4
+     - 195.7
      -
      -
      - ext
    * - gm_flat, transconductance change from 10 kHz to 1 MHz, 1 kOhm
      - spec
      - at most 2 %
-     - 0.165
-     - 0.126
-     - 0.212
+     - 0.554
+     - 0.422
+     - 0.749
      - ext
    * - thd_100k, THD at 400 uA pp, 100 kHz, 1 kOhm
      - spec
      - at most -50 dBc
-     - -71.2
-     - -73.2
-     - -72.2
+     - -71.5
+     - -72.9
+     - -80.2
      - ext
    * - thd_5k, THD at 400 uA pp, 10 kHz, 5 kOhm, at -40 C
      - spec
@@ -387,36 +463,36 @@ mismatch rows give |mean| + 3 sigma of 30 fixed-seed samples at tt.
      - spec
      - at most -40 dBc
      -
-     - -71.2
+     - -73.8
      -
      - ext
    * - thd_10k, THD at 400 uA pp, 10 kHz, 1 kOhm
      - stretch
      - at most -60 dBc
-     - -71.2
+     - -71.8
      -
      -
      - ext
    * - cm_error, output common-mode error before trim
      - spec
      - within 60 mV
-     - 22.1
+     - 29.0
      -
      -
      - ext
    * - cm_pm, common-mode loop phase margin, 1 pF
      - spec
      - at least 50 deg
-     - 63.1
-     - 63.4
-     - 62.7
+     - 66.3
+     - 65.6
+     - 65.4
      - ext
    * - cm_pm, the same with 10 pF
      - spec
      - at least 50 deg
-     - 85.3
      - 85.4
-     - 85.1
+     - 85.4
+     - 84.9
      - ext
    * - idd, supply current at the vdd pin
      - spec
@@ -428,9 +504,9 @@ mismatch rows give |mean| + 3 sigma of 30 fixed-seed samples at tt.
    * - step_overshoot, output current overshoot for a +-100 mV step
      - spec
      - at most 10 %
-     - 0.00011
-     - 0.00017
-     - 4.6e-5
+     - 1.1e-5
+     - 2.1e-5
+     - 1.6e-6
      - ext
    * - startup, settling after a 10 us supply ramp
      - spec
@@ -442,49 +518,49 @@ mismatch rows give |mean| + 3 sigma of 30 fixed-seed samples at tt.
    * - reg_pm_n, NMOS regulation loop phase margin, 200 Ohm
      - project
      - at least 50 deg
-     - 85.7
-     - 85.2
-     - 85.7
+     - 86.0
+     - 85.6
+     - 85.9
      - ext
    * - reg_pm_n, the same with 5 kOhm
      - project
      - at least 50 deg
-     - 86.3
-     - 85.8
-     - 86.6
+     - 86.4
+     - 86.0
+     - 86.9
      - ext
    * - reg_pm_p, PMOS regulation loop phase margin, 200 Ohm
      - project
      - at least 50 deg
-     - 83.8
-     - 83.1
-     - 84.3
+     - 84.6
+     - 84.0
+     - 84.9
      - ext
    * - reg_pm_p, the same with 5 kOhm
      - project
      - at least 50 deg
-     - 83.7
-     - 83.0
-     - 84.2
+     - 84.4
+     - 83.9
+     - 84.9
      - ext
    * - trim_step, worst step against VDD/160
      - project
      - at most 10 %
-     - 0.94
-     - 1.07
      - 1.04
+     - 1.17
+     - 1.19
      - ext
    * - trim_code4, output CM from VDD/2 at code 4
      - project
      - within 60 mV
-     - 1.3
-     - 3.1
-     - 0.8
+     - 2.9
+     - 4.2
+     - 3.8
      - ext
    * - dm_dc, differential DC current at zero input, 1 kOhm
      - project
      - within 10 uA
-     - 9.4
+     - 6.6
      -
      -
      - ext
@@ -494,79 +570,87 @@ mismatch rows give |mean| + 3 sigma of 30 fixed-seed samples at tt.
      - at most 3.3 V
      - 3.16
      - 3.00
-     - 3.22
+     - 3.15
+     - ext
+   * - res_density, largest current density of any rppd or rhigh over every
+       case of the gate stress bench, in percent of its rating
+     - project
+     - at most 100 %
+     - 5.15
+     - 4.58
+     - 5.31
      - ext
    * - pd_idd, supply current 1 ms after en falls
      - project
      - at most 1 uA
      - 0.071
      - 0.012
-     - 0.339
+     - 0.330
      - ext
    * - pd_leak, current into an output held at 0.9 V or VDD - 0.9 V, powered
        down
      - project
      - at most 10 nA
-     - 2.53
-     - 0.180
-     - 8.04
+     - 2.56
+     - 0.151
+     - 8.82
      - ext
    * - wake_us, time from en rising until the output current and common mode
        settle
      - project
      - at most 10 us
-     - 0.253
-     - 0.395
-     - 0.210
+     - 0.269
+     - 0.438
+     - 0.280
      - ext
    * - mode_charge, charge into the load after an edge of en
      - project
      - at most 1 nC
      - 1.4e-5
-     - 3.9e-6
-     - 5.5e-6
+     - 3.8e-6
+     - 2.1e-6
      - ext
    * - startup_cm, output CM from VDD/2 after start-up
      - project
      - within 30 mV
-     - 1.3
-     - 3.1
-     - 0.8
+     - 2.9
+     - 4.2
+     - 3.8
      - ext
    * - startup_idd, supply current after start-up, with iref
      - project
      - 1.38 to 2.06 mA
      - 1.79
-     - 1.77
+     - 1.76
      - 1.81
      - ext
    * - model_gm, model against transistors at 100 kHz
      - spec
      - at most 2 %
-     - 0.09
-     - 0.003
-     - 0.20
+     - 0.048
+     - 0.12
+     - 0.28
      - ext
    * - model_gm_fit, transconductance that the model carries
      - project
      - 0.7 to 1.3 mS
-     - 0.987
-     - 0.922
-     - 1.065
+     - 0.985
+     - 0.920
+     - 1.064
      - ext
    * - mirror_zout_1meg, one NMOS mirror alone at 1 MHz
      - spec
      - at least 150 kOhm
-     - 1027
-     - 1010
-     - 991
+     - 1018
+     - 1007
+     - 907
      - nmirror
    * - mirror_zout_1meg, one PMOS mirror alone at 1 MHz
      - spec
      - at least 150 kOhm
-     - 1332
-     - 1289
-     - 1342
+     - 1265
+     - 1226
+     - 1223
      - pmirror
 
 Every row meets its limit in run *ext*. Some operating points were found only
@@ -595,31 +679,32 @@ extracted.
      - ss_cold, 3.0 V
      - ff_hot, 3.6 V
    * - Lowest output voltage
-     - 0.595 V
+     - 0.597 V
      - 0.687 V
-     - 0.502 V
+     - 0.509 V
    * - Highest output voltage
-     - 2.524 V (VDD - 0.776 V)
-     - 2.294 V (VDD - 0.706 V)
-     - 2.678 V (VDD - 0.922 V)
+     - 2.536 V (VDD - 0.764 V)
+     - 2.302 V (VDD - 0.698 V)
+     - 2.715 V (VDD - 0.885 V)
    * - Output common mode at zero input
-     - 1.651 V
-     - 1.503 V
-     - 1.801 V
+     - 1.653 V
+     - 1.504 V
+     - 1.804 V
    * - Largest differential peak voltage
-     - 1.93 V
-     - 1.61 V
-     - 2.18 V
+     - 1.94 V
+     - 1.62 V
+     - 2.21 V
    * - Largest load at 200 uA peak
-     - 9.6 kOhm
-     - 8.0 kOhm
-     - 10.9 kOhm
+     - 9.7 kOhm
+     - 8.1 kOhm
+     - 11.0 kOhm
 
 The port table's range of 0.7 V to VDD - 0.95 V lies inside these limits at
 every corner. Note that the upper limit lies furthest below VDD at ff_hot, not
 at ss_cold, so ff_hot sets the VDD - 0.95 V of the port table. The 5 kOhm load
 of row thd_5k needs 1.0 V peak differential, 0.5 V on each output around the
-common mode, and gives -71.2 dBc at 3.0 V on the slow process.
+common mode, and gives -73.2 dBc at -40 C and -73.8 dBc at 85 C, at 3.0 V on
+the slow process.
 
 The driver is class A, and its supply current is set by the bias. Bench idd
 measures the vdd pin alone at zero input with 1 kOhm, without the 20 uA
@@ -641,7 +726,7 @@ after a 10 us ramp. Both come from run *ext*.
      - idd, at most 3.0 mA
    * - vdd with iref, after start-up
      - 1.79 mA
-     - 1.77 mA
+     - 1.76 mA
      - 1.81 mA
      - startup_idd, 1.38 to 2.06 mA
 
@@ -694,44 +779,51 @@ schematic netlist, run on its own on 2026-12-23.
      - at most 1 uA
      - 0.071 uA
      - 0.012 uA
-     - 0.339 uA
+     - 0.330 uA
      - pd_idd
    * - Supply current 10 ms after en falls
      -
      - 0.061 uA
      - 0.0041 uA
-     - 0.335 uA
+     - 0.323 uA
      - none, figure pd_idd_10ms_ua of bench powerdown
    * - Current into an output held at 0.9 V or VDD - 0.9 V
      - at most 10 nA
-     - 2.53 nA
-     - 0.180 nA
-     - 8.04 nA
+     - 2.56 nA
+     - 0.151 nA
+     - 8.82 nA
      - pd_leak
    * - Wake time
      - at most 10 us
-     - 0.253 us
-     - 0.395 us
-     - 0.210 us
+     - 0.269 us
+     - 0.438 us
+     - 0.280 us
      - wake_us
    * - Mode charge
      - at most 1 nC
      - 1.4e-5 nC
-     - 3.9e-6 nC
-     - 5.5e-6 nC
+     - 3.8e-6 nC
+     - 2.1e-6 nC
      - mode_charge
    * - Largest gate voltage, settled power-down state
      -
-     - 2.67 V
+     - 2.53 V
      - 2.40 V
-     - 2.94 V, gate to drain of xdut.xmpa.x20
+     - 2.94 V, gate to drain of xdut.xmpb.x107
      - none, figure vgs_settled_v of bench overstress
    * - Largest gate voltage over every case
      - at most 3.3 V
      - 3.16 V
      - 3.00 V
-     - 3.22 V
+     - 3.15 V
      - gate_stress
+   * - Largest current density of any rppd or rhigh over every case, in
+       percent of its rating
+     - at most 100 %
+     - 5.15 %
+     - 4.58 %
+     - 5.31 %
+     - res_density
    * - en pin current while en is high
      -
      - 3.5 uA
@@ -739,22 +831,26 @@ schematic netlist, run on its own on 2026-12-23.
      - 5.8 uA
      - none, operating point of the schematic, 2026-12-23
 
-The mode charge is 4 fC to 14 fC, because the two extracted halves of the
+The mode charge is 2 fC to 14 fC, because the two extracted halves of the
 driver are not exact mirror images, and the bench prints it as it comes. The
-settled figure at ff_hot comes with the reference off, the inputs at the high
-edge of their range and the outputs held at VDD - 0.9 V, and xdut.xmpa.x20 has
-its gate on vbn and its drain on xdut.xmpa.g6. Over every case the largest
-figure, 3.22 V at ff_hot, is the gate-drain voltage of xdut.xmnb.x3 while en
-rises and falls again with the inputs low and the outputs open.
+settled figure at ff_hot comes with the reference off, the inputs at the low
+edge of their range and the outputs held at VDD - 0.9 V, and xdut.xmpb.x107 has
+its gate on vbn and its drain on xdut.xmpb.g6. Over every case the largest
+figure, 3.16 V at tt, is the gate-source voltage of xdut.xmpb.x21 with the
+driver enabled and the open outputs clipping at 10 kHz. At ff_hot the largest,
+3.15 V, is the gate-drain voltage of xdut.xmnb.x6 while en rises and falls
+again with the inputs low and the outputs open. The densest resistor at every
+corner is the rppd xdut.xbias.x11, which carries 63.8 uA/um at ff_hot, 5.31 %
+of its 1.2 mA/um rating.
 
 .. figure:: mode_curves.png
 
    A power-down and a wake at every corner, transistors with every cell
    extracted, drawn by ``make mode-curves`` (bench/mode_curves.py) from its own
    signoff sim run at commit 5e3f601 (2026-12-23, started 08:24 UTC) into
-   build/signoff/mode_curves, whose 1 ms and 10 ms figures equal the table
-   above. Left: supply
-   current after en falls (bench powerdown). Right: output current and supply
+   build/signoff/mode_curves. It was made on the circuit before the rated
+   gate lengths and has not been rerun. Left: supply current after en falls
+   (bench powerdown). Right: output current and supply
    current when en rises with +100 mV of differential input into 1 kOhm (bench
    wake).
 
@@ -827,54 +923,54 @@ and a run of the wake deck gives the wake delay. The figures are from run *ext*.
    * - gm_s (S)
      - open-circuit differential voltage over differential output impedance at
        1 kHz, which is the short-circuit value
-     - 0.9865e-3
-     - 0.9217e-3
-     - 1.0647e-3
+     - 0.9848e-3
+     - 0.9202e-3
+     - 1.0638e-3
    * - g3_a_per_v3 (A/V^3)
      - least-squares fit of a1 v + a3 v^3 to the odd part of the shorted
        transfer over +-0.3 V
-     - -27.0e-6
-     - -17.4e-6
-     - -30.5e-6
+     - -25.1e-6
+     - -17.5e-6
+     - -0.18e-6
    * - delay_s (s)
      - phase lag of the short-circuit transconductance at 1 MHz
-     - 11.5e-9
-     - 10.0e-9
-     - 13.1e-9
+     - 20.6e-9
+     - 17.9e-9
+     - 24.2e-9
    * - rout_ohm (Ohm)
      - half the inverse of the real part of the differential output
        admittance at 1 kHz
-     - 126.3e6
-     - 152.9e6
-     - 57.3e6
+     - 201.3e6
+     - 290.9e6
+     - 54.8e6
    * - cout_f (F), with the 1 pF pad of the benches
      - twice the imaginary part of the differential output admittance at
        1 MHz, over 2 pi f
-     - 1.409e-12
-     - 1.418e-12
-     - 1.415e-12
+     - 1.421e-12
+     - 1.430e-12
+     - 1.447e-12
    * - vcm_v (V)
      - the shorted transfer at zero input
-     - 1.651
-     - 1.503
-     - 1.801
+     - 1.653
+     - 1.504
+     - 1.804
    * - vout_min_v, vout_max_v (V)
      - output voltage sweeps at the nominal peak input, where the current falls
        by 1 %
-     - 0.595, 2.524
-     - 0.687, 2.294
-     - 0.502, 2.678
+     - 0.597, 2.536
+     - 0.687, 2.302
+     - 0.509, 2.715
    * - rout_pd_ohm (Ohm)
      - the real part of the differential output admittance at 1 kHz, powered
        down, half its inverse
-     - 15.8e9
-     - 8.04e9
-     - 218e6
+     - 95.4e6
+     - 8.00e9
+     - 192e6
    * - wake_s (s)
      - wake_us of a run of bench/wake.sp that the model bench makes itself
-     - 0.253e-6
-     - 0.395e-6
-     - 0.210e-6
+     - 0.269e-6
+     - 0.438e-6
+     - 0.280e-6
    * - step_s (s)
      - set by your testbench, 1 ns by default
      - 10e-9 in the bench
@@ -901,62 +997,69 @@ run is not used in the fit.
      - ss_cold
      - ff_hot
    * - Transconductance, transistors
-     - 0.9857 mS
-     - 0.9211 mS
-     - 1.0640 mS
+     - 0.9840 mS
+     - 0.9196 mS
+     - 1.0638 mS
    * - Transconductance, model
-     - 0.9857 mS
-     - 0.9211 mS
-     - 1.0639 mS
+     - 0.9840 mS
+     - 0.9196 mS
+     - 1.0638 mS
    * - Phase of the model against the transistors
-     - +0.054 deg
-     - +0.001 deg
-     - +0.113 deg
+     - +0.028 deg
+     - -0.070 deg
+     - +0.158 deg
    * - THD, transistors
-     - -71.2 dBc
-     - -73.2 dBc
-     - -72.2 dBc
+     - -71.5 dBc
+     - -72.9 dBc
+     - -80.2 dBc
    * - THD, model
-     - -71.0 dBc
-     - -73.1 dBc
-     - -72.0 dBc
+     - -71.6 dBc
+     - -73.0 dBc
+     - -116.5 dBc
    * - Row model_gm, phasor error
-     - 0.09 %
-     - 0.003 %
-     - 0.20 %
+     - 0.048 %
+     - 0.12 %
+     - 0.28 %
 
-The magnitudes agree within 0.01 %, and what remains is phase. Without the delay
-term the error was 0.65 % to 0.84 % (doc/failures.rst, *Model timing against
+The magnitudes agree within 0.01 %, and what remains is phase. At ff_hot the
+fitted third-order term is small (g3_a_per_v3 -0.18e-6 A/V^3), so the model's
+THD there lies far below that of the transistors. Without the delay
+term the error was 0.65 % to 0.84 % (design failure notes, *Model timing against
 the transistors*).
 
 Curves
 ------
 
 doc/sweeps.rst also holds the model's transconductance and THD against
-frequency and its current error against load, with their CSV files.
+frequency and its current error against load, with their CSV files. Those
+sweeps were made on the circuit before the rated gate lengths and have not been
+rerun.
 
 .. figure:: sweep_zout.png
 
    Differential output impedance against frequency, transistors with every
-   cell extracted, at tt, ss_cold and ff_hot, from the ``make sweeps`` run of
-   2026-12-23 (started 08:39 UTC, recorded in doc/sweeps.rst).
+   cell extracted, at tt, ss_cold and ff_hot, from the ``make sweeps`` run at
+   commit 5e3f601 of 2026-12-23 (started 08:39 UTC, recorded in
+   doc/sweeps.rst). It was made on the circuit before the rated gate lengths
+   and has not been rerun.
 
 .. figure:: sweep_thd_amplitude.png
 
    THD of the load current against amplitude, from the real-number model with
-   the parameters of the model bench at tt, from the same ``make sweeps`` run.
-   The shaded part lies beyond the +-0.3 V input range over which the
-   third-order term was fitted, so the clipping at 1 kOhm there is an
-   extrapolation.
+   the parameters of the model bench at tt, from the same ``make sweeps`` run
+   at commit 5e3f601. It was made on the circuit before the rated gate lengths
+   and has not been rerun. The shaded part lies beyond the +-0.3 V input range
+   over which the third-order term was fitted, so the clipping at 1 kOhm there
+   is an extrapolation.
 
 .. figure:: md_mirror_n.png
 
-   md_mirror_n as drawn by ``make layout`` (61.0 um x 44.0 um), written from
+   md_mirror_n as drawn by ``make layout`` (83.4 um x 44.0 um), written from
    build/gds by layout/png.py.
 
 .. figure:: md_mirror_p.png
 
-   md_mirror_p as drawn by ``make layout`` (95.3 um x 48.3 um), written from
+   md_mirror_p as drawn by ``make layout`` (122.3 um x 48.3 um), written from
    build/gds by layout/png.py.
 
 .. figure:: md_input.png
@@ -989,7 +1092,7 @@ that the two runs draw different mismatch samples, because the extraction lists
 every finger as its own device.
 
 The two stretch rows, zout_1k and thd_10k, are printed and gate nothing. Both
-are met in run *ext*, with 168.4 MOhm and -71.2 dBc.
+are met in run *ext*, with 195.7 MOhm and -71.8 dBc.
 
 The open list, signoff/pending, holds these items. ``make test`` prints it at
 its end.
@@ -1003,16 +1106,13 @@ its end.
      - The driver has no differential DC servo, so a load behind a DC-blocking
        capacitor drifts to compliance unless the system nulls the current with
        an input offset (Ports).
-   * - rppd_vmax
-     - Every run logs the kit's warning that the rppd resistors of the
-       degeneration, bias and CMFB exceed their vmax. The kit sets no vmax for
-       r3_cmc, and the warning has not yet been checked against the process
-       specification.
    * - pd_crossings
-     - The powerdown, wake and overstress benches have not yet been run at the
-       crossings of the ranges (slow at 3.6 V and -40 C, fast at 3.0 V and
-       85 C), where the keeper and clamp stacks sit furthest from their design
-       point.
+     - ``make crossings`` (schematic, ended 17:47 UTC on commit bc10573) meets
+       every row but gate_stress at ss_3v6_cold (slow, 3.6 V, -40 C). There the
+       series device xm6lc of a PMOS mirror, with its gate at vdd, sees 3.537 V
+       from gate to source when its source g6 falls to vss while the enabled
+       outputs clip. It is not yet mended.
    * - top_level
      - The five cells are drawn but the top level is not, so the wires between
-       cells are still cparasitic estimates in spice/mallard_drive.spice.
+       cells are still cparasitic estimates in spice/mallard_drive.spice, and
+       the macro's locked row has no configuration yet.
