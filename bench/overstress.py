@@ -1,10 +1,17 @@
 # Gate stress over every device
 
 import re
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from command_bench import ROOT, Bench, figures, lines_of
+import numpy as np
+
+from command_bench import ROOT, Bench, lines_of
+
+sys.path.insert(0, str(ROOT))
+from mallard.errors import MallardError  # noqa: E402
+from mallard.rawfile import read_raw  # noqa: E402
 
 TOP = "mallard_drive"
 INSTANCE = "xdut"
@@ -158,10 +165,11 @@ def case_deck(sources):
 
 
 def settled_cases(vdd):
-    # operating points with en low, reference on and off, every input edge and output hold,
-    # all in one run, each set by altering the sources of the first
-    runs = []
+    # operating points with en low, every input edge and output hold, one deck for the
+    # reference on and one for it off, each point set by altering the sources of the first
+    decks = []
     for reference in ("on", "off"):
+        runs = []
         for edge in INPUT_EDGES:
             for hold, level in HOLDS.items():
                 common, differential = INPUT_EDGES[edge]
@@ -172,8 +180,9 @@ def settled_cases(vdd):
                           f"alter rholdp = {1 if level else 1e15:g}", f"alter rholdn = {1 if level else 1e15:g}",
                           f"alter irefd = {20e-6 if reference == 'on' else 0:g}", "op"]
                 runs.append((f"settled, reference {reference}, inputs {edge}, outputs {hold}", alters))
-    sources = {"sp": "{vdd/2}", "sn": "{vdd/2}", "hold": "0", "rhold": "1e15", "enable": "0", "iref": "20u"}
-    return [(case_deck(sources), runs, "settled")]
+        sources = {"sp": "{vdd/2}", "sn": "{vdd/2}", "hold": "0", "rhold": "1e15", "enable": "0", "iref": "20u"}
+        decks.append((case_deck(sources), runs, "settled"))
+    return decks
 
 
 def edge_cases():
@@ -201,30 +210,23 @@ def edge_cases():
 def clip_case():
     # 400 mV peak-to-peak at 10 kHz into open outputs, so each output clips at both rails
     # A 50 ns step limit stopped the run at ss_cold where the outputs swing rail to rail,
-    # so the step is held to 20 ns.
+    # so the step is held to 20 ns. One and a half periods take each output into and out
+    # of both rails.
     sources = {"sp": "sin({vdd/2} 0.1 10k)", "sn": "sin({vdd/2} -0.1 10k)", "hold": "0",
                "rhold": "1e15", "enable": "{vdd}", "iref": "20u"}
-    return (case_deck(sources), [("enabled, outputs open and clipping, 10 kHz", ["tran 20n 300u 0 20n"])],
+    return (case_deck(sources), [("enabled, outputs open and clipping, 10 kHz", ["tran 20n 150u 0 20n"])],
             "clip")
 
 
 def run_deck(folder, number, sources, runs, header, netlist, top, devices, nets, resistors):
+    # Each run writes its saved vectors, and the stresses are taken from the raw files,
+    # because three ngspice measures for each device and run took longer than the
+    # simulations themselves.
     vectors = [voltage(net) for net in nets] + [vector for *_, vector in resistors]
     saves = [f"save {' '.join(vectors[start:start + 20])}" for start in range(0, len(vectors), 20)]
     control = []
     for run, (title, lines) in enumerate(runs):
-        control += [f"echo case: {title}", *lines]
-        for name in ("outp", "outn"):
-            control.append(f"let r{run}_{name}_min_v = vecmin(v({name}))")
-            control.append(f"let r{run}_{name}_max_v = vecmax(v({name}))")
-            control.append(f"print r{run}_{name}_min_v r{run}_{name}_max_v")
-        for index, (name, model, drain, gate, source, bulk) in enumerate(devices):
-            control.append(f"let r{run}_vgs_{index} = vecmax(abs({voltage(gate)} - {voltage(source)}))")
-            control.append(f"let r{run}_vgd_{index} = vecmax(abs({voltage(gate)} - {voltage(drain)}))")
-            control.append(f"print r{run}_vgs_{index} r{run}_vgd_{index}")
-        for index, (*_, vector) in enumerate(resistors):
-            control.append(f"let r{run}_ir_{index} = vecmax(abs({vector}))")
-            control.append(f"print r{run}_ir_{index}")
+        control += [f"echo case: {title}", *lines, f"write run{run}.raw"]
     deck = "\n".join([
         f"mallard-drive gate stress bench, {runs[0][0]}",
         f".include {header}",
@@ -252,24 +254,27 @@ def run_deck(folder, number, sources, runs, header, netlist, top, devices, nets,
             say("  an operating point was reached by source stepping")
         else:
             fail(f"an operating point did not converge, see {log}")
-    found = figures(text)
 
     results = []
     for run, (title, lines) in enumerate(runs):
-        missing = [f"r{run}_{kind}_{index}" for index in range(len(devices)) for kind in ("vgs", "vgd")
-                   if f"r{run}_{kind}_{index}" not in found]
-        missing += [f"r{run}_ir_{index}" for index in range(len(resistors)) if f"r{run}_ir_{index}" not in found]
-        if missing:
-            fail(f"ngspice printed no {', '.join(missing[:5])}{' and more' if len(missing) > 5 else ''}, see {log}")
+        try:
+            plot = read_raw(case_folder / f"run{run}.raw")
+            waves = {net: plot.vector(voltage(net)).real for net in nets}
+            currents = [plot.vector(vector).real for *_, vector in resistors]
+        except MallardError as error:
+            fail(f"case {title}: {error}")
+        waves["0"] = np.zeros(plot.points)
+
         stress = []
-        for index, (name, model, drain, gate, source, bulk) in enumerate(devices):
+        for name, model, drain, gate, source, bulk in devices:
             label = f"{name} (drain {drain}, gate {gate}, source {source})"
-            stress.append((found[f"r{run}_vgs_{index}"], "vgs", label))
-            stress.append((found[f"r{run}_vgd_{index}"], "vgd", label))
-        swing = {f"{name}_{end}_v": found[f"r{run}_{name}_{end}_v"] for name in ("outp", "outn") for end in ("min", "max")}
+            stress.append((float(np.max(np.abs(waves[gate] - waves[source]))), "vgs", label))
+            stress.append((float(np.max(np.abs(waves[gate] - waves[drain]))), "vgd", label))
+        swing = {f"{name}_{end}_v": float(reduce(waves[name])) for name in ("outp", "outn")
+                 for end, reduce in (("min", np.min), ("max", np.max))}
         density = []
-        for index, (name, model, width, vector) in enumerate(resistors):
-            milliamps = found[f"r{run}_ir_{index}"] * 1e3 / width
+        for (name, model, width, vector), current in zip(resistors, currents):
+            milliamps = float(np.max(np.abs(current))) * 1e3 / width
             density.append((100 * milliamps / RESISTOR_RATING[model], milliamps, f"{name} ({model}, w {width:g} um)"))
         results.append((title, stress, swing, density))
     return results
