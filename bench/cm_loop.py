@@ -72,12 +72,12 @@ ldc outp outn 1G
 .control
 set num_threads=1
 save v(xdut.vcmc) vinject#branch
-ac dec 40 1k 1g
+ac dec 20 1k 1g
 let vx1 = v(xdut.vcmc)
 let ix1 = vinject#branch
 alter vinject acmag=0
 alter iinject acmag=1
-ac dec 40 1k 1g
+ac dec 20 1k 1g
 let vx2 = v(xdut.vcmc)
 let ix2 = vinject#branch
 

@@ -16,7 +16,7 @@ vsense load outn 0
 
 .control
 save i(vsense) v(outp) v(outn)
-tran 10n 50u
+tran 50n 50u 0 50n
 meas tran iout_pp pp i(vsense) from=30u to=50u
 meas tran outp_avg avg v(outp) from=30u to=50u
 meas tran outn_avg avg v(outn) from=30u to=50u

@@ -24,7 +24,8 @@ BENCHES = ("powerdown", "wake")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLORS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 RUN = "build/signoff/mode_curves"
-COMMAND = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(CORNERS), "-j", "3", "--out", RUN]
+COMMAND = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(CORNERS), "-j", "3", "--out", RUN,
+           "--at", "pd_end=10.01m"]
 LOG = ROOT / "build" / "mode_curves" / "signoff.log"
 PNG = ROOT / "doc" / "mode_curves.png"
 

@@ -241,7 +241,7 @@ vsense load outn 0
 .control
 set num_threads=1
 save i(vsense)
-tran 5n {(SETTLE + PERIODS) / FREQ:.6g} 0 5n
+tran 20n {(SETTLE + PERIODS) / FREQ:.6g} 0 20n
 write tran.raw i(vsense)
 .endc"""
     run_noting_fallback(folder, deck("transient", header, netlist, body), "transient", "transient")

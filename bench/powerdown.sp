@@ -3,6 +3,8 @@ mallard-drive power-down bench
 
 * driver supply through its own pin, trim code 4
 .csparam supply={vdd}
+.param pd_end=1.01m
+.csparam pd_end={pd_end}
 vdd vdd 0 {vdd}
 vpin vdd vdd_pin 0
 rtrim2 trim2 vdd 10k
@@ -44,18 +46,19 @@ rholdn holdn outn 1e15
 set num_threads=1
 save i(vpin) vholdp#branch vholdn#branch v(outp) v(outn)
 
-* supply current 1 ms and 10 ms after en falls
-tran 1u 10.01m 0 10u
+* supply current 1 ms after en falls, and at the end of the run
+* The run ends at pd_end, 1 ms after en falls unless a sweep sets it longer.
+tran 1u $&pd_end 0 10u
 write powerdown.raw i(vpin)
 meas tran idd_on find i(vpin) at=9.9u
 meas tran idd_1ms find i(vpin) at=1.01m
-meas tran idd_10ms find i(vpin) at=10.01m
-meas tran outp_10ms find v(outp) at=10.01m
-meas tran outn_10ms find v(outn) at=10.01m
+meas tran idd_end find i(vpin) at=$&pd_end
+meas tran outp_end find v(outp) at=$&pd_end
+meas tran outn_end find v(outn) at=$&pd_end
 let pd_idd_ua = idd_1ms*1e6
-let pd_idd_10ms_ua = idd_10ms*1e6
+let pd_idd_end_ua = idd_end*1e6
 let pd_on_ma = idd_on*1e3
-print pd_on_ma pd_idd_ua pd_idd_10ms_ua outp_10ms outn_10ms
+print pd_on_ma pd_idd_ua pd_idd_end_ua outp_end outn_end
 
 * current into each output 1 ms after en falls, both held at 0.9 V, then at VDD - 0.9 V
 * The hold sources take the current that leaves each output, so the sign is turned

@@ -8,7 +8,7 @@ from command_bench import ROOT, Bench, figures, lines_of
 
 GATE = "tian_gate"
 LOW = 10
-SWEEP = f"ac dec 40 {LOW} 10g"
+SWEEP = f"ac dec 20 {LOW} 10g"
 bench = Bench("reg_loop")
 say, fail, setting = bench.say, bench.fail, bench.setting
 

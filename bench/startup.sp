@@ -39,7 +39,7 @@ if iref_at > ramp
 end
 let stop = start + 30u
 let final = stop - 2u
-tran 10n $&stop
+tran 50n $&stop 0 50n
 let cm = (v(outp) + v(outn))/2
 meas tran cm_final avg cm from=$&final to=$&stop
 meas tran idd_final avg i(vdd) from=$&final to=$&stop

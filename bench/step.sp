@@ -16,7 +16,7 @@ vsense load outn 0
 
 .control
 save i(vsense)
-tran 1n 6u 0 1n
+tran 1n 6u 0 5n
 write step.raw i(vsense)
 .endc
 .end

@@ -25,7 +25,7 @@ set amp_val = $&amp_v
 alterparam amp = $amp_val
 reset
 
-tran 5n 60u 0 5n
+tran 20n 60u 0 20n
 write thd.raw i(vsense)
 meas tran iout_pp pp i(vsense) from=30u to=60u
 let iout_pp_ua = iout_pp*1e6

@@ -25,9 +25,9 @@ set amp_val = $&amp_v
 alterparam amp = $amp_val
 reset
 
-tran 20n 300u 0 20n
+tran 100n 220u 0 100n
 write thd.raw i(vsense)
-meas tran iout_pp pp i(vsense) from=150u to=300u
+meas tran iout_pp pp i(vsense) from=120u to=220u
 let iout_pp_ua = iout_pp*1e6
 let amp_mv = $amp_val*1e3
 print iout_pp_ua amp_mv

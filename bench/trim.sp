@@ -30,7 +30,7 @@ rload outp outn 1k
 
 .control
 save v(outp) v(outn) v(vdd)
-tran 10n 40u
+tran 50n 40u 0 50n
 let cm = (v(outp) + v(outn))/2
 
 * common mode over the last microsecond of each code

@@ -37,7 +37,7 @@ save i(vsense) i(vdd) v(outp) v(outn)
 
 * wake: last time after en rises that the current is off its final value by 1 %, or
 * the common mode by 30 mV, both finals taken over the last 5 us before en falls
-tran 10n 45u
+tran 10n 45u 0 50n
 write wake.raw i(vsense) i(vdd)
 let cm = (v(outp) + v(outn))/2
 meas tran iout_final avg i(vsense) from=40u to=45u
@@ -58,7 +58,7 @@ print iout_final_ua cm_final wake_us
 * before the next edge or the end
 alter vsp dc = $&half
 alter vsn dc = $&half
-tran 10n 85u
+tran 10n 85u 0 50n
 meas tran q_rise integ i(vsense) from=5.01u to=25.01u
 meas tran q_fall integ i(vsense) from=45.01u to=65.01u
 meas tran i_on avg i(vsense) from=40u to=45u

@@ -786,7 +786,7 @@ schematic netlist, run on its own on 2026-12-23.
      - 0.061 uA
      - 0.0041 uA
      - 0.323 uA
-     - none, figure pd_idd_10ms_ua of bench powerdown
+     - none, from bench powerdown run to 10 ms, as ``make mode-curves`` runs it
    * - Current into an output held at 0.9 V or VDD - 0.9 V
      - at most 10 nA
      - 2.56 nA
