@@ -114,10 +114,18 @@ xm6l.gate("vbp")
 vbp = cell.wire("vbp", 0, xm2bbl.x + 0.07, xm2bbl.top + 0.25, xm6l.right - 0.07, xm2bbl.top + 0.63)
 cell.label("vbp", 0, vbp)
 
-# ground the series gates from below
-for device in (xm2blc, xm6lc):
-    bar = device.gate_below("vss")
-    cell.wire("vss", 0, bar.left, ties[1].top - 0.3, bar.right, bar.top)
+# ground the balancing series gate from below
+bar = xm2blc.gate_below("vss")
+cell.wire("vss", 0, bar.left, ties[1].top - 0.3, bar.right, bar.top)
+
+# take the load's series gate from the in bar between the rows
+# The riser climbs in the gap between xm2 and xm5, because over the output
+# cascode it added 0.6 fF from out to in, which the mirror multiplies by five.
+load_gate = xm6lc.gate_below("in")
+load_in_x = snap((xm2.right + xm5.x) / 2)
+cell.trunk("in", load_in_x, gate_in.bottom, load_gate.top)
+cell.pad("in", load_in_x, gate_in.center().y)
+cell.wire("in", 1, load_in_x - 0.3, load_gate.bottom, load_gate.right, load_gate.top)
 
 # strap the upper row
 low, high = xmc1.top + 0.7, xm2bb.top - 0.2

@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import NWELL, PSD, Cell, bands
+from draw import NWELL, PSD, Cell, bands, snap
 
 # set the sizes: finger width and length in um, finger or unit count
 UNIT_W, UNIT_L = 6.4, 3.3
@@ -185,13 +185,20 @@ out_x = xm5[0].right - 3.5
 cell.wire("out", 0, stack[-1].stripe(1) - 0.145, stack_y + 0.2, stack[-1].stripe(1) + 0.145, base - 0.2)
 stack_out = cell.wire("out", 1, out_x - 0.5, base - 0.65, stack[-1].stripe(1) + 0.3, base - 0.2)
 
-# feed vdd to the series gates from the tie above the array
+# feed vdd to the balancing series gate from the tie above the array
 vdd_x = well_right + 0.45
 cell.wire("vdd", 1, tie_above.right - 1.0, tie_above.bottom + 0.05, vdd_x + 0.3, tie_above.top - 0.05)
-series_gates = [series.gate_below("vdd") for series in (xm6lc, xm2blc)]
-for bar in series_gates:
-    cell.wire("vdd", 1, vdd_x - 0.3, bar.bottom, bar.right, bar.top)
-cell.trunk("vdd", vdd_x, tie_above.bottom + 0.05, series_gates[-1].top)
+series_gate = xm2blc.gate_below("vdd")
+cell.wire("vdd", 1, vdd_x - 0.3, series_gate.bottom, series_gate.right, series_gate.top)
+cell.trunk("vdd", vdd_x, tie_above.bottom + 0.05, series_gate.top)
+
+# bring in to the load's series gate along the upper channel
+load_gate = xm6lc.gate_below("in")
+load_in_x = snap(load_gate.center().x)
+channel_y = gates_in[-1].center().y
+cell.wire("in", 1, gates_in[-1].right - 1.0, channel_y - 0.2, load_in_x + 0.3, channel_y + 0.2)
+cell.trunk("in", load_in_x, channel_y - 0.2, load_gate.top)
+cell.pad("in", load_in_x, load_gate.center().y)
 
 # drop the trunks
 vdd_trunks = [1.0, 6.0, 11.0, xm2.x + 3.5, xm2.x + 11.0, xm5c.x + 3.6,

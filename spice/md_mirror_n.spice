@@ -23,9 +23,11 @@ xminj x vcmc vss vss sg13_hv_nmos w=16u l=1u ng=2
 xm6 g5 x vss vss sg13_hv_nmos w=48u l=0.6u ng=6
 * 10 uA load
 xm6l g6 vbp vdd vdd sg13_hv_pmos w=23u l=2u ng=2
-* Gate at vss, so that the stopped load's drain stops a threshold above vss
-* instead of facing vbp at vdd in power-down.
-xm6lc g5 vss g6 vdd sg13_hv_pmos w=8u l=0.5u ng=1
+* Gate on in, which falls to vss in power-down, so that the stopped load's drain
+* stops a threshold above vss instead of facing vbp at vdd. With the gate at vss,
+* g5 and g6 rose towards vdd as an open output left its lower clip. in sits a
+* Vgs above vss in operation.
+xm6lc g5 in g6 vdd sg13_hv_pmos w=8u l=0.5u ng=1
 
 * balancing stack
 * same size and current as xm6
@@ -34,7 +36,7 @@ xm6bb b b vss vss sg13_hv_nmos w=48u l=0.6u ng=6
 xm2bb vc2 vc2 b vss sg13_hv_nmos w=8u l=0.6u ng=2
 * 10 uA feed
 xm2bbl vc2l vbp vdd vdd sg13_hv_pmos w=23u l=2u ng=2
-* series device with its gate at vss, as for the load
+* series device with its gate at vss for power-down, since vc2 stays clear of vdd
 xm2blc vc2 vss vc2l vdd sg13_hv_pmos w=8u l=0.5u ng=1
 
 * cascode gate clamp

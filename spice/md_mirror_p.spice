@@ -31,9 +31,11 @@ xm5cc copy vss xcc vdd sg13_hv_pmos w=64u l=0.5u ng=8
 xm6 g5 x vdd vdd sg13_hv_pmos w=72u l=0.6u ng=8
 * 10 uA load
 xm6l g6 vbn vss vss sg13_hv_nmos w=8u l=2u ng=2
-* Gate at vdd, so that the stopped load's drain stops a threshold below vdd
-* instead of facing vbn at vss in power-down.
-xm6lc g5 vdd g6 vss sg13_hv_nmos w=4u l=0.6u ng=1
+* Gate on in, which rises to vdd in power-down, so that the stopped load's drain
+* stops a threshold below vdd instead of facing vbn at vss. With the gate at vdd,
+* g5 and g6 fell to vss as an open output left its upper clip, and the gate saw
+* the whole supply. in sits a Vsg below vdd in operation.
+xm6lc g5 in g6 vss sg13_hv_nmos w=4u l=0.6u ng=1
 
 * balancing stack
 * same size and current as xm6
@@ -42,7 +44,7 @@ xm6bb b b vdd vdd sg13_hv_pmos w=72u l=0.6u ng=8
 xm2bb vc2 vc2 b vdd sg13_hv_pmos w=20u l=0.5u ng=2
 * 10 uA feed
 xm2bbl vc2l vbn vss vss sg13_hv_nmos w=8u l=2u ng=2
-* series device with its gate at vdd, as for the load
+* series device with its gate at vdd for power-down, since vc2 stays clear of vss
 xm2blc vc2 vdd vc2l vss sg13_hv_nmos w=4u l=0.6u ng=1
 
 * cascode gate clamp
