@@ -12,7 +12,8 @@ Running the crossings
 ---------------------
 
 You run every crossing with ``make crossings``. It is not part of CI and takes
-about five minutes on three cores. The target runs ``signoff sim`` on
+about two and a half minutes on eight cores (the run below took 2 min 14 s).
+The target runs ``signoff sim`` on
 ``bench/crossings.toml``, which includes ``signoff/mallard_drive.toml`` and adds
 the four corners below and the two mirror benches. That file sits in ``bench/``
 because CI runs every configuration in ``signoff/``. Every run uses
@@ -83,13 +84,18 @@ Benches
    * - md_cmfb
      - cm_loop
      - two AC runs that give the CM loop's phase margin at 1 pF and 10 pF
+   * - the whole driver
+     - powerdown, wake and overstress
+     - the power-down mode, both edges of en and the largest gate voltage of every
+       device over the clip, settled and edge cases
 
 Results
 -------
 
 All figures come from the schematic (extracted layouts were not used), from the
-``make crossings`` run of 2026-12-22 that ended at 20:29 UTC, after the stacked tails
-and the narrower fingers went in. The last column names the row that judges the
+``make crossings`` run on commit a0eac3b that ended at 00:34 UTC on 2026-12-24,
+with the cells at their rated gate lengths and each mirror's load series device
+gated from the mirror input. The last column names the row that judges the
 figure, from ``signoff/mallard_drive.limits.toml``, the project's rows in
 ``signoff/mallard_drive.toml`` or the mirrors' locked limits. signoff judged each
 driver row at every crossing, even where the row names fewer corners. The mirror
@@ -107,55 +113,55 @@ a row.
      - tt_bcs
      - Row
    * - mirror_n.zout_1meg_kohm
-     - 909
-     - 998
-     - 980
-     - 980
+     - 859
+     - 1026
+     - 1001
+     - 1001
      - mirror_zout_1meg, at least 150
    * - mirror_n.zout_1k_mohm
-     - 66.7
-     - 160
-     - 131
-     - 131
+     - 65.0
+     - 309
+     - 211
+     - 211
      - none
    * - mirror_n.iout_ua
-     - 497
-     - 504
-     - 500
-     - 500
+     - 492
+     - 499
+     - 496
+     - 496
      - none
    * - mirror_n.iin_ua
-     - 89.6
-     - 90.9
-     - 90.2
-     - 90.2
+     - 88.9
+     - 90.0
+     - 89.4
+     - 89.4
      - none
    * - mirror_p.zout_1meg_kohm
-     - 1200
+     - 1101
      - 1288
-     - 1272
-     - 1272
+     - 1266
+     - 1266
      - mirror_zout_1meg, at least 150
    * - mirror_p.zout_1k_mohm
-     - 775
-     - 1249
-     - 1185
-     - 1185
+     - 845
+     - 1285
+     - 1253
+     - 1254
      - none
    * - mirror_p.iout_ua
-     - 496
      - 495
-     - 496
      - 495
+     - 495
+     - 494
      - none
    * - mirror_p.iin_ua
-     - 99.2
-     - 99.0
      - 99.1
+     - 98.9
      - 99.0
+     - 98.8
      - none
    * - idd.idd_ma
-     - 1.75
+     - 1.74
      - 1.74
      - 1.74
      - 1.74
@@ -164,31 +170,31 @@ a row.
      - 424
      - 375
      - 366
-     - 435
+     - 434
      - function_corners, 280 to 520 (function_typical, 360 to 440)
    * - drive.out_cm_v
-     - 1.500
-     - 1.798
-     - 1.649
-     - 1.649
+     - 1.505
+     - 1.802
+     - 1.653
+     - 1.653
      - none
    * - cm_loop.phase_margin_deg, 1 pF
-     - 66.7
-     - 70.9
-     - 69.9
-     - 67.3
+     - 61.1
+     - 68.2
+     - 66.0
+     - 62.5
      - cm_pm, at least 50
    * - cm_loop.phase_margin_deg, 10 pF
+     - 83.8
+     - 86.0
      - 85.4
-     - 86.7
-     - 86.4
-     - 85.6
+     - 84.5
      - cm_pm, at least 50
    * - cm_loop.unity_mhz, 1 pF
-     - 41.7
-     - 41.4
-     - 39.2
-     - 45.1
+     - 38.7
+     - 39.8
+     - 37.6
+     - 43.4
      - none
    * - startup.settle_us
      - 0
@@ -197,112 +203,136 @@ a row.
      - 0
      - startup, at most 20
    * - startup.cm_final_error_mv
-     - -0.2
-     - -1.8
-     - -1.3
-     - -1.1
+     - 5.2
+     - 1.9
+     - 2.7
+     - 3.4
      - startup_cm, -30 to 30
    * - startup.idd_final_ma
-     - 1.77
-     - 1.76
-     - 1.76
-     - 1.76
+     - 1.79
+     - 1.79
+     - 1.79
+     - 1.79
      - startup_idd, 1.38 to 2.06
+   * - powerdown.pd_idd_ua
+     - 0.118
+     - 0.053
+     - 0.070
+     - 0.070
+     - pd_idd, at most 1
+   * - powerdown.pd_leak_na
+     - 6.93
+     - 1.72
+     - 2.33
+     - 2.33
+     - pd_leak, at most 10
+   * - wake.wake_us
+     - 0.278
+     - 0.294
+     - 0.266
+     - 0.257
+     - wake_us, at most 10
+   * - wake.mode_charge_nc
+     - 2.5e-10
+     - 1.5e-9
+     - 6.8e-9
+     - 1.6e-9
+     - mode_charge, at most 1
+   * - overstress.vgs_max_v
+     - 2.645
+     - 3.291
+     - 2.905
+     - 2.979
+     - gate_stress, at most 3.3
+   * - overstress.res_density_pct
+     - 4.86
+     - 4.82
+     - 4.70
+     - 5.06
+     - res_density, at most 100
+   * - overstress.outp_max_v
+     - 2.768
+     - 3.395
+     - 3.068
+     - 3.089
+     - none
+   * - overstress.outp_min_v
+     - 0.198
+     - 0.171
+     - 0.195
+     - 0.180
+     - none
 
 The start-up variants ran in the same ``make crossings`` run.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Variant
+   * - Figure, variant
      - tt
      - ss_cold
      - ff_hot
      - Row
-   * - startup.settle_us
-     - 1 ms ramp
+   * - startup.settle_us, 1 ms ramp
      - 0
      - 0
      - 0
      - startup, at most 20
-   * - startup.cm_final_error_mv
-     - 1 ms ramp
-     - -1.2
-     - 0.8
-     - -2.4
+   * - startup.cm_final_error_mv, 1 ms ramp
+     - 2.9
+     - 4.1
+     - 3.7
      - startup_cm, -30 to 30
-   * - startup.idd_final_ma
-     - 1 ms ramp
+   * - startup.idd_final_ma, 1 ms ramp
+     - 1.79
      - 1.76
-     - 1.74
-     - 1.78
+     - 1.81
      - startup_idd, 1.38 to 2.06
-   * - startup.settle_us
-     - iref at 110 us
-     - 0.55
-     - 0.55
-     - 0.56
+   * - startup.settle_us, iref at 110 us
+     - 0.71
+     - 0.74
+     - 0.83
      - startup, at most 20
-   * - startup.cm_final_error_mv
-     - iref at 110 us
-     - -1.2
-     - 0.8
-     - -2.4
+   * - startup.cm_final_error_mv, iref at 110 us
+     - 2.9
+     - 4.1
+     - 3.7
      - startup_cm, -30 to 30
-   * - startup.idd_final_ma
-     - iref at 110 us
+   * - startup.idd_final_ma, iref at 110 us
+     - 1.79
      - 1.76
-     - 1.74
-     - 1.78
+     - 1.81
      - startup_idd, 1.38 to 2.06
 
 Margins to watch
 ----------------
 
-The output current at tt_bcs (435 uA) is 1.1 % inside the typical row's 440 uA,
+The output current at tt_bcs (434 uA) is 1.3 % inside the typical row's 440 uA,
 because the degeneration resistor is at its low end. That row judges the tt
 corner alone, but the system's calibration must cover the resistor spread
-(366 uA to 435 uA between tt_wcs and tt_bcs).
+(366 uA to 434 uA between tt_wcs and tt_bcs).
 
 The two tt crossings of mirror_n agree exactly, because the bench's only
 resistor is the pin resistor of md_bias, which sets no current.
 
-Power-down, wake and gate stress at the crossings
--------------------------------------------------
+gate_stress at ss_3v6_cold (3.291 V, 9 mV inside the row) is set on both edges
+of en by the trim switch xm306 of md_cmfb, gate at trim0 (low at code 4), drain
+on the ladder's top tap tap7, which stands 0.31 V below the 3.6 V supply. Its
+figure follows the supply one for one, so it is the device to watch if the
+supply range widens.
 
-``make crossings`` now also runs the powerdown, wake and overstress benches. Its
-run on commit bc10573 (schematic, ended 17:47 UTC, with the cells at their
-rated gate lengths) met every row at every crossing but one. The tables above
-come from the earlier run and were not refreshed from this one.
+The mirrors' load series device
+-------------------------------
 
-.. list-table::
-   :header-rows: 1
-
-   * - Row, limit
-     - ff_3v0_hot
-     - ss_3v6_cold
-     - tt_wcs
-     - tt_bcs
-   * - gate_stress, at most 3.3 V
-     - 2.712 V
-     - **3.537 V**
-     - 3.162 V
-     - 3.163 V
-   * - pd_idd, at most 1 uA
-     - 0.118 uA
-     - 0.053 uA
-     - 0.070 uA
-     - 0.070 uA
-   * - pd_leak, at most 10 nA
-     - 6.93 nA
-     - 1.72 nA
-     - 2.33 nA
-     - 2.33 nA
-
-wake_us stays under 0.31 us, mode_charge under 1e-8 nC and res_density under
-5.1 % at every crossing. The miss at ss_3v6_cold is the series device xm6lc of
-a PMOS mirror, whose gate is tied to vdd. While the enabled outputs clip into
-an open load, the regulation amplifier pulls its source g6 to vss, and at 3.6 V
-on the slow process that leaves 3.537 V from gate to source. It is not mended
-yet and stays in signoff/pending as pd_crossings.
+The run on commit bc10573 (schematic, ended 17:47 UTC on 2026-12-23) missed
+gate_stress at ss_3v6_cold with 3.537 V. The series device xm6lc of a PMOS
+mirror had its gate at vdd; while the enabled outputs clip into an open load,
+the regulation amplifier pulls its source g6 to vss, and at 3.6 V on the slow
+process the gate faced nearly the whole supply. xm6lc now takes its gate from
+the mirror input ``in``, which sits a source-gate voltage below vdd in operation
+and rises to vdd in power-down, so the power-down protection of the stopped
+load stays. The NMOS mirror's xm6lc takes the same change towards vss. Both
+layouts carry the new connection, and md_mirror_p and md_mirror_n end in
+SIGNOFF PASS on their own configurations. In the run above the same case reads
+2.909 V (vgs_clip_v), and the largest stress at that crossing moves to the
+trim switch above.

@@ -300,10 +300,16 @@ are the shortest lengths for which the SG13G2 Process Specification (Sections
 2.4 to 2.6) rates a gate-source voltage of 3.3 V, and it gives no rating below
 them. The gate stress bench holds every gate within 3.3 V of its source and of
 its drain over every case of both modes (row gate_stress, listed under Results).
-In run *ext* the largest voltage is 3.161 V at tt, on the series device xm6lc of
-a PMOS mirror (gate at vdd) while the open outputs clip, and 3.151 V at ff_hot,
-from gate to drain of an NMOS output cascode xm5 on an edge of en with the
-outputs open.
+In run *ext* the largest voltage was 3.161 V at tt, on the series device xm6lc
+of a PMOS mirror, then with its gate at vdd, while the open outputs clip. That
+device now takes its gate from the mirror input (the Crossings document, section The mirrors' load series device). Run *mx*
+(``signoff sim signoff/mallard_drive.toml overstress powerdown reg_loop thd_5k
+zout wake --corner tt,ss_cold,ff_hot``, every cell extracted, commit a0eac3b,
+2026-12-24) reads 2.937 V at tt and 2.941 V at ss_cold, on the trim switch of
+md_cmfb whose gate is at trim0 and whose source is on the ladder's top tap, on
+an edge of en, and 3.151 V at ff_hot, from gate to drain of an NMOS output
+cascode xm5 on an edge of en with the outputs open. The clip case reads 2.628 V
+at tt.
 
 The process specification gives rppd a current density limit of 1.2 mA per um
 of width (Section 2.8) and rhigh 0.6 mA/um (Section 2.9), and no voltage rating
@@ -1106,13 +1112,11 @@ its end.
      - The driver has no differential DC servo, so a load behind a DC-blocking
        capacitor drifts to compliance unless the system nulls the current with
        an input offset (Ports).
-   * - pd_crossings
-     - ``make crossings`` (schematic, ended 17:47 UTC on commit bc10573) meets
-       every row but gate_stress at ss_3v6_cold (slow, 3.6 V, -40 C). There the
-       series device xm6lc of a PMOS mirror, with its gate at vdd, sees 3.537 V
-       from gate to source when its source g6 falls to vss while the enabled
-       outputs clip. It is not yet mended.
    * - top_level
      - The five cells are drawn but the top level is not, so the wires between
        cells are still cparasitic estimates in spice/mallard_drive.spice, and
        the macro's locked row has no configuration yet.
+   * - mallard_sine
+     - The sine source of the specification's later release (md_phase,
+       md_shift, md_guard, md_sine and the mallard_sine top) is not built yet,
+       so the rows of its locked limits have no configuration.

@@ -168,7 +168,8 @@ the case is still open.
      - The settled power-down state is an operating point with en low. Each
        such device has a series device whose gate is tied to the rail that
        its drain approaches (xmn1c; xm18c for xm18 and xm19; xm5cc; xm2blc
-       and xm6lc in both mirrors), and a stack of long PMOS diodes on each
+       in both mirrors; xm6lc, gated from the mirror input, which rests at
+       that rail), and a stack of long PMOS diodes on each
        output holds it near mid-supply.
      - row gate_stress at every corner (bench overstress, twelve settled
        cases with the reference on and off, inputs at both edges, outputs

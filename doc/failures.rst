@@ -460,3 +460,43 @@ The next clean-clone CI run (commit 7b57f7b) signed off every configuration in
 30 min 43 s, over the 30 minutes that CI aims at, with 18 minutes for the
 driver's rows and 8.5 minutes for its three planted faults. The gate stress
 bench now runs its six decks three at a time, one ngspice thread each.
+
+Load series device of the PMOS mirror at the crossings
+------------------------------------------------------
+
+``make crossings`` on commit bc10573 (schematic, 2026-12-23) missed gate_stress
+at ss_3v6_cold with 3.537 V. The series device xm6lc of each PMOS mirror had its
+gate at vdd so that the stopped 10 uA load's drain stopped a threshold below vdd
+in power-down. While the enabled outputs clip into an open load, the regulation
+amplifier pulls g5, and with it the series device's source g6, to vss, and at
+3.6 V on the slow process the gate faced nearly the whole supply.
+
+Fix. xm6lc takes its gate from the mirror input ``in``, which rises to vdd in
+power-down, so the stopped load keeps its protection, and sits a source-gate
+voltage below vdd in operation. The NMOS mirror's xm6lc takes its gate from its
+own input towards vss. ``make crossings`` on commit a0eac3b (schematic,
+2026-12-24) meets every row: the clip case reads 2.909 V at ss_3v6_cold, and
+the largest stress there, 3.291 V, is the trim switch xm306 of md_cmfb on an
+edge of en.
+
+Driver benches over the CI time
+-------------------------------
+
+The clean-clone CI run of commit 503782f (2026-12-23) took 28.5 minutes; with the
+cells at their rated lengths the gate stress bench timed out at 30 minutes under
+load, and the THD benches took 11 to 13 minutes a run. Two costs set the time.
+Every analysis of the extracted driver starts with an operating point that
+Newton iteration alone does not find, so ngspice spends about 15 s in gmin
+stepping before the first point; and every control-language command costs about
+17 ms and grows with the vectors held, so the gate stress bench's three measures
+per device and run (about 47,000 in its settled deck) took most of its time.
+
+Fix. The gate stress bench writes each run's vectors to a raw file and reads the
+largest gate voltages, swings and resistor densities with numpy. The transients
+keep the step that their figures need and no less (20 ns at 100 kHz, 100 ns over
+two periods at 5 and 10 kHz), the loop benches take 20 points a decade, the
+differential DC bench takes its signed transconductance from a 10 mV step in the
+same transient as its DC current, and the power-down bench ends 1 ms after en
+falls (the mode curves run it on to 10 ms). At tt the figures agree with the old
+decks within 0.01 dB, 0.02 deg and 0.01 uA, and the gate stress bench gives the
+same 3.161 V and 5.147 % in 3.8 minutes instead of over 30.
