@@ -500,3 +500,6 @@ same transient as its DC current, and the power-down bench ends 1 ms after en
 falls (the mode curves run it on to 10 ms). At tt the figures agree with the old
 decks within 0.01 dB, 0.02 deg and 0.01 uA, and the gate stress bench gives the
 same 3.161 V and 5.147 % in 3.8 minutes instead of over 30.
+The clean-clone CI run of commit 76dea6b (2026-12-24, 00:45 to 01:04 UTC) signed
+off all six configurations in 19 minutes, 18 of them for the driver's rows and
+faults, on cores shared with other runs.
