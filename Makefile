@@ -60,8 +60,10 @@ dm-shares: venv
 mode-curves: venv layout
 	$(PYTHON) bench/mode_curves.py
 
-# drawn cells, one KLayout script a cell on the shared helpers in layout/draw.py
-layout: $(LAYOUTS)
+# drawn cells, one KLayout script a cell on the shared helpers in layout/draw.py, then the
+# macro, which is rebuilt whenever a cell's GDS changes
+TOP := build/gds/mallard_drive.gds
+layout: $(LAYOUTS) $(TOP)
 
 # The kit's PCell library writes and deletes fixed names in the temporary folder
 # each time KLayout starts, so concurrent runs get their own folder.
@@ -69,6 +71,12 @@ build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p build/gds
 	@echo "klayout -zz -rd output=$@ -r $<"
 	@scratch=$$(mktemp -d); TMPDIR=$$scratch klayout -zz -rd output=$@ -r $<; status=$$?; rm -rf $$scratch; exit $$status
+
+$(TOP): layout/mallard_drive.py layout/lef.py layout/draw.py $(LAYOUTS)
+	@mkdir -p build/gds build/lef
+	@echo "klayout -zz -rd output=$@ -r $<"
+	@scratch=$$(mktemp -d); TMPDIR=$$scratch klayout -zz -rd output=$@ -rd abstract=build/lef/mallard_drive.lef \
+	  -rd picture=doc/mallard_drive_layout.png -r $<; status=$$?; rm -rf $$scratch; exit $$status
 
 # real-number model testbench in Icarus
 model:
