@@ -21,7 +21,7 @@ AXIS = WIDTH / 2
 VSS_RING, VDD_RING, RING_W = 1.0, 11.0, 4.8
 STRAP_W = 2.0
 
-# cell origins; the B mirror PMOS and the A mirror NMOS are flipped about the axis
+# cell origins, the B PMOS mirror and the A NMOS mirror flipped about the axis
 MIRROR_P_X, MIRROR_P_Y = 110.63, 237.92
 MIRROR_N_X, MIRROR_N_Y = 20.9, 236.93
 CMFB_X, CMFB_Y = 134.44, 171.5
@@ -118,26 +118,24 @@ cmfb = place("md_cmfb", CMFB_X, CMFB_Y)
 pair = place("md_input", INPUT_X, INPUT_Y)
 bias = place("md_bias", BIAS_X, BIAS_Y)
 
-# pin spots in cell coordinates: (x, y, layer)
-P_OUT, P_IN, P_COPY, P_VBN, P_VSS = (15.37, 39.69, "M2"), (40.4, 31.89, "M2"), (46.8, 40.29, "M2"), \
-    (115.2, 36.84, "M1"), (120.54, 29.28, "M1")
-N_OUT, N_IN, N_VCMC, N_VBP, N_VDD = (45.0, 22.99, "M2"), (60.0, 7.1, "M1"), (79.65, 23.94, "M1"), \
-    (17.0, 41.44, "M1"), (27.0, 34.91, "M2")
+# landing spots on the cells' pins, in cell coordinates, each free of other metal up to Metal5
+P_OUT, P_IN, P_COPY, P_VBN = (15.37, 39.69, "M2"), (40.4, 31.89, "M2"), (46.8, 40.29, "M2"), (115.2, 36.84, "M1")
+N_OUT, N_IN, N_VCMC, N_VBP = (45.0, 22.99, "M2"), (60.0, 7.1, "M1"), (79.65, 23.94, "M1"), (17.0, 41.44, "M1")
 
 
-def at(cell, spot):
-    return cell(spot[0], spot[1])
+# stack up from a pin spot, return where it is in the macro
+def reach(cell, spot, upper="M5"):
+    x, y = cell(spot[0], spot[1])
+    stack(x, y, spot[2], upper)
+    return x, y
 
 
 # outputs: the mirror pins, md_cmfb's output line, up to the top edge
-for side, mirror_p, mirror_n, net, cmfb_x, cmfb_y in (
-        ("p", mirror_pa, mirror_nb, "outp", 1.0, -2.85), ("n", mirror_pb, mirror_na, "outn", 206.12, -26.45)):
-    px, py = at(mirror_p, P_OUT)
-    nx, ny = at(mirror_n, N_OUT)
-    tap_x, tap_y = cmfb(cmfb_x, cmfb_y)
-    stack(px, py, "M2", "M5")
-    stack(nx, ny, "M2", "M5")
-    stack(tap_x, tap_y, "M2", "M4")
+for mirror_p, mirror_n, net, tap in ((mirror_pa, mirror_nb, "outp", (1.0, -2.85, "M2")),
+                                     (mirror_pb, mirror_na, "outn", (206.12, -26.45, "M2"))):
+    px, py = reach(mirror_p, P_OUT)
+    nx, ny = reach(mirror_n, N_OUT)
+    tap_x, tap_y = reach(cmfb, tap, "M4")
     hline(tap_y, tap_x, px)
     stack(px, tap_y, "M4", "M5")
     vline(px, tap_y, HEIGHT - WIDE / 2)
@@ -148,26 +146,23 @@ for side, mirror_p, mirror_n, net, cmfb_x, cmfb_y in (
     label(net, "M5", px, HEIGHT - 0.5)
 
 # mirror inputs: drain lines from md_input to the PMOS mirrors
-for drain, mirror_p, pair_spot in (("da", mirror_pa, (32.21, 14.86)), ("db", mirror_pb, (70.21, 17.34))):
-    tap_x, tap_y = pair(*pair_spot)
-    mx, my = at(mirror_p, P_IN)
-    stack(tap_x, tap_y, "M2", "M5")
+for mirror_p, tap in ((mirror_pa, (32.21, 14.86, "M2")), (mirror_pb, (70.21, 17.34, "M2"))):
+    tap_x, tap_y = reach(pair, tap)
+    mx, my = reach(mirror_p, P_IN)
     vline(tap_x, tap_y, DRAIN_Y)
     stack(tap_x, DRAIN_Y, "M4", "M5")
     hline(DRAIN_Y, tap_x, mx)
     stack(mx, DRAIN_Y, "M4", "M5")
     vline(mx, DRAIN_Y, my)
-    stack(mx, my, "M2", "M5")
 
 # copy lines, crossed at the axis
-# Each line takes Metal5 over one half of the crossing and Metal4 over the other, and
-# copyb's middle run sits one track below copya's, so that their vias never meet.
+# copya runs its middle stretch on Metal5 left of the axis and on Metal4 right of it,
+# copyb the other way round and one track lower, so that their vias never meet.
 for mirror_p, mirror_n, sign, middle in ((mirror_pa, mirror_na, 1, COPY_T2A), (mirror_pb, mirror_nb, -1, COPY_T2B)):
-    cx, cy = at(mirror_p, P_COPY)
-    nx, ny = at(mirror_n, N_IN)
+    cx, cy = reach(mirror_p, P_COPY)
+    nx, ny = reach(mirror_n, N_IN)
     jog = AXIS - sign * COPY_JOG
     step = AXIS + sign * COPY_STEP
-    stack(cx, cy, "M2", "M5")
     vline(cx, cy, COPY_T1)
     stack(cx, COPY_T1, "M4", "M5")
     hline(COPY_T1, cx, jog)
@@ -180,80 +175,63 @@ for mirror_p, mirror_n, sign, middle in ((mirror_pa, mirror_na, 1, COPY_T2A), (m
     hline(COPY_T3, step, nx)
     stack(nx, COPY_T3, "M4", "M5")
     vline(nx, COPY_T3, ny)
-    stack(nx, ny, "M1", "M5")
 
 # vcmc: trunk from md_cmfb to the axis, branches to both NMOS mirrors
-vx, vy = cmfb(196.0, 44.0)
-stack(vx, vy, "M2", "M5")
+vx, vy = reach(cmfb, (196.0, 44.0, "M2"))
 vline(vx, vy, VCMC_TRUNK_Y)
 stack(vx, VCMC_TRUNK_Y, "M4", "M5")
 hline(VCMC_TRUNK_Y, vx, AXIS)
 stack(AXIS, VCMC_TRUNK_Y, "M4", "M5")
 vline(AXIS, VCMC_TRUNK_Y, VCMC_Y)
 stack(AXIS, VCMC_Y, "M4", "M5")
-branch = [at(mirror_nb, N_VCMC), at(mirror_na, N_VCMC)]
+branch = [reach(mirror_nb, N_VCMC), reach(mirror_na, N_VCMC)]
 hline(VCMC_Y, branch[0][0], branch[1][0])
 for bx, by in branch:
     stack(bx, VCMC_Y, "M4", "M5")
     vline(bx, VCMC_Y, by)
-    stack(bx, by, "M1", "M5")
 
 # vbn: up the axis from md_bias through md_input, across to md_cmfb and the PMOS mirrors
 # Metal4 carries it over md_bias, whose cap plate is Metal5.
-bx, by = bias(14.4, 8.44)
+bx, by = reach(bias, (14.4, 8.44, "M1"), "M4")
 riser_y = VBP_Y - 2.0
-stack(bx, by, "M1", "M4")
 vline(bx, by, riser_y, layer="M4")
 hline(riser_y, bx, AXIS)
 stack(AXIS, riser_y, "M4", "M5")
 vline(AXIS, riser_y, VBN_Y)
-stack(*pair(51.21, 10.24), "M1", "M5")
-tx, ty = cmfb(154.05, 8.1)
-stack(tx, ty, "M2", "M4")
+reach(pair, (51.21, 10.24, "M1"))
+tx, ty = reach(cmfb, (154.05, 8.1, "M2"), "M4")
 hline(ty, AXIS, tx)
 stack(AXIS, ty, "M4", "M5")
-drops = [at(mirror_pa, P_VBN), at(mirror_pb, P_VBN)]
+drops = [reach(mirror_pa, P_VBN), reach(mirror_pb, P_VBN)]
 hline(VBN_Y, drops[0][0], drops[1][0])
 stack(AXIS, VBN_Y, "M4", "M5")
 for dx, dy in drops:
     stack(dx, VBN_Y, "M4", "M5")
     vline(dx, VBN_Y, dy)
-    stack(dx, dy, "M1", "M5")
 
 # vbp: below md_input out to both NMOS mirrors, and up to md_cmfb
-sx, sy = bias(27.81, 30.0)
-stack(sx, sy, "M3", "M4")
+sx, sy = reach(bias, (27.81, 30.0, "M3"), "M4")
 vline(sx, sy, VBP_Y, layer="M4")
-ends = [at(mirror_nb, N_VBP), at(mirror_na, N_VBP)]
+ends = [reach(mirror_nb, N_VBP), reach(mirror_na, N_VBP), reach(cmfb, (150.4, 27.44, "M1"))]
 hline(VBP_Y, ends[0][0], ends[1][0])
-cx, cy = cmfb(150.4, 27.44)
-for x, y in ends + [(cx, cy)]:
+for x, y in ends:
     stack(x, VBP_Y, "M4", "M5")
     vline(x, VBP_Y, y)
-    stack(x, y, "M1", "M5")
 
 # inputs down to the bottom edge
-for net, (x, y) in (("inp", pair(25.71, 22.29)), ("inn", pair(76.71, 21.62))):
-    stack(x, y, "M2", "M5")
-    vline(x, WIDE / 2, y)
-    label(net, "M5", x, 0.5)
-ix, iy = bias(-2.15, 0.22)
-stack(ix, iy, "M1", "M5")
-vline(ix, WIDE / 2, iy)
-label("iref", "M5", ix, 0.5)
-
-# en needs a Metal1 stub out of the divider's Metal2, which covers its own pad
+# The divider's Metal2 covers en's own pad in md_bias, so en leaves it on a Metal1 stub.
 ex, ey = bias(-0.6, 11.77)
 box("M1", ex - 0.35, ey - 0.2, bias(0.1, 0)[0], ey + 0.2)
-stack(ex, ey, "M1", "M5")
-vline(ex, WIDE / 2, ey)
-label("en", "M5", ex, 0.5)
+for net, cell, spot in (("inp", pair, (25.71, 22.29, "M2")), ("inn", pair, (76.71, 21.62, "M2")),
+                        ("iref", bias, (-2.15, 0.22, "M1")), ("en", bias, (-0.6, 11.77, "M1"))):
+    x, y = reach(cell, spot)
+    vline(x, WIDE / 2, y)
+    label(net, "M5", x, 0.5)
 
 # trim bits: right along md_cmfb's lower half, then down beside md_input
 for net, cell_x in (("trim0", 126.6), ("trim1", 138.2), ("trim2", 143.5)):
-    x, y = cmfb(cell_x, 12.56)
+    x, y = reach(cmfb, (cell_x, 12.56, "M2"))
     track, down = TRIM_TRACKS[net]
-    stack(x, y, "M2", "M5")
     vline(x, y, track)
     stack(x, track, "M4", "M5")
     hline(track, x, down)
@@ -300,11 +278,10 @@ for net, y, drops in SUPPLIES:
             x = cell(cell_x, 0)[0]
             stack(x, y, layer, "TM1")
 
-# feed md_bias from the bottom of the rings, its cap keeps TopMetal1 out
-for net, cell_x, cell_y, layer in (("vss", 24.0, -1.07, "M1"), ("vdd", 31.0, 37.5, "M2")):
-    x, y = bias(cell_x, cell_y)
+# feed md_bias from the bottom of the rings, as its cap keeps TopMetal1 out
+for net, spot in (("vss", (24.0, -1.07, "M1")), ("vdd", (31.0, 37.5, "M2"))):
+    x, y = reach(bias, spot)
     ring_y = (VSS_RING if net == "vss" else VDD_RING) + RING_W / 2
-    stack(x, y, layer, "M5")
     vline(x, ring_y, y)
     stack(x, ring_y, "M5", "TM1")
 
