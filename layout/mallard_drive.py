@@ -16,23 +16,26 @@ PAD = {"M2": 0.4, "M3": 0.4, "M4": 0.6, "M5": 0.6}
 WIDE = 0.6
 
 # macro outline, axis, rings
-WIDTH, HEIGHT = 476.0, 304.0
+WIDTH, HEIGHT = 476.0, 308.5
 AXIS = WIDTH / 2
 VSS_RING, VDD_RING, RING_W = 1.0, 11.0, 4.8
 STRAP_W = 2.0
 
 # cell origins, the B PMOS mirror and the A NMOS mirror flipped about the axis
-MIRROR_P_X, MIRROR_P_Y = 110.63, 237.92
-MIRROR_N_X, MIRROR_N_Y = 20.9, 236.93
+ROW_Y = 239.5
+MIRROR_P_X, MIRROR_P_Y = 110.63, ROW_Y + 2.92
+MIRROR_N_X, MIRROR_N_Y = 20.9, ROW_Y + 1.93
 CMFB_X, CMFB_Y = 134.44, 171.5
 INPUT_X, INPUT_Y = 186.79, 72.5
 BIAS_X, BIAS_Y = 222.6, 23.0
 
-# tracks between the mirror row and md_cmfb, from the bottom up
-VBN_Y, DRAIN_Y, VCMC_TRUNK_Y, VCMC_Y = 222.5, 224.0, 225.5, 227.0
-COPY_T3, COPY_T2B, COPY_T2A, COPY_T1 = 228.5, 230.0, 231.5, 233.0
+# tracks between md_cmfb and the mirror row, from the bottom up
+# The drain lines and the vcmc branches keep 3 um from their neighbours, which
+# run beside them for up to 130 um.
+VBN_Y, VCMC_TRUNK_Y, DRAIN_Y, VCMC_Y = 222.5, 224.0, 227.0, 230.0
+COPY_T3, COPY_T2B, COPY_T2A, COPY_T1 = 233.0, 234.5, 236.0, 237.5
 COPY_JOG, COPY_STEP = 3.0, 6.0
-OUT_Y = 287.0
+OUT_Y = ROW_Y + 52.0
 VBP_Y = 69.0
 TRIM_TRACKS = {"trim0": (173.0, 300.0), "trim1": (174.5, 302.0), "trim2": (176.0, 304.0)}
 
@@ -263,10 +266,10 @@ def strap(net, y):
 
 # straps and drops into the cells' rails, mirrored where the cell is
 SUPPLIES = [
-    ("vdd", 245.0, [(mirror_pa, mirror_pb, x, "M3") for x in (1.0, 6.0, 27.3, 34.8)]),
-    ("vss", 255.0, [(mirror_nb, mirror_na, x, "M3") for x in (2.74, 82.03)]),
-    ("vss", 267.2, [(mirror_pa, mirror_pb, 120.54, "M1")]),
-    ("vdd", 271.84, [(mirror_nb, mirror_na, 27.0, "M2")]),
+    ("vdd", ROW_Y + 10.0, [(mirror_pa, mirror_pb, x, "M3") for x in (1.0, 6.0, 27.3, 34.8)]),
+    ("vss", ROW_Y + 20.0, [(mirror_nb, mirror_na, x, "M3") for x in (2.74, 82.03)]),
+    ("vss", ROW_Y + 32.2, [(mirror_pa, mirror_pb, 120.54, "M1")]),
+    ("vdd", ROW_Y + 36.84, [(mirror_nb, mirror_na, 27.0, "M2")]),
     ("vdd", 219.5, [(cmfb, None, x, "M2") for x in (30.0, 100.0, 160.0)]),
     ("vss", 170.0, [(cmfb, None, x, "M2") for x in (40.0, 120.0, 185.0)]),
     ("vss", 73.0, [(pair, None, x, "M1") for x in (10.0, 92.0)]),
