@@ -60,7 +60,7 @@ def write_lef(layout, top, path, width, height, pins, supplies):
                 continue
             lines += [f"    LAYER {name} ;", f"      {rect(inner.bbox().to_dtype(layout.dbu))}"]
             continue
-        strips = [layer for layer, boxes in edges.items() if GDS[layer] == key]
+        strips = any(GDS[layer] == key for layer in edges)
         bottom, upper = (PIN_DEPTH, height - PIN_DEPTH) if strips else (0, height)
         lines += [f"    LAYER {name} ;", f"      {rect(pya.DBox(0, bottom, width, upper))}"]
     lines += ["  END", f"END {top.name}", "", "END LIBRARY", ""]

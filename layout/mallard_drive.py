@@ -39,6 +39,9 @@ OUT_Y = ROW_Y + 52.0
 VBP_Y = 69.0
 TRIM_TRACKS = {"trim0": (173.0, 300.0), "trim1": (174.5, 302.0), "trim2": (176.0, 304.0)}
 
+# the cells' GDS lie beside the macro's
+gds_folder = os.path.dirname(output)
+
 layout = pya.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("mallard_drive")
@@ -109,9 +112,6 @@ def place(name, x, y, flipped=False):
     return lambda cell_x, cell_y: (snap(x - cell_x if flipped else x + cell_x), snap(y + cell_y))
 
 
-gds_folder = os.path.dirname(output)
-
-
 # place the cells
 mirror_pa = place("md_mirror_p", MIRROR_P_X, MIRROR_P_Y)
 mirror_pb = place("md_mirror_p", 2 * AXIS - MIRROR_P_X, MIRROR_P_Y, flipped=True)
@@ -136,7 +136,7 @@ def reach(cell, spot, upper="M5"):
 # outputs: the mirror pins, md_cmfb's output line, up to the top edge
 for mirror_p, mirror_n, net, tap in ((mirror_pa, mirror_nb, "outp", (1.0, -2.85, "M2")),
                                      (mirror_pb, mirror_na, "outn", (206.12, -26.45, "M2"))):
-    px, py = reach(mirror_p, P_OUT)
+    px = reach(mirror_p, P_OUT)[0]
     nx, ny = reach(mirror_n, N_OUT)
     tap_x, tap_y = reach(cmfb, tap, "M4")
     hline(tap_y, tap_x, px)
