@@ -11,9 +11,9 @@ def rect(box):
     return f"RECT {box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f} ;"
 
 
-# Signal pins are the ends of their labelled lines at the edge; supply pins are the
-# rings and straps given. Every other metal is covered by an OBS box: the whole block
-# on each layer that it uses, short of the pin strips at the top and bottom edges.
+# Signal pins are the ends of their labelled lines at the edge, and the supply pins are
+# the rings and straps given. An OBS box covers the rest of each layer that the block
+# uses, short of the pin strips along the top and bottom edges.
 def write_lef(layout, top, path, width, height, pins, supplies):
     lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              f"MACRO {top.name}", "  CLASS BLOCK ;", f"  FOREIGN {top.name} 0 0 ;", "  ORIGIN 0 0 ;",
