@@ -60,6 +60,12 @@ dm-shares: venv
 mode-curves: venv layout
 	$(PYTHON) bench/mode_curves.py
 
+# output noise at the three locked corners and supply rejection at tt with 30 mismatch
+# samples, extracted cells, curves and record in doc/, outside CI
+.PHONY: noise
+noise: venv layout
+	$(PYTHON) bench/noise_curves.py
+
 # drawn cells, one KLayout script a cell on the shared helpers in layout/draw.py
 layout: $(LAYOUTS)
 
