@@ -180,7 +180,7 @@ and every cell has lost its own.
 
 ## Using it
 
-You need a Linux machine with ngspice 45, KLayout, Icarus Verilog, the IHP SG13G2 kit under $PDK_ROOT,
+You need a Linux machine with ngspice 45, KLayout, Icarus Verilog, xschem 3.4 (for the symbol test), the IHP SG13G2 kit under $PDK_ROOT,
 Python 3.11 with venv, make, and the `signoff` command installed. `signoff` is the
 project's sign-off: it runs the benches at every corner and holds each figure to
 the specification's limits. Its last line is the verdict, and only
@@ -195,6 +195,7 @@ on the open list in signoff/pending.
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI |
 | `make model` | compiles the real-number model with its self-checking testbench in Icarus and runs it |
 | `make mode-curves` | runs the power-down and wake benches at every corner and draws doc/mode_curves.png (outside CI) |
+| `make noise` | runs the output noise bench at every corner and the supply rejection bench at tt without and with 30 mismatch samples, on the extracted cells, and draws doc/noise.png and doc/supply_rejection.png with their record doc/noise.rst (outside CI) |
 | `make sweeps` | fits the model at tt, sweeps THD, Gm and current error on it, and sweeps Zout on the transistors at every corner, into doc/ (outside CI; doc/sweeps.rst records the run) |
 | `make test` | sets up build/venv, runs the pytest cases, the model testbench, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
@@ -206,9 +207,10 @@ CI runs `bash .ci/run`, which installs what is missing, builds the venv and the 
 |---|---|
 | spice/ | one cell a file (md_bias, md_input, md_mirror_p, md_mirror_n, md_cmfb) and the top cell mallard_drive.spice |
 | layout/ | one KLayout script a cell, the drawing helpers that they share (draw.py) and the PNG writer |
-| bench/ | one ngspice deck a bench, the PMOS reference copy that the start-up, power-down, wake and gate-stress benches share, the scripts of the common-mode loop, regulation-loop, gate-stress and model benches, the sweeps and mode curves, and the crossings configuration |
+| bench/ | one ngspice deck a bench, the PMOS reference copy that the start-up, power-down, wake and gate-stress benches share, the scripts of the common-mode loop, regulation-loop, gate-stress and model benches, the sweeps, mode curves and noise curves, and the crossings and noise configurations |
 | model/ | the real-number SystemVerilog model, its testbench and the sine runner that the model bench and the sweeps use |
 | mallard/ | the THD, impedance and model-fit measures that the benches run |
+| xschem/ | the macro's symbol, mallard_drive.sym, for placing the driver in an xschem schematic |
 | tests/ | pytest cases; cases/ holds inputs written here, faults/ the planted faults |
 | signoff/ | configurations, the locked limits and the open list |
 | doc/ | datasheet, design review, design failure notes, crossings and sweep records, curves and layout plots |
