@@ -34,8 +34,8 @@ B 5 -142.5 17.5 -137.5 22.5 {name=trim2 dir=in}
 B 5 -142.5 37.5 -137.5 42.5 {name=trim1 dir=in}
 B 5 -142.5 57.5 -137.5 62.5 {name=trim0 dir=in}
 B 5 -142.5 87.5 -137.5 92.5 {name=en dir=in}
-T {vdd} -5 -105 0 0 0.2 0.2 {}
-T {vss} -5 105 2 1 0.2 0.2 {}
+T {vdd} -10 -105 0 0 0.2 0.2 {}
+T {vss} -10 92 0 0 0.2 0.2 {}
 T {inp} -115 -87 0 0 0.2 0.2 {}
 T {inn} -115 -67 0 0 0.2 0.2 {}
 T {iref} -115 -27 0 0 0.2 0.2 {}
