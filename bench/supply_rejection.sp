@@ -35,16 +35,16 @@ meas ac cm_1meg find cm at=1e6
 meas ac cm_dev_1k find cm_dev at=1e3
 meas ac cm_dev_100k find cm_dev at=1e5
 meas ac cm_dev_1meg find cm_dev at=1e6
-let dm_1k_uav = dm_1k*1e6
-let dm_100k_uav = dm_100k*1e6
-let dm_1meg_uav = dm_1meg*1e6
+let dm_1k_nav = dm_1k*1e9
+let dm_100k_nav = dm_100k*1e9
+let dm_1meg_nav = dm_1meg*1e9
 let cm_1k_mvv = cm_1k*1e3
 let cm_100k_mvv = cm_100k*1e3
 let cm_1meg_mvv = cm_1meg*1e3
 let cm_dev_1k_mvv = cm_dev_1k*1e3
 let cm_dev_100k_mvv = cm_dev_100k*1e3
 let cm_dev_1meg_mvv = cm_dev_1meg*1e3
-print dm_1k_uav dm_100k_uav dm_1meg_uav cm_1k_mvv cm_100k_mvv cm_1meg_mvv
+print dm_1k_nav dm_100k_nav dm_1meg_nav cm_1k_mvv cm_100k_mvv cm_1meg_mvv
 print cm_dev_1k_mvv cm_dev_100k_mvv cm_dev_1meg_mvv
 .endc
 .end
