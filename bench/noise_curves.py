@@ -12,7 +12,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
-from matplotlib.ticker import EngFormatter  # noqa: E402
+from matplotlib.ticker import EngFormatter, FuncFormatter, LogLocator, NullFormatter  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -125,6 +125,9 @@ def plot_noise(noise, started_text):
     axis.grid(True, which="major", color="0.85")
     axis.grid(True, which="minor", color="0.93", linewidth=0.5)
     axis.xaxis.set_major_formatter(EngFormatter(unit="Hz"))
+    axis.yaxis.set_major_locator(LogLocator(subs=(1, 2, 5)))
+    axis.yaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
+    axis.yaxis.set_minor_formatter(NullFormatter())
     axis.set_xlim(*BAND)
     axis.set_xlabel("Frequency")
     axis.set_ylabel("Output current noise (pA/rtHz)")
