@@ -81,8 +81,7 @@ build/gds/%.gds: layout/%.py layout/draw.py
 $(TOP): layout/mallard_drive.py layout/lef.py layout/draw.py $(LAYOUTS)
 	@mkdir -p build/gds build/lef
 	@echo "klayout -zz -rd output=$@ -r $<"
-	@scratch=$$(mktemp -d); TMPDIR=$$scratch klayout -zz -rd output=$@ -rd abstract=build/lef/mallard_drive.lef \
-	  -rd picture=doc/mallard_drive_layout.png -r $<; status=$$?; rm -rf $$scratch; exit $$status
+	@scratch=$$(mktemp -d); TMPDIR=$$scratch klayout -zz -rd output=$@ -rd abstract=build/lef/mallard_drive.lef -r $<; status=$$?; rm -rf $$scratch; exit $$status
 
 # real-number model testbench in Icarus
 model:

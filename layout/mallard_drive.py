@@ -5,7 +5,6 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import snapshot
 from lef import write_lef
 
 LAYERS = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0), "TM1": (126, 0), "TM2": (134, 0)}
@@ -302,10 +301,9 @@ for x in (30.0, 120.0, 170.0, 306.0, 386.0, 446.0):
     stack(x, TAP + 0.5, "M1", "TM1")
     stack(x, HEIGHT - TAP - 0.5, "M1", "TM1")
 
-# write the layout, its abstract and its picture
+# write the layout and its abstract
 layout.write(output)
 print(f"mallard_drive: {WIDTH:g} x {HEIGHT:g} um written to {output}")
 pins = {"outp": ("OUTPUT", "M5"), "outn": ("OUTPUT", "M5")}
 pins.update({net: ("INPUT", "M5") for net in ("inp", "inn", "iref", "en", "trim2", "trim1", "trim0")})
 write_lef(layout, top, abstract, WIDTH, HEIGHT, pins, rings)
-snapshot(output, picture, 900)
