@@ -3,30 +3,29 @@
 import re
 from pathlib import Path
 
-from command_bench import ROOT, Bench, figures
+from command_bench import TOP, Bench, figures, move_gates
 
+LOOP = "vcmc"
 BREAK = "vcmc_gate"
-INJECTION_GATES = ("xmna", "xmnb")
 bench = Bench("cm_loop")
 say, fail, setting = bench.say, bench.fail, bench.setting
 
 
-def opened_top():
-    # move the gates of the NMOS mirrors' injection devices from vcmc onto the break
-    lines = bench.top_cell()
-    if any(BREAK in line.split() for line in lines):
-        fail(f"mallard_drive already has a net {BREAK}")
-    for instance in INJECTION_GATES:
-        hits = [n for n, line in enumerate(lines) if line.split()[:1] == [instance]]
-        if len(hits) != 1 or lines[hits[0]].split()[-1] != "md_mirror_n":
-            fail(f"mallard_drive has no single instance {instance} of md_mirror_n")
-        words = lines[hits[0]].split()
-        if words.count("vcmc") != 1:
-            fail(f"{instance} does not take vcmc on exactly one pin")
-        words[words.index("vcmc")] = BREAK
-        lines[hits[0]] = " ".join(words)
-    say(f"opened vcmc at {', '.join(INJECTION_GATES)}")
-    return lines
+def opened(macro):
+    # move the injection devices' gates from vcmc onto the break
+    # The CMFB's diode on vcmc keeps its gate, so only gates whose device has neither
+    # drain nor source on vcmc move.
+    bench.need_net(macro, LOOP)
+    if BREAK in macro.nets():
+        fail(f"{TOP} already has a net {BREAK}")
+    injection = [device for device in macro.elements
+                 if device.is_mos() and device.nets[1] == LOOP and LOOP not in (device.nets[0], device.nets[2])]
+    if not injection:
+        fail(f"no MOS device of {TOP} has its gate on {LOOP} and its drain and source elsewhere")
+    ends = sorted({net for device in injection for net in (device.nets[0], device.nets[2])})
+    moved = move_gates(injection, BREAK)
+    say(f"broke {LOOP} into {BREAK}: moved {moved} gate terminals, of devices between {', '.join(ends)}")
+    return macro
 
 
 def main():
@@ -38,11 +37,11 @@ def main():
         fail(f"cload '{cload}' is not a capacitance")
 
     # write the deck
+    macro = bench.write_macro(folder, opened(bench.macro(netlist)))
     deck = "\n".join([
         "mallard-drive common-mode loop bench",
         f".include {header}",
-        f".include {netlist}",
-        *opened_top(), "",
+        f".include {macro.name}",
         f"""
 * supply, reference and trim code 4
 vdd vdd 0 {{vdd}}

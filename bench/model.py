@@ -39,7 +39,7 @@ say, fail, setting = bench.say, bench.fail, bench.setting
 
 
 def netlist_lines(header, netlist):
-    return [f".include {header}", f".include {netlist}", *bench.top_cell()]
+    return [f".include {header}", f".include {netlist}"]
 
 
 def deck(title, header, netlist, body, supply=True):
@@ -262,8 +262,8 @@ def icarus(folder, parameters, vin_peak):
 
 def main():
     header = setting("SIGNOFF_HEADER")
-    netlist = setting("SIGNOFF_NETLIST")
     folder = Path(setting("SIGNOFF_DIR"))
+    netlist = bench.write_macro(folder, bench.macro(setting("SIGNOFF_NETLIST")))
     vdd = float(setting("SIGNOFF_VDD"))
 
     try:

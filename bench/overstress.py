@@ -7,16 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
-from command_bench import ROOT, Bench, lines_of
+from command_bench import GROUND, ROOT, TOP, Bench, Element
 
 sys.path.insert(0, str(ROOT))
 from mallard.errors import MallardError  # noqa: E402
 from mallard.rawfile import read_raw  # noqa: E402
 
-TOP = "mallard_drive"
 INSTANCE = "xdut"
-MOS = re.compile(r"(?i)sg13_(hv|lv)_(nmos|pmos)$")
-GROUND = {"0", "gnd"}
 
 # rated current density in mA per um of width, SG13G2 Process Specification,
 # Sections 2.8 (Rppd) and 2.9 (Rhigh)
@@ -30,83 +27,49 @@ bench = Bench("overstress")
 say, fail, setting = bench.say, bench.fail, bench.setting
 
 
-def subcircuits(lines):
-    cells = {}
-    name = None
-    for line in lines:
-        words = line.lower().split()
-        if words[0] == ".subckt":
-            name = words[1]
-            ports = [word for word in words[2:] if "=" not in word]
-            cells[name] = (ports, [])
-        elif words[0] == ".ends":
-            name = None
-        elif name and not words[0].startswith("."):
-            cells[name][1].append(words)
-    return cells
+def parameter(element, key):
+    word = element.parameter(key)
+    if word is None:
+        return None
+    match = re.fullmatch(r"([-+.\deE]+)(meg|[tgkmunpf])?", word)
+    if not match:
+        fail(f"cannot read {key}={word} of {element.name}")
+    return float(match[1]) * SCALE.get(match[2] or "", 1.0)
 
 
-def flatten(cells, cell, path, nets, devices, resistors):
-    ports, body = cells[cell]
-    for words in body:
-        positional = [word for word in words if "=" not in word]
-        kind = positional[0][0]
-        if kind not in "xm":
-            continue
-        model = positional[-1]
-        pins = [local(pin, path, ports, nets) for pin in positional[1:-1]]
-        name = f"{path}.{positional[0]}"
-        if model in cells:
-            child_ports = cells[model][0]
-            if len(child_ports) != len(pins):
-                fail(f"{name} has {len(pins)} pins, but {model} has {len(child_ports)} ports")
-            flatten(cells, model, name, dict(zip(child_ports, pins)), devices, resistors)
-        elif MOS.match(model):
-            if len(pins) != 4:
-                fail(f"{name} has {len(pins)} pins, not drain, gate, source and bulk")
-            devices.append((name, model, *pins))
-        elif model in RESISTOR_RATING:
-            width = parameter(words, "w")
-            if width is None or width <= 0:
-                fail(f"{name} has no width")
-            resistors.append((name, model, width * 1e6, f"v.{path}.{probe(positional[0])}#branch"))
+def probe(name):
+    return f"vprobe_{name}"
 
 
-def parameter(words, key):
-    for word in words:
-        if word.startswith(f"{key}="):
-            match = re.fullmatch(r"([-+.\deE]+)(meg|[tgkmunpf])?", word[len(key) + 1:])
-            if not match:
-                fail(f"cannot read {word}")
-            return float(match[1]) * SCALE.get(match[2] or "", 1.0)
-    return None
-
-
-def probe(instance):
-    return f"vprobe_{instance.lower()}"
-
-
-# copy the cells with a 0 V source in series with every resistor, so its current can be read
-def probed(lines):
-    out = []
-    for line in lines:
-        words = line.split()
-        positional = [word for word in words if "=" not in word]
-        if (words[0][0] in "xX" and len(positional) == 5 and positional[-1].lower() in RESISTOR_RATING):
-            tail = f"{positional[0].lower()}_probe"
-            out.append(" ".join([words[0], words[1], tail, *words[3:]]))
-            out.append(f"{probe(words[0])} {tail} {words[2]} 0")
-        else:
-            out.append(line)
-    return out
-
-
-def local(pin, path, ports, nets):
-    if pin in GROUND:
+def node(macro, net):
+    # the bench's name of a net of the macro
+    if net in GROUND:
         return "0"
-    if pin in ports:
-        return nets[pin]
-    return f"{path}.{pin}"
+    if net in macro.ports:
+        return PORTS[macro.ports.index(net)]
+    return f"{INSTANCE}.{net}"
+
+
+def stressed(macro):
+    # every MOS device and rated resistor, with a 0 V source in series with each resistor
+    # so that its current can be read
+    devices, resistors, elements = [], [], []
+    for element in macro.elements:
+        elements.append(element)
+        if element.is_mos():
+            drain, gate, source = element.nets[:3]
+            label = f"{element.name} (drain {drain}, gate {gate}, source {source})"
+            devices.append((label, *(node(macro, net) for net in (drain, gate, source))))
+        elif element.name[0] == "x" and element.model in RESISTOR_RATING and len(element.nets) == 3:
+            width = parameter(element, "w")
+            if width is None or width <= 0:
+                fail(f"{element.name} has no width")
+            resistors.append((element.name, element.model, width * 1e6, f"v.{INSTANCE}.{probe(element.name)}#branch"))
+            tail = f"{element.name}_probe"
+            elements.append(Element(probe(element.name), [tail, element.nets[1]], ["0"]))
+            element.nets[1] = tail
+    macro.elements = elements
+    return devices, resistors
 
 
 def voltage(net):
@@ -218,7 +181,7 @@ def clip_case():
             "clip")
 
 
-def run_deck(folder, number, sources, runs, header, netlist, top, devices, nets, resistors):
+def run_deck(folder, number, sources, runs, header, macro, devices, nets, resistors):
     # Each run writes its saved vectors, and the stresses are taken from the raw files,
     # because three ngspice measures for each device and run took longer than the
     # simulations themselves.
@@ -230,8 +193,7 @@ def run_deck(folder, number, sources, runs, header, netlist, top, devices, nets,
     deck = "\n".join([
         f"mallard-drive gate stress bench, {runs[0][0]}",
         f".include {header}",
-        f".include {netlist}",
-        *top, "",
+        f".include {macro}",
         *sources.rstrip().splitlines(),
         ".control",
         "set num_threads=1",
@@ -266,8 +228,7 @@ def run_deck(folder, number, sources, runs, header, netlist, top, devices, nets,
         waves["0"] = np.zeros(plot.points)
 
         stress = []
-        for name, model, drain, gate, source, bulk in devices:
-            label = f"{name} (drain {drain}, gate {gate}, source {source})"
+        for label, drain, gate, source in devices:
             stress.append((float(np.max(np.abs(waves[gate] - waves[source]))), "vgs", label))
             stress.append((float(np.max(np.abs(waves[gate] - waves[drain]))), "vgd", label))
         swing = {f"{name}_{end}_v": float(reduce(waves[name])) for name in ("outp", "outn")
@@ -285,26 +246,20 @@ def main():
     netlist = setting("SIGNOFF_NETLIST")
     folder = Path(setting("SIGNOFF_DIR"))
 
-    # find every MOS device and resistor below the driver
-    top = bench.top_cell()
-    cell_lines = lines_of(Path(netlist).read_text())
-    cells = subcircuits(cell_lines + top)
-    ports = cells[TOP][0]
-    if len(ports) != len(PORTS):
-        fail(f"{TOP} has {len(ports)} ports, the bench drives {len(PORTS)}")
-    devices = []
-    resistors = []
-    flatten(cells, TOP, INSTANCE, dict(zip(ports, PORTS)), devices, resistors)
+    # find every MOS device and resistor of the driver
+    macro = bench.macro(netlist)
+    if len(macro.ports) != len(PORTS):
+        fail(f"{TOP} has {len(macro.ports)} ports, the bench drives {len(PORTS)}")
+    devices, resistors = stressed(macro)
     if not devices:
-        fail(f"no MOS device found below {TOP}")
+        fail(f"no MOS device found in {TOP}")
     if not resistors:
-        fail(f"no rppd or rhigh found below {TOP}")
+        fail(f"no rppd or rhigh found in {TOP}")
     found_models = {model for _, model, *_ in resistors}
     if found_models != set(RESISTOR_RATING):
         fail(f"found only {', '.join(sorted(found_models))} of {', '.join(sorted(RESISTOR_RATING))}")
-    probed_netlist = folder / "probed_cells.spice"
-    probed_netlist.write_text("\n".join(probed(cell_lines)) + "\n")
-    nets = sorted(({net for device in devices for net in device[2:5]} | {"outp", "outn"}) - {"0"})
+    probed = bench.write_macro(folder, macro)
+    nets = sorted(({net for device in devices for net in device[1:]} | {"outp", "outn"}) - {"0"})
     say(f"{len(devices)} MOS devices on {len(nets)} nets, {len(resistors)} resistors probed")
 
     # run every deck and keep the worst of each kind
@@ -316,8 +271,7 @@ def main():
     # Run three decks at a time, each ngspice on one thread, because the clip and edge
     # transients set the bench's time.
     with ThreadPoolExecutor(max_workers=3) as pool:
-        jobs = [pool.submit(run_deck, folder, number, sources, runs, header, probed_netlist, top, devices, nets,
-                            resistors)
+        jobs = [pool.submit(run_deck, folder, number, sources, runs, header, probed, devices, nets, resistors)
                 for number, (sources, runs, kind) in enumerate(decks)]
         results = [job.result() for job in jobs]
     for number, ((sources, runs, kind), deck_results) in enumerate(zip(decks, results)):

@@ -4,68 +4,52 @@ import math
 import re
 from pathlib import Path
 
-from command_bench import ROOT, Bench, figures, lines_of
+from command_bench import ROOT, TOP, Bench, Element, figures, move_gates
 
-GATE = "tian_gate"
 LOW = 10
 SWEEP = f"ac dec 20 {LOW} 10g"
+
+# the regulation loop of one mirror of each kind, by the instance path of its nets
+MIRRORS = {"n": "xmna", "p": "xmpa"}
 bench = Bench("reg_loop")
 say, fail, setting = bench.say, bench.fail, bench.setting
 
 
 def on_net(node, net):
     # Resistance extraction splits a net into pieces named NET__*.
-    return re.fullmatch(rf"(?i){net}(__\w+)?", node) is not None
+    return re.fullmatch(rf"{net}(__\w+)?", node) is not None
 
 
-def opened(lines, cell):
-    body = bench.subcircuit(lines, cell)
-
+def opened(macro, side, instance):
     # find the regulation device by its nets, every finger of it once extracted
-    found = []
-    for n, line in enumerate(body):
-        words = [word for word in line.split() if "=" not in word]
-        if len(words) == 6 and re.match(r"(?i)[mx]", words[0]) and re.search(r"(?i)[np]mos", words[5]):
-            if on_net(words[2], "x") and (on_net(words[1], "g5") or on_net(words[3], "g5")):
-                found.append(n)
+    regulated, amplified, gate = f"{instance}_x", f"{instance}_g5", f"{instance}_tian_gate"
+    for net in (regulated, amplified):
+        bench.need_net(macro, net)
+    if gate in macro.nets():
+        fail(f"{TOP} already has a net {gate}")
+    found = [device for device in macro.elements
+             if device.is_mos() and on_net(device.nets[1], regulated)
+             and (on_net(device.nets[0], amplified) or on_net(device.nets[2], amplified))]
     if not found:
-        fail(f"{cell} has no MOS device with gate x and drain g5")
-    if any(GATE in line.split() for line in body):
-        fail(f"{cell} already has a net {GATE}")
+        fail(f"no MOS device of {TOP} has its gate on {regulated} and its drain on {amplified}")
 
     # move its gates onto the injection node
-    tapped = {body[n].split()[2] for n in found}
+    tapped = {device.nets[1] for device in found}
     if len(tapped) != 1:
-        fail(f"{cell} has its regulation gates on {len(tapped)} pieces of net x")
+        fail(f"{TOP} has the regulation gates of {instance} on {len(tapped)} pieces of net {regulated}")
     tapped = tapped.pop()
-    for n in found:
-        words = body[n].split()
-        words[2] = GATE
-        body[n] = " ".join(words)
-    say(f"opening {cell} at {len(found)} device(s) between {tapped} and {GATE}")
-    head = body[0].split()
-    head[1] = cell + "_open"
-    text = [" ".join(head), *body[1:-1],
-            "* Tian injection at the break, zero at DC so the operating point stays",
-            f"vtian {tapped} {GATE} dc 0 ac 0",
-            f"itian 0 {tapped} dc 0 ac 0",
-            f".ends {cell}_open"]
-    return text, tapped
+    moved = move_gates(found, gate)
+    say(f"broke {tapped} into {gate}: moved {moved} gate terminals")
+
+    # Tian injection at the break, zero at DC so the operating point stays
+    macro.elements += [Element(f"vtian_{side}", [tapped, gate], ["dc", "0", "ac", "0"]),
+                       Element(f"itian_{side}", ["0", tapped], ["dc", "0", "ac", "0"])]
+    return tapped
 
 
-def top_cell():
-    lines = bench.top_cell()
-    for instance, cell in (("xmna", "md_mirror_n"), ("xmpa", "md_mirror_p")):
-        hits = [n for n, line in enumerate(lines) if line.split()[:1] == [instance] and line.split()[-1] == cell]
-        if len(hits) != 1:
-            fail(f"mallard_drive has no instance {instance} of {cell}")
-        lines[hits[0]] += "_open"
-    return lines
-
-
-def injections(side, instance, tapped, plot):
-    voltage, current = f"v.xdut.{instance}.vtian", f"i.xdut.{instance}.itian"
-    node, branch = f"v(xdut.{instance}.{tapped})", f"{voltage}#branch"
+def injections(side, tapped, plot):
+    voltage, current = f"v.xdut.vtian_{side}", f"i.xdut.itian_{side}"
+    node, branch = f"v(xdut.{tapped})", f"{voltage}#branch"
     return f"""
 alter {voltage} acmag=1
 {SWEEP}
@@ -93,17 +77,15 @@ def main():
     rload = setting("SIGNOFF_RLOAD")
 
     # open both mirrors
-    cells = lines_of(Path(netlist).read_text())
-    open_n, tapped_n = opened(cells, "md_mirror_n")
-    open_p, tapped_p = opened(cells, "md_mirror_p")
+    macro = bench.macro(netlist)
+    tapped = {side: opened(macro, side, instance) for side, instance in MIRRORS.items()}
+    path = bench.write_macro(folder, macro)
 
     # write the deck
     deck = "\n".join([
         "mallard-drive regulation loop bench",
         f".include {header}",
-        f".include {netlist}",
-        *open_n, "", *open_p, "",
-        *top_cell(), "",
+        f".include {path.name}",
         f".include {ROOT}/bench/supply.inc",
         f"""
 * inputs held at mid-supply through the source resistance
@@ -123,10 +105,10 @@ rload outp outn {rload}
 
 .control
 set num_threads=1
-save v(xdut.xmna.{tapped_n}) v.xdut.xmna.vtian#branch v(xdut.xmpa.{tapped_p}) v.xdut.xmpa.vtian#branch
+save v(xdut.{tapped["n"]}) v.xdut.vtian_n#branch v(xdut.{tapped["p"]}) v.xdut.vtian_p#branch
 
-* Tian's two injections, NMOS mirror then PMOS mirror{injections("n", "xmna", tapped_n, "ac1")}
-{injections("p", "xmpa", tapped_p, "ac3")}
+* Tian's two injections, NMOS mirror then PMOS mirror{injections("n", tapped["n"], "ac1")}
+{injections("p", tapped["p"], "ac3")}
 .endc
 .end
 """])
