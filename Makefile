@@ -23,25 +23,33 @@ $(VENV)/done: requirements.txt
 demo: venv layout
 	signoff sim signoff/mallard_drive.toml drive thd_100k --corner tt -j 2
 
+# top cell with the wire load estimates added before its .ends, for the schematic runs
+LOADED := build/spice/mallard_drive.spice
+$(LOADED): spice/mallard_drive.spice spice/wire_loads.inc
+	@mkdir -p $(@D)
+	awk '/^\.include / {$$2 = "../../spice/" $$2} /^\.ends mallard_drive/ {while ((getline line < "spice/wire_loads.inc") > 0) print line} {print}' \
+	  spice/mallard_drive.spice > $@
+
 # every bench of the driver on the schematic mirrors, for the README's side-by-side table
 BENCHES := $(shell awk '/^\[\[/ {bench = ($$0 == "[[bench]]")} bench && /^name = / {gsub(/"/, "", $$3); print $$3}' signoff/mallard_drive.toml)
-schematic: venv layout
-	signoff sim signoff/mallard_drive.toml $(BENCHES) --schematic -j 4 --out build/signoff/schematic
+schematic: venv layout $(LOADED)
+	signoff sim signoff/mallard_drive.toml $(BENCHES) --schematic -D top_schematic=$(LOADED) -j 4 --out build/signoff/schematic
 
 # shortest bench of each block at the crossings of the ranges, schematic, outside CI
 # The start-up variants run at the locked corners. iref steps in at 110 us, 100 us after
 # the 10 us supply ramp.
 .PHONY: crossings
-crossings: venv
+crossings: venv $(LOADED)
 	@failed=""; \
 	echo "== crossings of process, supply, temperature and passives"; \
 	signoff sim bench/crossings.toml mirror_n mirror_p idd drive cm_loop startup powerdown wake overstress --schematic -j 3 \
+	  -D top_schematic=$(LOADED) \
 	  --corner ff_3v0_hot,ss_3v6_cold,tt_wcs,tt_bcs --out build/signoff/crossings || failed="$$failed crossings"; \
 	echo "== start-up with a 1 ms supply ramp"; \
-	signoff sim bench/crossings.toml startup --schematic -j 3 --corner tt,ss_cold,ff_hot \
+	signoff sim bench/crossings.toml startup --schematic -D top_schematic=$(LOADED) -j 3 --corner tt,ss_cold,ff_hot \
 	  --at ramp=1m --out build/signoff/crossings.ramp || failed="$$failed ramp"; \
 	echo "== start-up with iref 100 us after the supply"; \
-	signoff sim bench/crossings.toml startup --schematic -j 3 --corner tt,ss_cold,ff_hot \
+	signoff sim bench/crossings.toml startup --schematic -D top_schematic=$(LOADED) -j 3 --corner tt,ss_cold,ff_hot \
 	  --at iref_at=110u --out build/signoff/crossings.iref || failed="$$failed iref"; \
 	if [ -n "$$failed" ]; then echo "crossings missed rows:$$failed"; exit 1; fi
 

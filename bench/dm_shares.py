@@ -76,12 +76,17 @@ def write_group(group):
             name = instance(line)
             out.append(line if name is None or name in keep else f"{line} mm_ok=0")
         (folder / f"{cell}.spice").write_text("\n".join(out) + "\n")
+
+    # the top cell beside them, so that its includes read the copies
+    shutil.copy(ROOT / "spice" / "mallard_drive.spice", folder / "mallard_drive.spice")
     config = (ROOT / "signoff" / "mallard_drive.toml").read_text()
-    schematic = 'schematic = "spice/{cell}.spice"'
-    if schematic not in config:
-        raise MallardError("signoff/mallard_drive.toml has no schematic line to redirect")
     relative = folder.relative_to(ROOT)
-    config = config.replace(schematic, f'schematic = "{relative}/{{cell}}.spice"')
+    for line, redirected in (('schematic = "spice/{cell}.spice"', f'schematic = "{relative}/{{cell}}.spice"'),
+                             ('top_schematic = "spice/mallard_drive.spice"',
+                              f'top_schematic = "{relative}/mallard_drive.spice"')):
+        if line not in config:
+            raise MallardError(f"signoff/mallard_drive.toml has no line {line} to redirect")
+        config = config.replace(line, redirected)
     (folder / "config.toml").write_text(config)
     return folder
 

@@ -228,7 +228,9 @@ the case is still open.
      - blocking
      - The command benches take the flat macro, find their loop breaks and
        device lists by the extracted net names, and fail on a missing net.
-     - open: the top level is not drawn yet (signoff/pending, top_level)
+     - rows cm_pm, reg_pm_n, reg_pm_p, gate_stress, model_gm, model_gm_fit,
+       which now flatten the top from the sign-off netlist; open until the
+       drawn top is listed (signoff/pending, top_level)
    * - R21
      - Lengthening the CMFB's 0.45 um NMOS to the rated 0.6 um at constant W/L
        raises the schematic's lag at 50 MHz at ss_cold from 29.1 to 32.1
@@ -255,7 +257,8 @@ the case is still open.
        degrees.
      - minor
      - The estimates move to a file that only the schematic runs include.
-     - open: the top level is not drawn yet (signoff/pending, top_level)
+     - ``make schematic`` and ``make crossings``, which add
+       spice/wire_loads.inc to the top cell
    * - R24
      - dm_dc stood at 9.36 uA against 10 uA. Each new extraction renumbers
        the devices and draws new samples, and with sigma 2.6 to 2.8 uA a

@@ -25,11 +25,4 @@ xmnb vdd vss copyb outp vbp vcmc md_mirror_n
 * common-mode feedback
 xcmfb vdd vss outp outn trim2 trim1 trim0 vcmc vbn vbp md_cmfb
 
-* wire loads
-xcw0 outp vss cparasitic c=40f
-xcw1 outn vss cparasitic c=40f
-xcw2 copya vss cparasitic c=30f
-xcw3 copyb vss cparasitic c=30f
-xcw4 vcmc vss cparasitic c=40f
-
 .ends mallard_drive

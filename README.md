@@ -164,9 +164,19 @@ its own configuration (signoff/CELL.toml), which also judges the cell's own row.
 | md_cmfb | 214.9 um x 98.3 um | 21120 um2 | cmfb_lag_50meg, at most 30 deg |
 | md_bias | 37.5 um x 44.6 um | 1673 um2 | bias_wake_us, at most 5 us |
 
-The five cells add up to 37,000 um2 before the top level is drawn. Until then,
-spice/mallard_drive.spice keeps cparasitic loads for the wires between cells,
-and every cell has lost its own.
+The five cells add up to 37,000 um2 before the top level is drawn. The wires
+between the cells are estimated in spice/wire_loads.inc (40 fF on each output
+and on vcmc, 30 fF on each copy line), and only the schematic runs add them to
+the top cell: `make schematic` and `make crossings` write
+build/spice/mallard_drive.spice with the loads and pass it to signoff with
+`-D top_schematic=build/spice/mallard_drive.spice`. spice/mallard_drive.spice
+itself has no loads, because LVS compares it with the drawn top.
+
+The four command benches (cm_loop, reg_loop, overstress, model) read mallard_drive
+from the netlist that signoff gives them and flatten it, naming each net by its
+instance path as the extraction of the drawn top does (xcmfb_tap7, xmna_g5). They
+find their loop breaks and devices by these names, print in their logs what they
+moved, and stop when a net that they need is missing.
 
 ![md_mirror_n](doc/md_mirror_n.png)
 
@@ -191,7 +201,7 @@ on the open list in signoff/pending.
 |---|---|
 | `make demo` | draws the cells, then runs the whole driver at the typical corner and prints its output current, output common mode and THD |
 | `make layout` | draws the five cells into build/gds |
-| `make schematic` | runs every bench of the driver on the schematics of every cell, outside CI |
+| `make schematic` | runs every bench of the driver on the schematics of every cell, with the wire load estimates, outside CI |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI |
 | `make model` | compiles the real-number model with its self-checking testbench in Icarus and runs it |
 | `make mode-curves` | runs the power-down and wake benches at every corner and draws doc/mode_curves.png (outside CI) |
@@ -204,7 +214,7 @@ CI runs `bash .ci/run`, which installs what is missing, builds the venv and the 
 
 | Folder | Contents |
 |---|---|
-| spice/ | one cell a file (md_bias, md_input, md_mirror_p, md_mirror_n, md_cmfb) and the top cell mallard_drive.spice |
+| spice/ | one cell a file (md_bias, md_input, md_mirror_p, md_mirror_n, md_cmfb), the top cell mallard_drive.spice, and the wire load estimates that the schematic runs add to it (wire_loads.inc) |
 | layout/ | one KLayout script a cell, the drawing helpers that they share (draw.py) and the PNG writer |
 | bench/ | one ngspice deck a bench, the PMOS reference copy that the start-up, power-down, wake and gate-stress benches share, the scripts of the common-mode loop, regulation-loop, gate-stress and model benches, the sweeps and mode curves, and the crossings configuration |
 | model/ | the real-number SystemVerilog model, its testbench and the sine runner that the model bench and the sweeps use |
