@@ -31,7 +31,7 @@ def opened(macro, side, instance):
              if device.is_mos() and on_net(device.nets[1], regulated)
              and (on_net(device.nets[0], amplified) or on_net(device.nets[2], amplified))]
     if not found:
-        fail(f"no MOS device of {TOP} has its gate on {regulated} and its drain on {amplified}")
+        fail(f"no MOS device of {TOP} has its gate on {regulated} and its drain or source on {amplified}")
 
     # move its gates onto the injection node
     tapped = {device.nets[1] for device in found}
