@@ -1112,12 +1112,6 @@ its end.
      - The driver has no differential DC servo, so a load behind a DC-blocking
        capacitor drifts to compliance unless the system nulls the current with
        an input offset (Ports).
-   * - top_level
-     - The five cells are drawn but the top level is not, so mallard_drive is
-       listed with its schematic alone, which makes every run of the driver
-       simulate the schematics of all its cells. The wires between cells are
-       estimated in the schematic runs only, and the macro's locked row has no
-       configuration yet.
    * - mallard_sine
      - The sine source of the specification's later release (md_phase,
        md_shift, md_guard, md_sine and the mallard_sine top) is not built yet,
