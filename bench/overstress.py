@@ -194,6 +194,10 @@ def run_deck(folder, number, sources, runs, header, macro, devices, nets, resist
         f"mallard-drive gate stress bench, {runs[0][0]}",
         f".include {header}",
         f".include {macro}",
+        # Hold the truncation error tighter than ngspice's default: on the flat macro
+        # at ff_hot the step control lost its step 1.3 us after en falls with the
+        # outputs held high.
+        ".option trtol=1",
         *sources.rstrip().splitlines(),
         ".control",
         "set num_threads=1",

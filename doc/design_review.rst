@@ -228,9 +228,10 @@ the case is still open.
      - blocking
      - The command benches take the flat macro, find their loop breaks and
        device lists by the extracted net names, and fail on a missing net.
-     - rows cm_pm, reg_pm_n, reg_pm_p, gate_stress, model_gm, model_gm_fit,
-       which now flatten the top from the sign-off netlist; open until the
-       drawn top is listed (signoff/pending, top_level)
+     - rows cm_pm, reg_pm_n, reg_pm_p, gate_stress, model_gm, model_gm_fit
+       on the extracted macro (signoff/mallard_drive.toml lists the drawn
+       top); each bench's log names the nets that it broke; tests/test_flatten.py
+       flattens a two-level netlist
    * - R21
      - Lengthening the CMFB's 0.45 um NMOS to the rated 0.6 um at constant W/L
        raises the schematic's lag at 50 MHz at ss_cold from 29.1 to 32.1
@@ -249,7 +250,9 @@ the case is still open.
      - minor
      - A balanced crossing for the copy lines, a vcmc trunk to the axis, and
        each pair's extracted capacitance printed with its difference.
-     - open: the top level is not drawn yet (signoff/pending, top_level)
+     - the README's pair table, read from the extraction of
+       ``signoff run signoff/mallard_drive_macro.toml``; LVS of the macro
+       and its planted fault copy_lines_uncrossed
    * - R23
      - Without the wire loads in the top cell's netlist, the schematic runs
        (``make schematic``, ``make crossings``) would have no wire loads, and

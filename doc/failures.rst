@@ -273,8 +273,35 @@ Redrawing the longer devices gave these failures, each found by the cell's own
 
 Every configuration failed its lock check once, because the lock had gained the
 macro's limits file, which the project had not copied. The rsync line of the
-lock copy brought it in, and top_level in signoff/pending lists it until the
-macro has a configuration.
+lock copy brought it in. The macro's configuration,
+signoff/mallard_drive_macro.toml, now includes it.
+
+Sign-off of the drawn macro
+---------------------------
+
+The first configuration of the driver on the drawn macro kept the five cells
+listed on the four command benches beside the top. signoff then judged those
+benches on the cells' schematics and said so ("met on the schematic"), because
+the cells' own layouts are no longer listed once the top is drawn. The command
+benches now name the macro cell alone, whose extraction holds every cell and
+every wire, and their logs name the nets that they broke.
+
+On the first whole run on the macro (``signoff run signoff/mallard_drive.toml``
+on commit 327a509, ended 03:01 UTC), two things failed:
+
+- The planted fault swapped_trim_bits went uncaught. It exchanges the trim0 and
+  trim1 labels of md_cmfb's two trim levels while the straps stay in place, and
+  the top wires each trim line to the strap's place, so the macro was unchanged.
+  That slip now stands in md_cmfb's own configuration, where LVS finds the two
+  ports exchanged, and the driver's trim fault lands the top's trim0 and trim1
+  lines on each other's strap (trim_lines_swapped), a slip that the macro does
+  carry.
+- The gate stress bench stopped at ff_hot in the case with the outputs held high:
+  ngspice reported the time step too small at node inp 1.3 us after en falls.
+  The same deck ran through with a 50 ns step limit, with trapezoidal
+  integration, with looser absolute tolerances, and with trtol=1. The bench's
+  decks now set trtol=1, which only tightens the truncation error control, and
+  the ff_hot run gives 3.151 V, as before.
 
 Model timing against the transistors
 ------------------------------------

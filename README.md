@@ -164,17 +164,76 @@ its own configuration (signoff/CELL.toml), which also judges the cell's own row.
 | md_cmfb | 214.9 um x 98.3 um | 21120 um2 | cmfb_lag_50meg, at most 30 deg |
 | md_bias | 37.5 um x 44.6 um | 1673 um2 | bias_wake_us, at most 5 us |
 
-The five cells add up to 37,000 um2 before the top level is drawn. The wires
-between the cells are estimated in spice/wire_loads.inc (40 fF on each output
-and on vcmc, 30 fF on each copy line), and only the schematic runs add them to
-the top cell: `make schematic` and `make crossings` write
-build/spice/mallard_drive.spice with the loads and pass it to signoff with
+The five cells add up to 37,000 um2.
+
+### The macro
+
+layout/mallard_drive.py reads the five cells' GDS, places them with each mirror
+cell twice, and draws the wires between them at its own coordinates, with no
+router (`make layout` writes build/gds/mallard_drive.gds and its abstract
+build/lef/mallard_drive.lef, and draws the macro again whenever a cell's GDS
+changes). The macro is 476.0 um x 308.5 um, 146,229 um2 (figure
+mallard_drive.area_um2 of the LVS check). The floorplan is mirror-symmetric
+about a vertical axis. The four mirrors stand in one row at the top, each
+output's source and sink side by side (md_mirror_n B and md_mirror_p A at outp
+on the left, md_mirror_p B and md_mirror_n A at outn on the right); md_cmfb and
+md_input sit on the axis below them and md_bias at the bottom. The copy lines
+cross at the axis, each running its middle stretch on Metal5 on one side and
+on Metal4 on the other, so that the two cross with the same metals and vias, the vcmc trunk
+runs to the axis and branches there to the two NMOS mirrors, and vbn and vbp
+keep away from the outputs. outp and outn leave at the top edge; inp, inn,
+iref, en and trim2..0 at the bottom edge, every signal pin on Metal5. vdd and
+vss are rings on TopMetal1 (top and bottom) and TopMetal2 (sides), with
+TopMetal1 straps across the macro that drop into the cells' rails; a ptap ring
+under the vss ring ties the substrate at vss. The cells fill a quarter of the
+outline: the wiring channels and the straps were laid out for clarity and
+symmetry first, and the macro has not been compacted.
+
+![mallard_drive](doc/mallard_drive_layout.png)
+
+Each matched pair's wiring capacitance, read from the macro's extraction in the
+run of `signoff run signoff/mallard_drive_macro.toml` on commit 327a509
+(2026-12-24, ended 02:47 UTC, SIGNOFF PASS, 48 s; 4643 fF of wiring in all),
+summed over every capacitor on the net (to substrate and to other nets,
+including each cell's own wiring):
+
+| Pair | First | Second | Difference |
+|---|---|---|---|
+| outp, outn | 200.83 fF | 193.03 fF | 7.80 fF (3.9 %) |
+| copya, copyb | 168.27 fF | 168.25 fF | 0.02 fF |
+| da, db | 383.51 fF | 383.61 fF | 0.10 fF |
+| inp, inn | 91.73 fF | 91.94 fF | 0.21 fF |
+| xmpa_x, xmpb_x (PMOS regulated nodes) | 221.66 fF | 221.66 fF | 0.00 fF |
+| xmna_x, xmnb_x (NMOS regulated nodes) | 129.19 fF | 129.19 fF | 0.00 fF |
+
+Nearly all of the output pair's difference is md_cmfb's own: its output pins
+differ in height and inner wiring, which carry 60.3 fF on outp and 53.4 fF on
+outn inside the cell. The top's wiring adds
+almost the same to each output. vcmc is one net of 45.80 fF in the extraction;
+a separate Magic extraction of a copy of the macro cut at the axis gave its two
+branches 15.80 fF and 15.73 fF. The largest couplings to vcmc are 2.93 fF from
+copya, 2.97 fF from copyb, 3.08 fF from db and 1.54 fF from da. Each output
+couples at most 0.40 fF to vbn and 0.16 fF to vbp.
+
+signoff/mallard_drive_macro.toml judges the macro as an integrator receives it:
+DRC, LVS (322 devices, 11 ports), the LEF check (size, pins, every piece of metal
+under a pin or an obstruction) and zout_1meg at every corner on the whole
+extraction (220.9 kOhm at ff_hot, 225.5 kOhm at tt in the run above). Its planted
+fault draws the copy lines uncrossed, each to the NMOS mirror on its own side, as
+a mirrored copy and paste would; LVS finds copya and copyb merged into one net.
+
+The wires between the cells are estimated for the schematic runs in
+spice/wire_loads.inc (40 fF on each output and on vcmc, 30 fF on each copy
+line). The extraction above gives more on each net, because it includes each
+cell's own wiring, which the schematic models estimate separately.
+`make schematic` and `make crossings` write build/spice/mallard_drive.spice with
+the loads and pass it to signoff with
 `-D top_schematic=build/spice/mallard_drive.spice`. spice/mallard_drive.spice
-itself has no loads, because LVS compares it with the drawn top.
+itself has no loads, because LVS compares it with the drawn macro.
 
 The four command benches (cm_loop, reg_loop, overstress, model) read mallard_drive
 from the netlist that signoff gives them and flatten it, naming each net by its
-instance path as the extraction of the drawn top does (xcmfb_tap7, xmna_g5). They
+instance path as the extraction of the drawn macro does (xcmfb_tap7, xmna_g5). They
 find their loop breaks and devices by these names, print in their logs what they
 moved, and stop when a net that they need is missing.
 
@@ -200,14 +259,25 @@ on the open list in signoff/pending.
 | Command | What it does |
 |---|---|
 | `make demo` | draws the cells, then runs the whole driver at the typical corner and prints its output current, output common mode and THD |
-| `make layout` | draws the five cells into build/gds |
+| `make layout` | draws the five cells and the macro into build/gds, and the macro's abstract into build/lef |
 | `make schematic` | runs every bench of the driver on the schematics of every cell, with the wire load estimates, outside CI |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI |
 | `make model` | compiles the real-number model with its self-checking testbench in Icarus and runs it |
 | `make mode-curves` | runs the power-down and wake benches at every corner and draws doc/mode_curves.png (outside CI) |
-| `make noise` | runs the output noise bench at every corner and the supply rejection bench at tt without and with 30 mismatch samples, on the extracted cells, and draws doc/noise.png and doc/supply_rejection.png with their record doc/noise.rst (outside CI) |
+| `make noise` | runs the output noise bench at every corner and the supply rejection bench at tt without and with 30 mismatch samples, on the extracted macro, and draws doc/noise.png and doc/supply_rejection.png with their record doc/noise.rst (outside CI) |
 | `make sweeps` | fits the model at tt, sweeps THD, Gm and current error on it, and sweeps Zout on the transistors at every corner, into doc/ (outside CI; doc/sweeps.rst records the run) |
 | `make test` | sets up build/venv, runs the pytest cases, the model testbench, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+
+### Views
+
+| View | File | Made by |
+|---|---|---|
+| SPICE (schematic) | spice/mallard_drive.spice and the five cell files it includes | written by hand |
+| SPICE (extracted, capacitance only) | build/signoff/mallard_drive_macro/netlists/mallard_drive.spice | `signoff run signoff/mallard_drive_macro.toml` |
+| GDS | build/gds/mallard_drive.gds, with the cells' GDS beside it | `make layout` |
+| LEF abstract | build/lef/mallard_drive.lef | `make layout` |
+| xschem symbol | xschem/mallard_drive.sym | written by hand; `pytest tests/test_symbol.py` checks its port order against the SPICE |
+| Real-number model | model/mallard_drive.sv | written by hand; `make model` runs its testbench |
 
 CI runs `bash .ci/run`, which installs what is missing, builds the venv and the cells, and runs `make demo` beside `make test`, printing the demo's log at the end.
 
