@@ -162,6 +162,88 @@ differential input offset of I/Gm. Bench dm_error prints that offset
 it ranged from -3.9 mV to +4.8 mV, and the offset that your system applies must
 cover at least that range.
 
+Macro
+-----
+
+The driver is delivered as a hard macro of 476.0 um x 308.5 um (146,229 um2),
+drawn whole by ``make layout`` into build/gds/mallard_drive.gds with its
+abstract build/lef/mallard_drive.lef. Its origin is the lower left corner. Every
+signal pin is a Metal5 strip 0.6 um wide that reaches 2 um into the macro from
+its edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Centre x (um)
+     - Layer
+     - LEF direction and use
+   * - outp
+     - top
+     - 126.0
+     - Metal5
+     - OUTPUT, SIGNAL
+   * - outn
+     - top
+     - 350.0
+     - Metal5
+     - OUTPUT, SIGNAL
+   * - inp
+     - bottom
+     - 212.5
+     - Metal5
+     - INPUT, SIGNAL
+   * - iref
+     - bottom
+     - 220.45
+     - Metal5
+     - INPUT, SIGNAL
+   * - en
+     - bottom
+     - 222.0
+     - Metal5
+     - INPUT, SIGNAL
+   * - inn
+     - bottom
+     - 263.5
+     - Metal5
+     - INPUT, SIGNAL
+   * - trim0, trim1, trim2
+     - bottom
+     - 300.0, 302.0, 304.0
+     - Metal5
+     - INPUT, SIGNAL
+   * - vdd
+     - ring, inner
+     - 11.0 to 15.8 from each edge
+     - TopMetal1 (top, bottom, straps), TopMetal2 (sides)
+     - INOUT, POWER
+   * - vss
+     - ring, outer
+     - 1.0 to 5.8 from each edge
+     - TopMetal1 (top, bottom, straps), TopMetal2 (sides)
+     - INOUT, GROUND
+
+The supply rings are 4.8 um wide. vss is the outer ring and vdd the inner one,
+and TopMetal1 straps 2 um wide cross the macro from side to side at the cells'
+rails, four for vss and three for vdd, each a part of its pin. Connect the
+chip's supplies to the rings or to the straps' ends on either side. A ptap ring
+under the vss ring ties the substrate to vss all round the macro, and vss is
+the substrate of every cell, so the macro needs no substrate pin of its own.
+Keep noisy substrate currents away from its edge all the same.
+
+The abstract obstructs Metal1 to Metal4 over the whole macro, Metal5 everywhere
+but the pin strips, and TopMetal1 over md_bias's decoupling capacitor beside
+the straps. TopMetal2 is free between the side rings. Use it for the chip's
+supply straps only: the output mirrors lie under the top 70 um and their
+regulated nodes carry 130 fF to 220 fF each, so a signal line over them couples
+into the output current.
+
+Route outp and outn to the electrodes as a pair of equal length, away from
+clocks, and inp and inn likewise from the sine source. The drawn macro's own
+wiring is given in the README's layout section, pair by pair.
+
 Trim
 ----
 

@@ -67,56 +67,54 @@ A load behind a DC-blocking capacitor charges until an output reaches its
 compliance limit. If your electrodes block DC, the system must null the current
 through a differential input offset of I/Gm (bench dm_error prints it for each
 mismatch sample). Over the 30 samples of the extracted run below, that offset
-ranged from -3.9 mV to +4.8 mV.
+ranged from -3.9 mV to +4.3 mV.
 
 ## Results
 
-Every cell is drawn, and the driver's rows are judged with all five cells
-extracted (capacitance only). The table gives the worst figure over the row's
-corners from runs of 2026-12-23. *Extracted* is
-`signoff run signoff/mallard_drive.toml` on commit b83a146 (started 16:45 UTC,
-SIGNOFF PASS with its three planted faults caught, 35 min 21 s). The last five
-rows come from `signoff run` on each cell's own configuration, SIGNOFF PASS for
-all five. md_input ran on commit b83a146 (started 16:45 UTC, 9 min 28 s), and
-the other four ran on commit 9777e62, whose cells are those of b83a146 (started
-15:59 UTC, 7 to 14 min). *Schematic* is the same benches run with `--schematic`
-on every cell on commit b83a146, as `make schematic` does (started 16:45 UTC,
-33 min 12 s for the driver, then a few seconds for each cell at 17:18 UTC).
-Where names the corner of the extracted figure. The corners are tt
-(3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 85 C), and every row of
-the specification is judged with en at vdd. The verdict of `make test` is the
-sign-off.
+The driver is drawn whole as a macro, and its rows are judged on the macro's
+flat extraction (capacitance only), every cell and every wire between them. The
+table gives the worst figure over the row's corners. *Extracted* is
+`signoff run signoff/mallard_drive.toml` on commit 8a72379 (2026-12-24, started
+03:19 UTC, 25 min 27 s on a machine shared with other runs, SIGNOFF PASS with its
+three planted faults caught). *Schematic* is the same benches run with
+`--schematic` on commit 8a72379 by `make schematic`, every cell's schematic with
+the wire load estimates (started 03:19 UTC, 5 min 31 s). The last five rows come
+from `signoff run` on each cell's own configuration, in the clean-clone CI run
+named under them. Where names the corner of the extracted figure. The corners
+are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 85 C), and every
+row of the specification is judged with en at vdd. The verdict of `make test` is
+the sign-off.
 
 | Row | Limit | Schematic | Extracted | Where (extracted) |
 |---|---|---|---|---|
-| function_typical: output current at 400 mV pp, 100 kHz, 1 kOhm | 360 to 440 uA pp | 397.0 uA pp | 393.5 uA pp | tt |
-| function_corners: the same at every corner | 280 to 520 uA pp | 371.0 to 429.3 uA pp | 367.8 to 425.5 uA pp | ss_cold, ff_hot |
-| zout_1meg: differential output impedance at 1 MHz | at least 100 kOhm | 223.3 kOhm | 220.0 kOhm | ff_hot |
-| zout_1k: the same at 1 kHz (stretch) | at least 20 MOhm | 199.2 MOhm | 195.7 MOhm | tt |
-| gm_flat: transconductance change, 10 kHz to 1 MHz | at most 2 % | 0.739 % | 0.749 % | ff_hot |
+| function_typical: output current at 400 mV pp, 100 kHz, 1 kOhm | 360 to 440 uA pp | 396.9 uA pp | 393.5 uA pp | tt |
+| function_corners: the same at every corner | 280 to 520 uA pp | 371.0 to 429.2 uA pp | 367.8 to 425.4 uA pp | ss_cold, ff_hot |
+| zout_1meg: differential output impedance at 1 MHz | at least 100 kOhm | 223.1 kOhm | 220.9 kOhm | ff_hot |
+| zout_1k: the same at 1 kHz (stretch) | at least 20 MOhm | 200.5 MOhm | 198.0 MOhm | tt |
+| gm_flat: transconductance change, 10 kHz to 1 MHz | at most 2 % | 0.740 % | 0.757 % | ff_hot |
 | thd_100k: THD at 400 uA pp, 100 kHz, 1 kOhm | at most -50 dBc | -71.5 dBc | -71.5 dBc | tt |
 | thd_5k: THD at 400 uA pp, 10 kHz, 5 kOhm, slow, 3.0 V | at most -40 dBc | -73.1 dBc | -73.2 dBc | ss_cold temp=-40 |
-| thd_10k: THD at 400 uA pp, 10 kHz, 1 kOhm (stretch) | at most -60 dBc | -71.8 dBc | -71.8 dBc | tt |
-| cm_error: output CM error, \|mean\| + 3 sigma, 30 samples | within 60 mV | 24.1 mV | 29.0 mV | tt, 3sigma of 30 samples |
-| cm_pm: CM loop phase margin, 1 pF and 10 pF | at least 50 deg | 63.8 deg | 65.4 deg | ff_hot cload=1p |
+| thd_10k: THD at 400 uA pp, 10 kHz, 1 kOhm (stretch) | at most -60 dBc | -71.7 dBc | -71.8 dBc | tt |
+| cm_error: output CM error, \|mean\| + 3 sigma, 30 samples | within 60 mV | 24.1 mV | 26.8 mV | tt, 3sigma of 30 samples |
+| cm_pm: CM loop phase margin, 1 pF and 10 pF | at least 50 deg | 63.7 deg | 65.8 deg | ff_hot cload=1p |
 | idd: supply current | at most 3.0 mA | 1.74 mA | 1.74 mA | tt |
-| step_overshoot: output current overshoot, +-100 mV step | at most 10 % | 1.4e-06 % | 2.1e-05 % | ss_cold |
+| step_overshoot: output current overshoot, +-100 mV step | at most 10 % | 1.4e-06 % | 4.1e-05 % | ss_cold |
 | startup: settling after a 10 us supply ramp | at most 20 us | 0.0 us | 0.0 us | tt |
 | startup_cm: output CM after start-up | within 30 mV | 4.1 mV | 4.2 mV | ss_cold |
 | startup_idd: supply current after start-up, with the reference | 1.38 to 2.06 mA | 1.76 to 1.81 mA | 1.76 to 1.81 mA | ss_cold, ff_hot |
-| reg_pm_n: NMOS regulation loop phase margin, 200 Ohm and 5 kOhm | at least 50 deg | 87.5 deg | 85.6 deg | ss_cold rload=200 |
-| reg_pm_p: PMOS regulation loop phase margin, 200 Ohm and 5 kOhm | at least 50 deg | 86.2 deg | 83.9 deg | ss_cold rload=5k |
+| reg_pm_n: NMOS regulation loop phase margin, 200 Ohm and 5 kOhm | at least 50 deg | 87.1 deg | 85.0 deg | ss_cold rload=200 |
+| reg_pm_p: PMOS regulation loop phase margin, 200 Ohm and 5 kOhm | at least 50 deg | 85.8 deg | 83.3 deg | ss_cold rload=5k |
 | trim_step: each trim step against VDD/160 | within 10 % | 1.18 % | 1.19 % | ff_hot |
-| trim_code4: output CM at code 4 | within 60 mV | 4.1 mV | 4.2 mV | ss_cold |
-| gate_stress: largest gate voltage of any device, every case of both modes | at most 3.3 V | 3.162 V | 3.161 V | tt |
-| res_density: largest current density of any rppd or rhigh against its rating, every case of both modes | at most 100 % | 5.24 % | 5.31 % | ff_hot |
-| dm_dc: differential DC current, \|mean\| + 3 sigma, 30 samples | within 10 uA | 5.4 uA | 6.6 uA | tt, 3sigma of 30 samples |
+| trim_code4: output CM at code 4 | within 60 mV | 4.0 mV | 4.2 mV | ss_cold |
+| gate_stress: largest gate voltage of any device, every case of both modes | at most 3.3 V | 3.142 V | 3.151 V | ff_hot |
+| res_density: largest current density of any rppd or rhigh against its rating, every case of both modes | at most 100 % | 5.26 % | 5.52 % | ff_hot |
+| dm_dc: differential DC current, \|mean\| + 3 sigma, 30 samples | within 10 uA | 5.4 uA | 6.2 uA | tt, 3sigma of 30 samples |
 | pd_idd: supply current 1 ms after en falls | at most 1 uA | 0.330 uA | 0.330 uA | ff_hot |
-| pd_leak: current into an output held at 0.9 V or VDD - 0.9 V, powered down | at most 10 nA | 9.26 nA | 8.82 nA | ff_hot |
-| wake_us: wake time, current within 1 %, CM within 30 mV | at most 10 us | 0.37 us | 0.44 us | ss_cold |
-| mode_charge: charge into the load over 20 us after each edge of en | at most 1 nC | 1.6e-08 nC | 1.4e-05 nC | tt |
-| model_gm: model transconductance against transistors, 100 kHz, 400 uA pp | within 2 % | 0.28 % | 0.28 % | ff_hot |
-| model_gm_fit: transconductance that the model carries | 0.7 to 1.3 mS | 0.928 to 1.073 mS | 0.920 to 1.064 mS | ss_cold, ff_hot |
+| pd_leak: current into an output held at 0.9 V or VDD - 0.9 V, powered down | at most 10 nA | 9.27 nA | 8.87 nA | ff_hot |
+| wake_us: wake time, current within 1 %, CM within 30 mV | at most 10 us | 0.37 us | 0.41 us | ss_cold |
+| mode_charge: charge into the load over 20 us after each edge of en | at most 1 nC | 8.1e-09 nC | 1.8e-05 nC | tt |
+| model_gm: model transconductance against transistors, 100 kHz, 400 uA pp | within 2 % | 0.29 % | 0.28 % | ff_hot |
+| model_gm_fit: transconductance that the model carries | 0.7 to 1.3 mS | 0.928 to 1.073 mS | 0.920 to 1.063 mS | ss_cold, ff_hot |
 | mirror_zout_1meg: one NMOS mirror alone at 1 MHz | at least 150 kOhm | 887 kOhm | 907 kOhm | ff_hot |
 | mirror_zout_1meg: one PMOS mirror alone at 1 MHz | at least 150 kOhm | 1131 kOhm | 1223 kOhm | ff_hot |
 | pair_thd_100k: md_input alone, 400 mV pp at 100 kHz | at most -60 dBc | -68.0 dBc | -68.2 dBc | ff_hot |
@@ -125,13 +123,12 @@ sign-off.
 
 The two mismatch rows draw different samples in the two runs, because the
 extraction lists every finger as its own device. dm_dc is 5.4 uA on the
-schematics (mean +0.28 uA, sigma 1.72 uA) and 6.6 uA extracted (mean +0.29 uA,
-sigma 2.09 uA), against 9.4 uA extracted at commit 5e3f601, before the mirror
-units were lengthened. cm_error is 24.1 mV on the schematics (mean +2.2 mV,
-sigma 7.3 mV) and 29.0 mV extracted (mean +4.4 mV, sigma 8.2 mV). The
-extracted md_cmfb lags less than its schematic, because the schematic models add
-estimated overlap and fringe capacitance that the extracted devices replace with
-the drawn wiring.
+schematics (mean +0.28 uA, sigma 1.72 uA) and 6.2 uA extracted (mean -0.16 uA,
+sigma 2.02 uA). cm_error is 24.1 mV on the schematics (mean +2.2 mV, sigma
+7.3 mV) and 26.8 mV extracted (mean +4.7 mV, sigma 7.4 mV). The extracted
+common-mode loop has more phase margin than its schematic, because the
+schematic models add estimated overlap and fringe capacitance that the
+extraction replaces with the drawn wiring.
 
 The rows from reg_pm_n to model_gm_fit, except model_gm, are the project's own. pd_idd, pd_leak, wake_us and mode_charge belong to the power-down
 mode (see the datasheet's Power-down section), and gate_stress holds over both
