@@ -69,7 +69,7 @@ mode-curves: venv layout
 	$(PYTHON) bench/mode_curves.py
 
 # output noise at the three locked corners and supply rejection at tt with 30 mismatch
-# samples, extracted cells, curves and record in doc/, outside CI
+# samples, extracted macro, curves and record in doc/, outside CI
 .PHONY: noise
 noise: venv layout
 	$(PYTHON) bench/noise_curves.py

@@ -205,9 +205,8 @@ Output noise and supply rejection
 The driver turns its input voltage into an output current, so its noise is given as the
 differential output current noise density into the load, and its supply rejection as the
 differential output current and the output common mode per volt of ripple on vdd. The
-curves come from ngspice on the transistors, with every cell extracted (capacitance
-only) and wired by the schematic top cell with its estimated wire loads, because the top
-level is not drawn yet.
+curves come from ngspice on the transistors of the drawn macro, extracted flat with
+capacitance only, every cell and every wire between them.
 
 Both benches hold the inputs at mid-supply through 1 kOhm source resistances, load the
 outputs with 1 kOhm differential and run trim code 4 with en at vdd, as the driver's
@@ -241,7 +240,7 @@ An AC source of 1 V on vdd drives the supply, and the trim and enable pins follo
 through their ties. The common-mode reference is a tap of an rhigh string across the
 supply, so the output common mode follows about half the ripple by design. The third
 panel gives its departure from exactly half. The differential current comes only from
-asymmetry: the extracted wiring of the cells without mismatch, and the device mismatch
+asymmetry: the extracted wiring of the macro without mismatch, and the device mismatch
 of {SAMPLES} samples with signoff's fixed seeds. The figure draws each sample and their
 spread around the curve without mismatch.
 

@@ -21,7 +21,7 @@ Error budget
 
 The table gives each error of the load current, the row that bounds it and its
 figure at the worst corner. Every figure comes from run *ext* (see Results), with
-transistors and every cell extracted. The last row compares the
+transistors on the whole macro extracted. The last row compares the
 real-number model with those transistors.
 
 .. list-table::
@@ -35,23 +35,23 @@ real-number model with those transistors.
      - Error in the load current
    * - Load over output impedance, 5 kOhm at 1 MHz
      - zout_1meg
-     - Zdiff 220.0 kOhm
+     - Zdiff 220.9 kOhm
      - ff_hot
      - extracted
-     - 2.27 % (5 kOhm / 220.0 kOhm) as a vector, 0.026 % in magnitude and
+     - 2.26 % (5 kOhm / 220.9 kOhm) as a vector, 0.027 % in magnitude and
        1.30 degrees of lag
    * - Load over output impedance, 5 kOhm at 1 kHz
      - zout_1k (stretch)
-     - Zdiff 195.7 MOhm
+     - Zdiff 198.0 MOhm
      - tt
      - extracted
      - 0.003 %
    * - Transconductance droop, 10 kHz to 1 MHz, 1 kOhm
      - gm_flat
-     - 0.749 %
+     - 0.757 %
      - ff_hot
      - extracted
-     - 0.75 %
+     - 0.76 %
    * - Distortion, 100 kHz, 1 kOhm
      - thd_100k
      - -71.5 dBc
@@ -66,16 +66,16 @@ real-number model with those transistors.
      - 0.022 % of the fundamental
    * - Output common-mode error before trim, 30 samples
      - cm_error
-     - 29.0 mV
+     - 26.8 mV
      - tt
      - extracted
      - none in a floating load, see below
    * - Differential DC current, 30 samples
      - dm_dc
-     - 6.6 uA
+     - 6.2 uA
      - tt
      - extracted
-     - DC, 3.3 % of the 200 uA peak
+     - DC, 3.1 % of the 200 uA peak
    * - Model against transistors, 100 kHz, 1 kOhm
      - model_gm
      - 0.28 %
@@ -87,28 +87,28 @@ The current error from the load is Rload / Zdiff, so you can scale it to your
 own load. At 200 Ohm and 1 MHz it is 0.09 %. This is the magnitude of the vector
 error, because at 1 MHz Zdiff is almost a pure capacitance, set by the 1 pF pad
 on each output and about 0.4 pF of the driver's own. At ff_hot, the worst
-corner of zout_1meg, the zout bench of run *ext* gives Z = 220.0 kOhm
-(zdiff_1meg_kohm) at phi = -89.98 degrees (zdiff_1meg_deg). The load current is
+corner of zout_1meg, the zout bench of run *ext* gives Z = 220.9 kOhm
+(zdiff_1meg_kohm) at phi = -89.96 degrees (zdiff_1meg_deg). The load current is
 I Z / (Z + Rload), and at 5 kOhm::
 
-  Z / (Z + Rload) = 1 / (1 + 5 kOhm / (220.0 kOhm at -89.98 degrees))
-  = 0.99974 at -1.30 degrees
+  Z / (Z + Rload) = 1 / (1 + 5 kOhm / (220.9 kOhm at -89.96 degrees))
+  = 0.99973 at -1.30 degrees
 
-The 2.27 % therefore appears as a phase lag of 1.30 degrees in the load current,
-and its magnitude falls by only 0.026 %. Capacitance that you add at the outputs
+The 2.26 % therefore appears as a phase lag of 1.30 degrees in the load current,
+and its magnitude falls by only 0.027 %. Capacitance that you add at the outputs
 (cable, electrode shield) lowers Zdiff at 1 MHz in inverse proportion to the
 total, so count it in your own budget.
 
 The mismatch rows are |mean| + 3 sigma of 30 fixed-seed samples. The output
-common-mode error (mean +4.4 mV, sigma 8.2 mV) moves both outputs together, so
+common-mode error (mean +4.7 mV, sigma 7.4 mV) moves both outputs together, so
 it drives no current through a floating load, but it shifts the compliance
 window, and the trim removes it in steps of VDD/160. The differential DC
-current (mean +0.29 uA, sigma 2.09 uA) flows through every load that conducts
+current (mean -0.16 uA, sigma 2.02 uA) flows through every load that conducts
 DC, and the rule for a DC-blocked load is given under Ports.
 
 The absolute transconductance is not part of the budget, because the system
 calibrates it against a reference impedance. Before calibration the output
-current at the nominal input is 367.8 uA to 425.5 uA peak-to-peak over the three
+current at the nominal input is 367.8 uA to 425.4 uA peak-to-peak over the three
 corners (row function_corners).
 
 Ports
@@ -159,7 +159,7 @@ until an output reaches its compliance limit, for example at 2 V/s with 2 uA
 into 1 uF. If your electrodes block DC, the system must null the current with a
 differential input offset of I/Gm. Bench dm_error prints that offset
 (null_offset_mv) for each mismatch sample. Over the 30 samples of run *ext* at tt
-it ranged from -3.9 mV to +4.8 mV, and the offset that your system applies must
+it ranged from -3.9 mV to +4.3 mV, and the offset that your system applies must
 cover at least that range.
 
 Macro
@@ -269,61 +269,61 @@ without mismatch. In the pin columns 1 is vdd and 0 is vss.
      - -82.5
      - -78.7
      - -70.0
-     - -85.1
+     - -85.2
    * - 1
      - 0 0 1
      - VDD/2 - 3 VDD/160
      - -61.9
      - -58.3
-     - -51.4
-     - -62.9
+     - -51.5
+     - -63.0
    * - 2
      - 0 1 0
      - VDD/2 - 2 VDD/160
      - -41.3
      - -37.9
      - -32.9
-     - -40.6
+     - -40.8
    * - 3
      - 0 1 1
      - VDD/2 - VDD/160
      - -20.6
      - -17.5
      - -14.4
-     - -18.4
+     - -18.5
    * - 4
      - 1 0 0
      - VDD/2
      - 0
      - 2.9
      - 4.2
-     - 3.8
+     - 3.7
    * - 5
      - 1 0 1
      - VDD/2 + VDD/160
      - 20.6
-     - 23.4
+     - 23.3
      - 22.7
-     - 26.1
+     - 25.9
    * - 6
      - 1 1 0
      - VDD/2 + 2 VDD/160
      - 41.3
      - 43.8
      - 41.3
-     - 48.3
+     - 48.2
    * - 7
      - 1 1 1
      - VDD/2 + 3 VDD/160
      - 61.9
      - 64.2
      - 59.8
-     - 70.6
+     - 70.4
 
 At tt the output common mode at code 4 is 1.653 V. Every step lies within
 1.19 % of VDD/160 (row trim_step). To trim, measure the output common mode at
 code 4 and choose the code that brings it closest to VDD/2. The residual is then
-about half a step or less, 10 mV at 3.3 V, against the 29.0 mV of the cm_error
+about half a step or less, 10 mV at 3.3 V, against the 26.8 mV of the cm_error
 row before trim.
 
 Operating conditions
@@ -382,16 +382,14 @@ are the shortest lengths for which the SG13G2 Process Specification (Sections
 2.4 to 2.6) rates a gate-source voltage of 3.3 V, and it gives no rating below
 them. The gate stress bench holds every gate within 3.3 V of its source and of
 its drain over every case of both modes (row gate_stress, listed under Results).
-In run *ext* the largest voltage was 3.161 V at tt, on the series device xm6lc
-of a PMOS mirror, then with its gate at vdd, while the open outputs clip. That
-device now takes its gate from the mirror input (the Crossings document, section The mirrors' load series device). Run *mx*
-(``signoff sim signoff/mallard_drive.toml overstress powerdown reg_loop thd_5k
-zout wake --corner tt,ss_cold,ff_hot``, every cell extracted, commit a0eac3b,
-2026-12-24) reads 2.937 V at tt and 2.941 V at ss_cold, on the trim switch of
-md_cmfb whose gate is at trim0 and whose source is on the ladder's top tap, on
-an edge of en, and 3.151 V at ff_hot, from gate to drain of an NMOS output
-cascode xm5 on an edge of en with the outputs open. The clip case reads 2.628 V
-at tt.
+In run *ext* the largest voltage is 3.151 V at ff_hot, from gate to drain of
+the NMOS output cascode xm5 of md_mirror_n B (drain outp) on an edge of en with
+the outputs open. At tt and ss_cold it is 2.938 V and 2.942 V, on the trim
+switch of md_cmfb whose gate is at trim0 and whose source is on the ladder's top
+tap, on an edge of en. The clip case with the outputs open reads 2.628 V at tt.
+The series device xm6lc of each mirror takes its gate from the mirror input, and
+so no longer sits with its gate at a rail (the Crossings document, section The
+mirrors' load series device).
 
 The process specification gives rppd a current density limit of 1.2 mA per um
 of width (Section 2.8) and rhigh 0.6 mA/um (Section 2.9), and no voltage rating
@@ -400,9 +398,9 @@ because its model card sets no vmax, so the warning is not a rating. The gate
 stress bench puts a 0 V probe in series with every rppd and rhigh of the
 extracted driver and takes the largest current over all of its cases (row
 res_density, at most 100 % of the rating). In run *ext* the densest resistor is
-the rppd at the iref pin of md_bias, with 63.8 uA/um (5.3 % of its rating) on an
+the rppd at the iref pin of md_bias, with 66.2 uA/um (5.52 % of its rating) on an
 edge of en at ff_hot. The densest rhigh is a segment of the en divider in
-md_bias, with 26.6 uA/um (4.4 %) at ff_hot.
+md_bias, with 26.6 uA/um (4.43 %) at ff_hot.
 
 Differential DC current by device group
 ---------------------------------------
@@ -470,11 +468,12 @@ ff_hot (fast, 3.6 V, 85 C). The verdict of ``make test`` is the sign-off.
      - Ended (UTC)
      - Netlist
    * - ext
-     - ``signoff run signoff/mallard_drive.toml`` at commit b83a146: every row
-       at every corner and every planted fault, verdict SIGNOFF PASS, 35 min
-       21 s
-     - 2026-12-23 17:20
-     - every cell extracted (capacitance only)
+     - ``signoff run signoff/mallard_drive.toml`` at commit 8a72379: every row
+       at every corner and every planted fault, verdict SIGNOFF PASS, 25 min
+       27 s on a machine shared with other runs
+     - 2026-12-24 03:44
+     - the drawn macro, extracted flat (capacitance only): every cell and the
+       wires between them
    * - nmirror, pmirror
      - ``signoff run signoff/md_mirror_n.toml`` and
        ``signoff run signoff/md_mirror_p.toml`` at commit 9777e62, whose
@@ -510,28 +509,28 @@ mismatch rows give |mean| + 3 sigma of 30 fixed-seed samples at tt.
      - 280 to 520 uA pp
      - 393.5
      - 367.8
-     - 425.5
+     - 425.4
      - ext
    * - zout_1meg, differential output impedance at 1 MHz
      - spec
      - at least 100 kOhm
-     - 224.0
-     - 222.6
-     - 220.0
+     - 225.5
+     - 224.9
+     - 220.9
      - ext
    * - zout_1k, the same at 1 kHz
      - stretch
      - at least 20 MOhm
-     - 195.7
+     - 198.0
      -
      -
      - ext
    * - gm_flat, transconductance change from 10 kHz to 1 MHz, 1 kOhm
      - spec
      - at most 2 %
-     - 0.554
-     - 0.422
-     - 0.749
+     - 0.560
+     - 0.426
+     - 0.757
      - ext
    * - thd_100k, THD at 400 uA pp, 100 kHz, 1 kOhm
      - spec
@@ -551,7 +550,7 @@ mismatch rows give |mean| + 3 sigma of 30 fixed-seed samples at tt.
      - spec
      - at most -40 dBc
      -
-     - -73.8
+     - -73.7
      -
      - ext
    * - thd_10k, THD at 400 uA pp, 10 kHz, 1 kOhm
@@ -564,22 +563,22 @@ mismatch rows give |mean| + 3 sigma of 30 fixed-seed samples at tt.
    * - cm_error, output common-mode error before trim
      - spec
      - within 60 mV
-     - 29.0
+     - 26.8
      -
      -
      - ext
    * - cm_pm, common-mode loop phase margin, 1 pF
      - spec
      - at least 50 deg
-     - 66.3
-     - 65.6
-     - 65.4
+     - 66.8
+     - 66.1
+     - 65.8
      - ext
    * - cm_pm, the same with 10 pF
      - spec
      - at least 50 deg
-     - 85.4
-     - 85.4
+     - 85.5
+     - 85.5
      - 84.9
      - ext
    * - idd, supply current at the vdd pin
@@ -592,8 +591,8 @@ mismatch rows give |mean| + 3 sigma of 30 fixed-seed samples at tt.
    * - step_overshoot, output current overshoot for a +-100 mV step
      - spec
      - at most 10 %
-     - 1.1e-5
-     - 2.1e-5
+     - 1.8e-5
+     - 4.1e-5
      - 1.6e-6
      - ext
    * - startup, settling after a 10 us supply ramp
@@ -606,30 +605,30 @@ mismatch rows give |mean| + 3 sigma of 30 fixed-seed samples at tt.
    * - reg_pm_n, NMOS regulation loop phase margin, 200 Ohm
      - project
      - at least 50 deg
-     - 86.0
-     - 85.6
-     - 85.9
+     - 85.5
+     - 85.0
+     - 85.7
      - ext
    * - reg_pm_n, the same with 5 kOhm
      - project
      - at least 50 deg
-     - 86.4
-     - 86.0
-     - 86.9
+     - 85.9
+     - 85.4
+     - 86.7
      - ext
    * - reg_pm_p, PMOS regulation loop phase margin, 200 Ohm
      - project
      - at least 50 deg
-     - 84.6
-     - 84.0
-     - 84.9
+     - 84.1
+     - 83.4
+     - 84.5
      - ext
    * - reg_pm_p, the same with 5 kOhm
      - project
      - at least 50 deg
-     - 84.4
      - 83.9
-     - 84.9
+     - 83.3
+     - 84.5
      - ext
    * - trim_step, worst step against VDD/160
      - project
@@ -643,12 +642,12 @@ mismatch rows give |mean| + 3 sigma of 30 fixed-seed samples at tt.
      - within 60 mV
      - 2.9
      - 4.2
-     - 3.8
+     - 3.7
      - ext
    * - dm_dc, differential DC current at zero input, 1 kOhm
      - project
      - within 10 uA
-     - 6.6
+     - 6.2
      -
      -
      - ext
@@ -656,17 +655,17 @@ mismatch rows give |mean| + 3 sigma of 30 fixed-seed samples at tt.
        modes
      - project
      - at most 3.3 V
-     - 3.16
-     - 3.00
+     - 2.94
+     - 2.94
      - 3.15
      - ext
    * - res_density, largest current density of any rppd or rhigh over every
        case of the gate stress bench, in percent of its rating
      - project
      - at most 100 %
-     - 5.15
-     - 4.58
-     - 5.31
+     - 5.22
+     - 4.65
+     - 5.52
      - ext
    * - pd_idd, supply current 1 ms after en falls
      - project
@@ -679,31 +678,31 @@ mismatch rows give |mean| + 3 sigma of 30 fixed-seed samples at tt.
        down
      - project
      - at most 10 nA
-     - 2.56
-     - 0.151
-     - 8.82
+     - 2.59
+     - 0.084
+     - 8.87
      - ext
    * - wake_us, time from en rising until the output current and common mode
        settle
      - project
      - at most 10 us
-     - 0.269
-     - 0.438
-     - 0.280
+     - 0.265
+     - 0.409
+     - 0.278
      - ext
    * - mode_charge, charge into the load after an edge of en
      - project
      - at most 1 nC
-     - 1.4e-5
-     - 3.8e-6
-     - 2.1e-6
+     - 1.8e-5
+     - 1.0e-5
+     - 8.2e-6
      - ext
    * - startup_cm, output CM from VDD/2 after start-up
      - project
      - within 30 mV
      - 2.9
      - 4.2
-     - 3.8
+     - 3.7
      - ext
    * - startup_idd, supply current after start-up, with iref
      - project
@@ -715,7 +714,7 @@ mismatch rows give |mean| + 3 sigma of 30 fixed-seed samples at tt.
    * - model_gm, model against transistors at 100 kHz
      - spec
      - at most 2 %
-     - 0.048
+     - 0.055
      - 0.12
      - 0.28
      - ext
@@ -724,7 +723,7 @@ mismatch rows give |mean| + 3 sigma of 30 fixed-seed samples at tt.
      - 0.7 to 1.3 mS
      - 0.985
      - 0.920
-     - 1.064
+     - 1.063
      - ext
    * - mirror_zout_1meg, one NMOS mirror alone at 1 MHz
      - spec
@@ -756,8 +755,8 @@ source, for both polarities. The limit is the point at which the current has
 fallen by 1 %. There one output sits at its upper limit and the other at its
 lower limit, and the common mode has moved away from its value at zero input,
 because the common-mode loop loses its hold once one output leaves saturation.
-The figures come from the model bench in run *ext*, transistors with every cell
-extracted.
+The figures come from the model bench in run *ext*, transistors on the whole
+macro extracted.
 
 .. list-table::
    :header-rows: 1
@@ -768,12 +767,12 @@ extracted.
      - ff_hot, 3.6 V
    * - Lowest output voltage
      - 0.597 V
-     - 0.687 V
+     - 0.686 V
      - 0.509 V
    * - Highest output voltage
      - 2.536 V (VDD - 0.764 V)
      - 2.302 V (VDD - 0.698 V)
-     - 2.715 V (VDD - 0.885 V)
+     - 2.714 V (VDD - 0.886 V)
    * - Output common mode at zero input
      - 1.653 V
      - 1.504 V
@@ -781,7 +780,7 @@ extracted.
    * - Largest differential peak voltage
      - 1.94 V
      - 1.62 V
-     - 2.21 V
+     - 2.20 V
    * - Largest load at 200 uA peak
      - 9.7 kOhm
      - 8.1 kOhm
@@ -791,7 +790,7 @@ The port table's range of 0.7 V to VDD - 0.95 V lies inside these limits at
 every corner. Note that the upper limit lies furthest below VDD at ff_hot, not
 at ss_cold, so ff_hot sets the VDD - 0.95 V of the port table. The 5 kOhm load
 of row thd_5k needs 1.0 V peak differential, 0.5 V on each output around the
-common mode, and gives -73.2 dBc at -40 C and -73.8 dBc at 85 C, at 3.0 V on
+common mode, and gives -73.2 dBc at -40 C and -73.7 dBc at 85 C, at 3.0 V on
 the slow process.
 
 The driver is class A, and its supply current is set by the bias. Bench idd
@@ -850,8 +849,8 @@ open output clipped at a rail, diode clamps on the output cascodes' gates and
 series devices on the CMFB pair drains keep every gate under 3.3 V while the
 stopping mirrors release the output.
 
-The figures come from transistors with every cell extracted, in run *ext* (see
-Results), except the en pin current. That comes from an operating point of the
+The figures come from transistors on the whole macro extracted, in run *ext*
+(see Results), except the en pin current and the supply current at 10 ms. That comes from an operating point of the
 schematic netlist, run on its own on 2026-12-23.
 
 .. list-table::
@@ -877,40 +876,40 @@ schematic netlist, run on its own on 2026-12-23.
      - none, from bench powerdown run to 10 ms, as ``make mode-curves`` runs it
    * - Current into an output held at 0.9 V or VDD - 0.9 V
      - at most 10 nA
-     - 2.56 nA
-     - 0.151 nA
-     - 8.82 nA
+     - 2.59 nA
+     - 0.084 nA
+     - 8.87 nA
      - pd_leak
    * - Wake time
      - at most 10 us
-     - 0.269 us
-     - 0.438 us
-     - 0.280 us
+     - 0.265 us
+     - 0.409 us
+     - 0.278 us
      - wake_us
    * - Mode charge
      - at most 1 nC
-     - 1.4e-5 nC
-     - 3.8e-6 nC
-     - 2.1e-6 nC
+     - 1.8e-5 nC
+     - 1.0e-5 nC
+     - 8.2e-6 nC
      - mode_charge
    * - Largest gate voltage, settled power-down state
      -
-     - 2.53 V
-     - 2.40 V
-     - 2.94 V, gate to drain of xdut.xmpb.x107
+     - 2.67 V
+     - 2.30 V
+     - 2.94 V
      - none, figure vgs_settled_v of bench overstress
    * - Largest gate voltage over every case
      - at most 3.3 V
-     - 3.16 V
-     - 3.00 V
+     - 2.94 V
+     - 2.94 V
      - 3.15 V
      - gate_stress
    * - Largest current density of any rppd or rhigh over every case, in
        percent of its rating
      - at most 100 %
-     - 5.15 %
-     - 4.58 %
-     - 5.31 %
+     - 5.22 %
+     - 4.65 %
+     - 5.52 %
      - res_density
    * - en pin current while en is high
      -
@@ -919,17 +918,18 @@ schematic netlist, run on its own on 2026-12-23.
      - 5.8 uA
      - none, operating point of the schematic, 2026-12-23
 
-The mode charge is 2 fC to 14 fC, because the two extracted halves of the
-driver are not exact mirror images, and the bench prints it as it comes. The
-settled figure at ff_hot comes with the reference off, the inputs at the low
-edge of their range and the outputs held at VDD - 0.9 V, and xdut.xmpb.x107 has
-its gate on vbn and its drain on xdut.xmpb.g6. Over every case the largest
-figure, 3.16 V at tt, is the gate-source voltage of xdut.xmpb.x21 with the
-driver enabled and the open outputs clipping at 10 kHz. At ff_hot the largest,
-3.15 V, is the gate-drain voltage of xdut.xmnb.x6 while en rises and falls
-again with the inputs low and the outputs open. The densest resistor at every
-corner is the rppd xdut.xbias.x11, which carries 63.8 uA/um at ff_hot, 5.31 %
-of its 1.2 mA/um rating.
+The mode charge is 8 fC to 18 fC, because the two halves of the drawn macro
+are not exact mirror images, and the bench prints it as it comes. The settled
+figure at ff_hot comes with the reference off, the inputs at the high edge of
+their range and the outputs open, from gate to drain of a device of md_mirror_p
+A, the 10 uA feed of its balancing stack, with its gate on vbn. Over every
+case the largest figure at ff_hot, 3.15 V, is the gate-drain voltage of the NMOS
+output cascode of md_mirror_n B, whose drain is outp, while en rises and falls
+again with the inputs low and the outputs open. At tt and ss_cold the largest
+is 2.94 V, on md_cmfb's trim switch whose gate is trim0, on an edge of en. The
+densest resistor at every corner is the rppd at md_bias's iref pin, which
+carries 66.2 uA/um at ff_hot, 5.52 % of its 1.2 mA/um rating. The extracted
+macro names its devices by number, so the figures name the nets.
 
 .. figure:: mode_curves.png
 
@@ -994,7 +994,7 @@ input that moves linearly across the step, so it neither leads nor lags.
      - 1 runs the model, 0 (or x, z) powers it down
 
 The model bench (bench/model.py) takes every parameter from transistor runs at
-the corner, with every cell extracted. Two AC runs give the open-circuit
+the corner, on the whole macro extracted. Two AC runs give the open-circuit
 differential voltage and the differential output impedance. A DC sweep with the
 outputs shorted gives the transfer, and two DC sweeps of the output voltage give
 the compliance. An AC run with en low gives the power-down output resistance,
@@ -1013,30 +1013,30 @@ and a run of the wake deck gives the wake delay. The figures are from run *ext*.
        1 kHz, which is the short-circuit value
      - 0.9848e-3
      - 0.9202e-3
-     - 1.0638e-3
+     - 1.0635e-3
    * - g3_a_per_v3 (A/V^3)
      - least-squares fit of a1 v + a3 v^3 to the odd part of the shorted
        transfer over +-0.3 V
      - -25.1e-6
      - -17.5e-6
-     - -0.18e-6
+     - -0.90e-6
    * - delay_s (s)
      - phase lag of the short-circuit transconductance at 1 MHz
-     - 20.6e-9
-     - 17.9e-9
-     - 24.2e-9
+     - 20.7e-9
+     - 18.0e-9
+     - 24.3e-9
    * - rout_ohm (Ohm)
      - half the inverse of the real part of the differential output
        admittance at 1 kHz
-     - 201.3e6
-     - 290.9e6
-     - 54.8e6
+     - 206.6e6
+     - 300.2e6
+     - 56.2e6
    * - cout_f (F), with the 1 pF pad of the benches
      - twice the imaginary part of the differential output admittance at
        1 MHz, over 2 pi f
-     - 1.421e-12
-     - 1.430e-12
-     - 1.447e-12
+     - 1.411e-12
+     - 1.416e-12
+     - 1.441e-12
    * - vcm_v (V)
      - the shorted transfer at zero input
      - 1.653
@@ -1046,19 +1046,19 @@ and a run of the wake deck gives the wake delay. The figures are from run *ext*.
      - output voltage sweeps at the nominal peak input, where the current falls
        by 1 %
      - 0.597, 2.536
-     - 0.687, 2.302
-     - 0.509, 2.715
+     - 0.686, 2.302
+     - 0.509, 2.714
    * - rout_pd_ohm (Ohm)
      - the real part of the differential output admittance at 1 kHz, powered
        down, half its inverse
-     - 95.4e6
-     - 8.00e9
+     - 95.7e6
+     - 8.59e9
      - 192e6
    * - wake_s (s)
      - wake_us of a run of bench/wake.sp that the model bench makes itself
-     - 0.269e-6
-     - 0.438e-6
-     - 0.280e-6
+     - 0.265e-6
+     - 0.409e-6
+     - 0.278e-6
    * - step_s (s)
      - set by your testbench, 1 ns by default
      - 10e-9 in the bench
@@ -1086,16 +1086,16 @@ run is not used in the fit.
      - ff_hot
    * - Transconductance, transistors
      - 0.9840 mS
-     - 0.9196 mS
-     - 1.0638 mS
+     - 0.9195 mS
+     - 1.0634 mS
    * - Transconductance, model
      - 0.9840 mS
      - 0.9196 mS
-     - 1.0638 mS
+     - 1.0634 mS
    * - Phase of the model against the transistors
-     - +0.028 deg
-     - -0.070 deg
-     - +0.158 deg
+     - +0.031 deg
+     - -0.067 deg
+     - +0.163 deg
    * - THD, transistors
      - -71.5 dBc
      - -72.9 dBc
@@ -1103,14 +1103,14 @@ run is not used in the fit.
    * - THD, model
      - -71.6 dBc
      - -73.0 dBc
-     - -116.5 dBc
+     - -102.6 dBc
    * - Row model_gm, phasor error
-     - 0.048 %
+     - 0.055 %
      - 0.12 %
      - 0.28 %
 
 The magnitudes agree within 0.01 %, and what remains is phase. At ff_hot the
-fitted third-order term is small (g3_a_per_v3 -0.18e-6 A/V^3), so the model's
+fitted third-order term is small (g3_a_per_v3 -0.90e-6 A/V^3), so the model's
 THD there lies far below that of the transistors. Without the delay
 term the error was 0.65 % to 0.84 % (design failure notes, *Model timing against
 the transistors*).
@@ -1170,17 +1170,18 @@ rerun.
 Netlists, stretch rows and open items
 -------------------------------------
 
-Every cell is drawn, passes DRC and LVS in its own configuration, and is
-extracted with capacitance only. Every run of the driver's configuration
-simulates all five cells extracted, unless it is given ``--schematic``, so every
-row in the results table is a transistor figure with every cell extracted,
-except model_gm, which compares the model with those transistors. The README
+Every cell is drawn and passes DRC and LVS in its own configuration, and the
+macro passes DRC, LVS and the LEF check in signoff/mallard_drive_macro.toml.
+Every run of the driver's configuration simulates the whole macro extracted flat
+with capacitance only, unless it is given ``--schematic``, so every row in the
+results table is a transistor figure on the macro's extraction, except
+model_gm, which compares the model with those transistors. The README
 sets these figures beside a run of the same benches on the schematics. Note
 that the two runs draw different mismatch samples, because the extraction lists
 every finger as its own device.
 
 The two stretch rows, zout_1k and thd_10k, are printed and gate nothing. Both
-are met in run *ext*, with 195.7 MOhm and -71.8 dBc.
+are met in run *ext*, with 198.0 MOhm and -71.8 dBc.
 
 The open list, signoff/pending, holds these items. ``make test`` prints it at
 its end.
