@@ -942,6 +942,47 @@ macro names its devices by number, so the figures name the nets.
    current when en rises with +100 mV of differential input into 1 kOhm (bench
    wake).
 
+Noise and supply rejection
+--------------------------
+
+The figures below come from ``make noise`` at commit 5c0479e (started
+2026-12-24 03:47 UTC), transistors on the whole macro extracted, with the inputs
+at mid-supply through 1 kOhm each, 1 kOhm of load and trim code 4. doc/noise.rst,
+which that run writes, has the method and every figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 1 kHz
+     - 100 kHz
+     - 1 MHz
+   * - Differential output current noise, tt
+     - 223.7 pA/rtHz
+     - 36.7 pA/rtHz
+     - 31.5 pA/rtHz
+   * - The same, worst corner
+     - 223.7 pA/rtHz (tt)
+     - 38.3 pA/rtHz (ff_hot)
+     - 33.3 pA/rtHz (ff_hot)
+   * - Differential output current per volt on vdd, tt, largest of 30
+       mismatch samples
+     - 23.4 nA/V
+     - 24.0 nA/V
+     - 160.6 nA/V
+   * - Output common mode per volt on vdd, tt
+     - 495 mV/V
+     - 495 mV/V
+     - 479 mV/V
+
+From 100 Hz to 10 MHz the output current noise is 89.7 nA rms at tt and at most
+92.2 nA rms (ff_hot), against 141 uA rms of signal at 400 uA peak-to-peak. The
+density rises towards low frequencies, where flicker noise dominates. The
+output common mode follows half of any ripple on vdd by design, because its
+reference is a tap of a string across the supply. It moves both outputs together
+and drives no current through a floating load, so give vdd a clean supply if
+your electrodes are not floating.
+
 Model
 -----
 
@@ -1122,6 +1163,23 @@ doc/sweeps.rst also holds the model's transconductance and THD against
 frequency and its current error against load, with their CSV files. Those
 sweeps were made on the circuit before the rated gate lengths and have not been
 rerun.
+
+.. figure:: noise.png
+
+   Differential output current noise density at tt, ss_cold and ff_hot,
+   transistors on the whole macro extracted, from the ``make noise`` run at
+   commit 5c0479e (2026-12-24, started 03:47 UTC).
+
+.. figure:: supply_rejection.png
+
+   Differential output current and output common mode per volt of ripple on
+   vdd at tt, without mismatch and for 30 fixed-seed mismatch samples, from the
+   same run.
+
+.. figure:: mallard_drive_layout.png
+
+   The macro as drawn by ``make layout`` (476.0 um x 308.5 um), written from
+   build/gds by layout/png.py.
 
 .. figure:: sweep_zout.png
 
