@@ -23,9 +23,12 @@ CONFIG = "signoff/mallard_drive.toml"
 BENCHES = ("powerdown", "wake")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLORS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
-RUN = "build/signoff/mode_curves"
-COMMAND = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(CORNERS), "-j", "3", "--out", RUN,
-           "--at", "pd_end=10.01m"]
+# The power-down run goes on to 10 ms through pd_end, which only its deck reads, so
+# each bench has its own run and folder.
+RUNS = {"powerdown": "build/signoff/mode_curves", "wake": "build/signoff/mode_curves.wake"}
+COMMANDS = {bench: ["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS), "-j", "3", "--out", run]
+            for bench, run in RUNS.items()}
+COMMANDS["powerdown"] += ["--at", "pd_end=10.01m"]
 LOG = ROOT / "build" / "mode_curves" / "signoff.log"
 PNG = ROOT / "doc" / "mode_curves.png"
 
@@ -47,7 +50,7 @@ def say(text):
 
 
 def raw_path(bench, corner):
-    return ROOT / RUN / "spec" / bench / corner / f"{bench}.raw"
+    return ROOT / RUNS[bench] / "spec" / bench / corner / f"{bench}.raw"
 
 
 def run_signoff(started):
@@ -57,22 +60,23 @@ def run_signoff(started):
     start = time.monotonic()
     beat = start
     with open(LOG, "w") as log:
-        try:
-            process = subprocess.Popen(COMMAND, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
-        except FileNotFoundError:
-            raise CurveError("signoff is not on the PATH") from None
-        while process.poll() is None:
-            time.sleep(2)
-            for bench, corner in list(waiting):
-                path = raw_path(bench, corner)
-                if path.exists() and path.stat().st_mtime >= started:
-                    waiting.remove((bench, corner))
-                    say(f"{bench} {corner}: {path.name} written after {time.monotonic() - start:.0f} s")
-            if time.monotonic() - beat >= 60:
-                beat = time.monotonic()
-                say(f"signoff sim still running, {beat - start:.0f} s")
-    if process.returncode != 0:
-        raise CurveError(f"signoff sim exited with {process.returncode}, see {relative(LOG)}")
+        for bench, command in COMMANDS.items():
+            try:
+                process = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+            except FileNotFoundError:
+                raise CurveError("signoff is not on the PATH") from None
+            while process.poll() is None:
+                time.sleep(2)
+                for waited, corner in list(waiting):
+                    path = raw_path(waited, corner)
+                    if path.exists() and path.stat().st_mtime >= started:
+                        waiting.remove((waited, corner))
+                        say(f"{waited} {corner}: {path.name} written after {time.monotonic() - start:.0f} s")
+                if time.monotonic() - beat >= 60:
+                    beat = time.monotonic()
+                    say(f"signoff sim still running, {beat - start:.0f} s")
+            if process.returncode != 0:
+                raise CurveError(f"signoff sim of {bench} exited with {process.returncode}, see {relative(LOG)}")
     say(f"signoff sim done in {time.monotonic() - start:.0f} s, log in {relative(LOG)}")
 
     # its verdict on the rows of the two benches
@@ -185,7 +189,7 @@ def plot(powerdown, wake, limit, started_text):
     supply_axis.set_ylabel("Supply, |i(vdd)|", fontsize=9)
     supply_axis.set_xlabel("Time (us)")
 
-    figure.text(0.01, 0.01, f"{' '.join(COMMAND)}, started {started_text}", fontsize=6.5, color="0.35")
+    figure.text(0.01, 0.01, f"{' and '.join(' '.join(command) for command in COMMANDS.values())}, started {started_text}", fontsize=5.5, color="0.35")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(PNG, dpi=100)
     plt.close(figure)
@@ -197,7 +201,7 @@ def main():
     limit = pd_idd_limit()
 
     # transient runs at the three corners
-    say(f"running {' '.join(COMMAND)}, about 5 minutes")
+    say(f"running {' then '.join(' '.join(command) for command in COMMANDS.values())}, about 5 minutes")
     run_signoff(started)
 
     # raw files
@@ -228,7 +232,7 @@ def main():
     say(f"{'corner':<8} {'idd 1 ms (uA)':>14} {'idd 10 ms (uA)':>15} {'iout final (uA)':>16}")
     for corner, (idd_judged, idd_end, iout_final) in figures.items():
         say(f"{corner:<8} {idd_judged * 1e6:>14.4g} {idd_end * 1e6:>15.4g} {iout_final * 1e6:>16.4g}")
-    say(f"run folder {RUN}/spec, signoff sim started {started_text}")
+    say(f"run folders {', '.join(f'{run}/spec' for run in RUNS.values())}, signoff sim started {started_text}")
 
 
 if __name__ == "__main__":
