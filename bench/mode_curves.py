@@ -29,6 +29,7 @@ RUNS = {"powerdown": "build/signoff/mode_curves", "wake": "build/signoff/mode_cu
 COMMANDS = {bench: ["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS), "-j", "3", "--out", run]
             for bench, run in RUNS.items()}
 COMMANDS["powerdown"] += ["--at", "pd_end=10.01m"]
+FOLDER_SUFFIX = {"powerdown": "_pd_end_10.01m", "wake": ""}
 LOG = ROOT / "build" / "mode_curves" / "signoff.log"
 PNG = ROOT / "doc" / "mode_curves.png"
 
@@ -50,7 +51,7 @@ def say(text):
 
 
 def raw_path(bench, corner):
-    return ROOT / RUNS[bench] / "spec" / bench / corner / f"{bench}.raw"
+    return ROOT / RUNS[bench] / "spec" / bench / f"{corner}{FOLDER_SUFFIX[bench]}" / f"{bench}.raw"
 
 
 def run_signoff(started):
