@@ -476,10 +476,10 @@ ff_hot (fast, 3.6 V, 85 C). The verdict of ``make test`` is the sign-off.
        wires between them
    * - nmirror, pmirror
      - ``signoff run signoff/md_mirror_n.toml`` and
-       ``signoff run signoff/md_mirror_p.toml`` at commit 9777e62, whose
-       mirror netlists and layouts are those of b83a146, verdict SIGNOFF PASS
+       ``signoff run signoff/md_mirror_p.toml`` in the clean-clone CI run of
+       commit 7836ce8, whose cells are those of 8a72379, verdict SIGNOFF PASS
        for both
-     - 2026-12-23 16:09
+     - 2026-12-24 03:49
      - the mirror cell alone, extracted
 
 Kind *spec* marks a row of the specification's locked limits, *stretch* a
@@ -728,16 +728,16 @@ mismatch rows give |mean| + 3 sigma of 30 fixed-seed samples at tt.
    * - mirror_zout_1meg, one NMOS mirror alone at 1 MHz
      - spec
      - at least 150 kOhm
-     - 1018
-     - 1007
-     - 907
+     - 1014
+     - 1005
+     - 901
      - nmirror
    * - mirror_zout_1meg, one PMOS mirror alone at 1 MHz
      - spec
      - at least 150 kOhm
-     - 1265
-     - 1226
-     - 1223
+     - 1264
+     - 1227
+     - 1217
      - pmirror
 
 Every row meets its limit in run *ext*. Some operating points were found only

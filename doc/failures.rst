@@ -530,3 +530,11 @@ same 3.161 V and 5.147 % in 3.8 minutes instead of over 30.
 The clean-clone CI run of commit 76dea6b (2026-12-24, 00:45 to 01:04 UTC) signed
 off all six configurations in 19 minutes, 18 of them for the driver's rows and
 faults, on cores shared with other runs.
+
+The drawn macro made each driver run slower, because every bench now simulates
+its flat extraction, 4032 elements on 483 nets with 2733 wiring capacitors. The
+clean-clone CI run of commit 7836ce8 (2026-12-24, 03:45 to 04:26 UTC) signed off
+all seven configurations in 40 minutes 31 seconds and 145 CPU-minutes (user
+time of every process that it started). It ran on 8 cores shared with three
+design runs and the noise and mode curve runs, at a load of 15 to 28, so its
+wall time is not that of an idle machine. The driver's rows took 2236 s of it.

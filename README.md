@@ -79,8 +79,10 @@ table gives the worst figure over the row's corners. *Extracted* is
 three planted faults caught). *Schematic* is the same benches run with
 `--schematic` on commit 8a72379 by `make schematic`, every cell's schematic with
 the wire load estimates (started 03:19 UTC, 5 min 31 s). The last five rows come
-from `signoff run` on each cell's own configuration, in the clean-clone CI run
-named under them. Where names the corner of the extracted figure. The corners
+from `signoff run` on each cell's own configuration in the clean-clone CI run of
+commit 7836ce8 (`bash .ci/run`, started 03:45 UTC, SIGNOFF PASS on all seven
+configurations), whose cells are those of 8a72379, beside `signoff sim` of each
+cell's bench with `--schematic` on commit 14d22e6 (04:26 UTC). Where names the corner of the extracted figure. The corners
 are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 85 C), and every
 row of the specification is judged with en at vdd. The verdict of `make test` is
 the sign-off.
@@ -115,8 +117,8 @@ the sign-off.
 | mode_charge: charge into the load over 20 us after each edge of en | at most 1 nC | 8.1e-09 nC | 1.8e-05 nC | tt |
 | model_gm: model transconductance against transistors, 100 kHz, 400 uA pp | within 2 % | 0.29 % | 0.28 % | ff_hot |
 | model_gm_fit: transconductance that the model carries | 0.7 to 1.3 mS | 0.928 to 1.073 mS | 0.920 to 1.063 mS | ss_cold, ff_hot |
-| mirror_zout_1meg: one NMOS mirror alone at 1 MHz | at least 150 kOhm | 887 kOhm | 907 kOhm | ff_hot |
-| mirror_zout_1meg: one PMOS mirror alone at 1 MHz | at least 150 kOhm | 1131 kOhm | 1223 kOhm | ff_hot |
+| mirror_zout_1meg: one NMOS mirror alone at 1 MHz | at least 150 kOhm | 888 kOhm | 901 kOhm | ff_hot |
+| mirror_zout_1meg: one PMOS mirror alone at 1 MHz | at least 150 kOhm | 1126 kOhm | 1217 kOhm | ff_hot |
 | pair_thd_100k: md_input alone, 400 mV pp at 100 kHz | at most -60 dBc | -68.0 dBc | -68.2 dBc | ff_hot |
 | cmfb_lag_50meg: md_cmfb alone, lag to vcmc at 50 MHz | at most 30 deg | 27.4 deg | 25.7 deg | ss_cold |
 | bias_wake_us: md_bias alone, vbn and vbp within 1 % after en rises | at most 5 us | 0.20 us | 0.20 us | ff_hot |
