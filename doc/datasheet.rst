@@ -873,7 +873,8 @@ schematic netlist, run on its own on 2026-12-23.
      - 0.061 uA
      - 0.0041 uA
      - 0.323 uA
-     - none, from bench powerdown run to 10 ms, as ``make mode-curves`` runs it
+     - none, from bench powerdown run to 10 ms by ``make mode-curves`` at
+       commit 38474da
    * - Current into an output held at 0.9 V or VDD - 0.9 V
      - at most 10 nA
      - 2.59 nA
@@ -933,11 +934,11 @@ macro names its devices by number, so the figures name the nets.
 
 .. figure:: mode_curves.png
 
-   A power-down and a wake at every corner, transistors with every cell
+   A power-down and a wake at every corner, transistors on the whole macro
    extracted, drawn by ``make mode-curves`` (bench/mode_curves.py) from its own
-   signoff sim run at commit 5e3f601 (2026-12-23, started 08:24 UTC) into
-   build/signoff/mode_curves. It was made on the circuit before the rated
-   gate lengths and has not been rerun. Left: supply current after en falls
+   signoff sim runs at commit 38474da (2026-12-24, started 04:22 UTC) into
+   build/signoff/mode_curves and build/signoff/mode_curves.wake. Left: supply
+   current after en falls
    (bench powerdown). Right: output current and supply
    current when en rises with +100 mV of differential input into 1 kOhm (bench
    wake).
