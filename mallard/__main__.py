@@ -30,6 +30,16 @@ def checked_name(text):
     return text
 
 
+def orders(text):
+    try:
+        values = [int(field) for field in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a list of harmonic orders") from None
+    if not values or min(values) < 2:
+        raise argparse.ArgumentTypeError(f"'{text}' needs orders of 2 or more")
+    return values
+
+
 def point(text):
     fields = text.split(":")
     try:
@@ -51,10 +61,13 @@ def run_thd(args):
         periods=args.periods,
         harmonics=args.harmonics,
         interpolation=args.interpolation,
+        extra=args.image or (),
     )
     figures = [(args.name, result.thd_dbc)]
     if args.print_fundamental:
         figures.append((args.print_fundamental, result.fundamental))
+    if args.image:
+        figures.append((args.image_name, max(result.levels_dbc[order] for order in args.image)))
     return figures
 
 
@@ -86,6 +99,9 @@ def parser():
     command.add_argument("--interpolation", choices=("linear", "cubic"), default="linear")
     command.add_argument("--name", type=checked_name, default="thd_dbc")
     command.add_argument("--print-fundamental", type=checked_name, metavar="NAME")
+    command.add_argument("--image", type=orders, metavar="N,M",
+                         help="print the larger level of these harmonics, in dBc, as --image-name")
+    command.add_argument("--image-name", type=checked_name, default="image_dbc")
     command.set_defaults(run=run_thd)
 
     # impedance

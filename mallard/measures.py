@@ -57,13 +57,17 @@ def _cubic(time, values, grid):
     return result
 
 
-def thd(time, values, freq, periods=4, harmonics=9, interpolation="linear"):
-    """Coherent THD over the last whole periods of a transient."""
+def thd(time, values, freq, periods=4, harmonics=9, interpolation="linear", extra=()):
+    """Coherent THD over the last whole periods of a transient, with the levels of
+    any extra harmonics above the THD's own."""
     time = _as_real("time", time)
     values = _as_real("signal", values)
     if freq <= 0 or periods < 1 or harmonics < 2:
         raise MallardError("THD needs freq > 0, periods >= 1 and harmonics >= 2")
-    if 2 * harmonics >= SAMPLES_PER_PERIOD:
+    highest = max([harmonics, *extra])
+    if min(extra, default=2) < 2:
+        raise MallardError("extra harmonics start at the 2nd")
+    if 2 * highest >= SAMPLES_PER_PERIOD:
         raise MallardError(f"at most {SAMPLES_PER_PERIOD // 2 - 1} harmonics can be resolved")
     if len(time) != len(values) or len(time) < 2:
         raise MallardError("time and signal differ in length or are too short")
@@ -79,9 +83,9 @@ def thd(time, values, freq, periods=4, harmonics=9, interpolation="linear"):
     start = max(start, time[0])
     inside = (time >= start) & (time <= stop)
     largest_step = np.max(np.diff(time[inside])) if np.count_nonzero(inside) > 1 else stop - start
-    if largest_step > period / (2 * harmonics):
+    if largest_step > period / (2 * highest):
         raise MallardError(
-            f"time step {largest_step:.3g} s is too coarse for harmonic {harmonics} of {freq:g} Hz"
+            f"time step {largest_step:.3g} s is too coarse for harmonic {highest} of {freq:g} Hz"
         )
 
     # resample onto a uniform grid and transform
@@ -98,7 +102,7 @@ def thd(time, values, freq, periods=4, harmonics=9, interpolation="linear"):
     # read the harmonic bins
     amplitudes = {}
     phases = {}
-    for order in range(1, harmonics + 1):
+    for order in sorted(set(range(1, harmonics + 1)) | set(extra)):
         bin_value = spectrum[order * periods]
         amplitudes[order] = 2.0 * abs(bin_value) / samples
         phases[order] = np.angle(bin_value) - 2.0 * math.pi * order * freq * start
@@ -108,7 +112,7 @@ def thd(time, values, freq, periods=4, harmonics=9, interpolation="linear"):
     distortion = math.sqrt(sum(amplitudes[order] ** 2 for order in range(2, harmonics + 1)))
     levels = {
         order: 20.0 * math.log10(amplitudes[order] / fundamental) if amplitudes[order] > 0 else -math.inf
-        for order in range(2, harmonics + 1)
+        for order in amplitudes if order > 1
     }
     thd_dbc = 20.0 * math.log10(distortion / fundamental) if distortion > 0 else -math.inf
 

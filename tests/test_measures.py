@@ -68,6 +68,16 @@ def test_thd_harmonic_count(case):
     assert sorted(result.levels_dbc) == [2, 3]
 
 
+def test_thd_extra_harmonics(case):
+    # levels beyond the THD's own are read, and the THD keeps its own range
+    result = thd_of(case, "thd_binary.raw", harmonics=3, extra=(5, 31))
+    assert result.thd_dbc == pytest.approx(closed_form_thd([-46.0, -52.0]), abs=THD_TOLERANCE_DB)
+    assert result.levels_dbc[5] == pytest.approx(-60.0, abs=THD_TOLERANCE_DB)
+    assert result.levels_dbc[31] < -100.0
+    with pytest.raises(MallardError, match="2nd"):
+        thd_of(case, "thd_binary.raw", extra=(1,))
+
+
 def test_thd_uses_last_periods(case):
     # keep the start-up burst of the first period out of a 4-period window
     four = thd_of(case, "thd_binary.raw", periods=4)
@@ -93,6 +103,12 @@ def test_thd_cli(case, cli):
     assert list(figures) == ["thd_dbc", "thd_dbc_fund"]
     assert figures["thd_dbc"] == pytest.approx(closed_form_thd(LEVELS_DBC.values()), abs=THD_TOLERANCE_DB)
     assert figures["thd_dbc_fund"] == pytest.approx(FUNDAMENTAL, rel=FUNDAMENTAL_TOLERANCE)
+
+    image = cli("thd", case("thd_binary.raw"), "--signal", "i(vsensep)", "--minus", "i(vsensen)",
+                "--freq", "100k", "--image", "3,5")
+    assert image.returncode == 0, image.stderr
+    assert list(image.figures) == ["thd_dbc", "image_dbc"]
+    assert image.figures["image_dbc"] == pytest.approx(-52.0, abs=THD_TOLERANCE_DB)
 
     named = cli("thd", case("thd_ascii.raw"), "--signal", "i(vsensep)", "--minus", "i(vsensen)",
                 "--freq", "1e5", "--periods", "4", "--harmonics", "3", "--name", "thd_hd23_dbc")
