@@ -4,9 +4,14 @@
 + sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 dacp dacn vsh vbn
 
 * reference input and enable, as in md_bias
+* pin resistor, keeps pad charge off the gate line
 xr0 irefs pin vss rppd w=1u l=4u
+* path device, gate on the keeper's upper tap, holds the switch's drain off vdd
 xmt pin k3 sw vss sg13_hv_nmos w=32u l=0.6u ng=4
 xms sw eng nb vss sg13_hv_nmos w=8u l=0.6u ng=1
+
+* Divider on en to 0.9 and 0.8 of its level, so that no gate takes the whole
+* supply. The 0.9 tap turns the power-down pull-down of pu fully off.
 xren en eng9 vss rhigh w=0.5u l=58u
 xren2 eng9 eng vss rhigh w=0.5u l=58u
 xrg eng vss vss rhigh w=0.5u l=464u
@@ -15,10 +20,15 @@ xrg eng vss vss rhigh w=0.5u l=464u
 xmr nb nb vss vss sg13_hv_nmos w=16u l=2u ng=2
 
 * NMOS copies, cascoded from vcm
+* The cascode gates sit on vcm, present in both modes, so the copy into the PMOS
+* reference and the sink see the same drain voltage at every corner.
+* copy into the PMOS reference, 20 uA
 xn1 n1 nb vss vss sg13_hv_nmos w=16u l=2u ng=2
 xn1c vbp vcm n1 vss sg13_hv_nmos w=16u l=1u ng=2
+* sink at vcm, 200 uA, ten copies of the reference
 xns ns nb vss vss sg13_hv_nmos w=160u l=2u ng=20
 xnsc vcm vcm ns vss sg13_hv_nmos w=160u l=1u ng=20
+* 2 uA for the cascode bias, 2 uA for the vsh regulator, 1 uA for its reference
 xnb nbb nb vss vss sg13_hv_nmos w=1.6u l=2u ng=1
 xnbc vbc vcm nbb vss sg13_hv_nmos w=1.6u l=1u ng=1
 xnx nx nb vss vss sg13_hv_nmos w=1.6u l=2u ng=1
@@ -26,11 +36,12 @@ xnxc x vcm nx vss sg13_hv_nmos w=1.6u l=1u ng=1
 xnr nr nb vss vss sg13_hv_nmos w=0.8u l=2u ng=1
 xnrc vr vcm nr vss sg13_hv_nmos w=0.8u l=1u ng=1
 
-* PMOS reference, 71 units through a cascode
+* PMOS reference, 71 units through a cascode, so 0.282 uA a unit
+* Its diode is closed through the cascode, so its units run at the cells' drain voltage.
 xpr pr vbp vdd vdd sg13_hv_pmos w=71u l=12u ng=71
 xprc vbp vbc pr vdd sg13_hv_pmos w=71u l=1u ng=71
 
-* cascode bias
+* cascode bias, about 0.6 V of drain for the units at every corner
 xpb vbc vbc vdd vdd sg13_hv_pmos w=1u l=7u ng=1
 
 * guard bias, 7 units into the diode
@@ -38,44 +49,67 @@ xpv pv vbp vdd vdd sg13_hv_pmos w=7u l=12u ng=7
 xpvc vbn vbc pv vdd sg13_hv_pmos w=7u l=1u ng=7
 xmv vbn vbn vss vss sg13_hv_nmos w=4u l=4u ng=1
 
-* vsh regulator
+* vsh regulator, vdd less the difference of two PMOS gate voltages
+* vr is vdd less a strongly inverted diode, and vsh sits one weakly inverted gate
+* voltage above it, 2.6 V to 3.2 V over 3.0 V to 3.6 V. M1 senses vsh and steers
+* the 2 uA at x between the diode xmd and itself, so the pass device mirrors the
+* shortfall: ten times the diode, about 20 uA of load at most.
 xmrr vr vr vdd vdd sg13_hv_pmos w=1u l=5u ng=1
+* well on vdd: on vsh, x would clamp one junction above vsh in power-down
 xm1 x vr vsh vdd sg13_hv_pmos w=20u l=1u ng=2
 xmd x x vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
 xmp vsh x vdd vdd sg13_hv_pmos w=20u l=0.5u ng=2
+* 10 pF keeps the dip of one 69-unit edge near 10 mV
 xcsh vsh vss cap_cmim w=80u l=80u
 
 * vsh clamp in power-down
+* With the regulator stopped, leakage would lift vsh towards vdd. This path holds
+* it one threshold above vcm. xkq is long because its gate sits only 0.1 V to
+* 0.2 V under vsh while enabled.
 xkp kq vcm vsh vsh sg13_hv_pmos w=2u l=1u ng=1
 xkq vss eng kq vdd sg13_hv_pmos w=0.5u l=10u ng=1
 
-* keeper
+* keeper, four PMOS diodes in their own wells, taps at 1/4, 1/2 and 3/4 of vdd
+* It holds vcm, and so dacp and dacn, at VDD/2 in power-down. Long devices keep
+* it under 0.1 uA at ff_hot.
 xk4 k3 k3 vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1
 xk3 vcm vcm k3 k3 sg13_hv_pmos w=0.5u l=10u ng=1
 xk2 k1 k1 vcm vcm sg13_hv_pmos w=0.5u l=10u ng=1
 xk1 vss vss k1 k1 sg13_hv_pmos w=0.5u l=10u ng=1
+* decoupling, so that the pin's step when en falls does not lift the tap
 xck k3 vdd cap_cmim w=26u l=26u
 
-* vcm divider and its switches
+* vcm divider, 9.9 kOhm Thevenin to VDD/2 - 0.05 V
+* The upper switch sits between the resistor and vcm, so its gate at vss sees
+* under 2 V when on. pdp rises to vdd in power-down through xq1 and xq2.
 xpd1 pdp k3 q vss sg13_hv_nmos w=2u l=0.6u ng=1
 xpd2 q eng vss vss sg13_hv_nmos w=2u l=0.6u ng=1
 xrt vdd t vss rppd w=2u l=153.8u
+* wide for about 0.3 kOhm, counted in the upper resistor
 xdp vcm pdp t t sg13_hv_pmos w=60u l=0.5u ng=6
 xrb vcm b vss rppd w=2u l=146u
 xdn b eng vss vss sg13_hv_nmos w=20u l=0.6u ng=2
 
 * bias pull-ups in power-down
+* pu is vdd while enabled and falls to the lower tap when en falls, which turns
+* the cascodes and the units off at once. The cells would otherwise run on for
+* microseconds after the sink stops and drive vcm to vdd.
+* gate on x, which only the NMOS chain pulls down, so pu cannot latch low
 xb pu x vdd vdd sg13_hv_pmos w=2u l=1u ng=1
 xpk k1 eng9 pu vdd sg13_hv_pmos w=2u l=0.5u ng=1
 xq1 pq pu vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
+* cascode, keeps the whole supply off xq1 while pdp is at vss
 xq2 pdp k1 pq vdd sg13_hv_pmos w=2u l=0.5u ng=1
 xup vbp pu vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
 xuc vbc pu vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
 
-* loads and image filter
+* loads, 1 kOhm rppd each, and the image filter, pole near 5 MHz with 2 kOhm
 xrlp dacp vcm vss rppd w=2u l=7.47u
 xrln dacn vcm vss rppd w=2u l=7.47u
 xcf dacp dacn cap_cmim w=103u l=103u
+
+* Cells: unit sources 1u/12u a unit, 0.6 % sigma a unit from the kit's mismatch
+* (12 um2 a unit), cascodes 1u/1u a unit, switches 0.5u/0.5u a unit.
 
 * cell 0, 7 units
 xu0 a0 vbp vdd vdd sg13_hv_pmos w=7u l=12u ng=7
