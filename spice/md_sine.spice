@@ -46,7 +46,10 @@ xpb vbc vbc vdd vdd sg13_hv_pmos w=1u l=7u ng=1
 
 * guard bias, 7 units into the diode
 xpv pv vbp vdd vdd sg13_hv_pmos w=7u l=12u ng=7
-xpvc vbn vbc pv vdd sg13_hv_pmos w=7u l=1u ng=7
+xpvc pv2 vbc pv vdd sg13_hv_pmos w=7u l=1u ng=7
+* Holds the cascode's drain a threshold above k1 while vbn is pulled to vss in
+* power-down, so that the cascode's gate at vdd never faces vss.
+xvc vbn k1 pv2 vdd sg13_hv_pmos w=2u l=0.5u ng=1
 xmv vbn vbn vss vss sg13_hv_nmos w=4u l=4u ng=1
 
 * vsh regulator, vdd less the difference of two PMOS gate voltages
@@ -90,23 +93,33 @@ xdp vcm pdp t t sg13_hv_pmos w=60u l=0.5u ng=6
 xrb vcm b vss rppd w=2u l=146u
 xdn b eng vss vss sg13_hv_nmos w=20u l=0.6u ng=2
 
+* bias pull-downs in power-down
+* q rises to a threshold under k3 in power-down and sits at vss while enabled. The
+* sink stops here as the cells stop, not some 20 ns later through the diode.
+xnq nb q vss vss sg13_hv_nmos w=2u l=0.6u ng=1
+xvq vbn q vss vss sg13_hv_nmos w=2u l=0.6u ng=1
+
 * bias pull-ups in power-down
 * pu is vdd while enabled and falls to the lower tap when en falls, which turns
 * the cascodes and the units off at once. The cells would otherwise run on for
 * microseconds after the sink stops and drive vcm to vdd.
 * gate on x, which only the NMOS chain pulls down, so pu cannot latch low
 xb pu x vdd vdd sg13_hv_pmos w=2u l=1u ng=1
-xpk k1 eng9 pu vdd sg13_hv_pmos w=2u l=0.5u ng=1
+* wide, so the cells stop within some 10 ns of en
+xpk k1 eng9 pu vdd sg13_hv_pmos w=8u l=0.5u ng=2
 xq1 pq pu vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
 * cascode, keeps the whole supply off xq1 while pdp is at vss
 xq2 pdp k1 pq vdd sg13_hv_pmos w=2u l=0.5u ng=1
 xup vbp pu vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
-xuc vbc pu vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
+xuc vbc pu vdd vdd sg13_hv_pmos w=8u l=0.5u ng=2
 
 * loads, 1 kOhm rppd each, and the image filter, pole near 5 MHz with 2 kOhm
 xrlp dacp vcm vss rppd w=2u l=7.47u
 xrln dacn vcm vss rppd w=2u l=7.47u
 xcf dacp dacn cap_cmim w=103u l=103u
+* 10 pF on vcm takes up the charge while the cells and the sink stop or start
+* at different instants, about 3 pC at the mode edges.
+xcv vcm vss cap_cmim w=82u l=82u
 
 * Cells: unit sources 1u/12u a unit, 0.6 % sigma a unit from the kit's mismatch
 * (12 um2 a unit), cascodes 1u/1u a unit, switches 0.5u/0.5u a unit.
