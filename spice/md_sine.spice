@@ -28,11 +28,11 @@ xn1c vbp vcm n1 vss sg13_hv_nmos w=16u l=1u ng=2
 * sink at vcm, 200 uA, ten copies of the reference
 xns ns nb vss vss sg13_hv_nmos w=160u l=2u ng=20
 xnsc vcm vcm ns vss sg13_hv_nmos w=160u l=1u ng=20
-* 2 uA for the cascode bias, 2 uA for the vsh regulator, 1 uA for its reference
+* 2 uA for the cascode bias, 5 uA for the vsh regulator, 1 uA for its reference
 xnb nbb nb vss vss sg13_hv_nmos w=1.6u l=2u ng=1
 xnbc vbc vcm nbb vss sg13_hv_nmos w=1.6u l=1u ng=1
-xnx nx nb vss vss sg13_hv_nmos w=1.6u l=2u ng=1
-xnxc x vcm nx vss sg13_hv_nmos w=1.6u l=1u ng=1
+xnx nx nb vss vss sg13_hv_nmos w=4u l=2u ng=1
+xnxc x vcm nx vss sg13_hv_nmos w=4u l=1u ng=1
 xnr nr nb vss vss sg13_hv_nmos w=0.8u l=2u ng=1
 xnrc vr vcm nr vss sg13_hv_nmos w=0.8u l=1u ng=1
 
@@ -54,12 +54,12 @@ xmv vbn vbn vss vss sg13_hv_nmos w=4u l=4u ng=1
 
 * vsh regulator, vdd less the difference of two PMOS gate voltages
 * vr is vdd less a strongly inverted diode, and vsh sits one weakly inverted gate
-* voltage above it, 2.6 V to 3.2 V over 3.0 V to 3.6 V. M1 senses vsh and steers
-* the 2 uA at x between the diode xmd and itself, so the pass device mirrors the
-* shortfall: ten times the diode, about 20 uA of load at most.
-xmrr vr vr vdd vdd sg13_hv_pmos w=1u l=5u ng=1
+* voltage above it, 2.6 V to 3.1 V over 3.0 V to 3.6 V. xm1 senses vsh and steers
+* the 5 uA at x between the diode xmd and itself, so the pass device mirrors the
+* shortfall ten times, up to about 50 uA of load.
+xmrr vr vr vdd vdd sg13_hv_pmos w=1u l=6u ng=1
 * well on vdd: on vsh, x would clamp one junction above vsh in power-down
-xm1 x vr vsh vdd sg13_hv_pmos w=20u l=1u ng=2
+xm1 x vr vsh vdd sg13_hv_pmos w=40u l=1u ng=4
 xmd x x vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
 xmp vsh x vdd vdd sg13_hv_pmos w=20u l=0.5u ng=2
 * 10 pF keeps the dip of one 69-unit edge near 10 mV
@@ -82,13 +82,13 @@ xk1 vss vss k1 k1 sg13_hv_pmos w=0.5u l=10u ng=1
 * decoupling, so that the pin's step when en falls does not lift the tap
 xck k3 vdd cap_cmim w=26u l=26u
 
-* vcm divider, 9.9 kOhm Thevenin to VDD/2 - 0.05 V
+* vcm divider, 9.8 kOhm Thevenin to VDD/2 - 0.05 V
 * The upper switch sits between the resistor and vcm, so its gate at vss sees
 * under 2 V when on. pdp rises to vdd in power-down through xq1 and xq2.
 xpd1 pdp k3 q vss sg13_hv_nmos w=2u l=0.6u ng=1
 xpd2 q eng vss vss sg13_hv_nmos w=2u l=0.6u ng=1
 xrt vdd t vss rppd w=2u l=153.8u
-* wide for about 0.3 kOhm, counted in the upper resistor
+* wide for 0.2 kOhm, counted in the upper resistor
 xdp vcm pdp t t sg13_hv_pmos w=60u l=0.5u ng=6
 xrb vcm b vss rppd w=2u l=146u
 xdn b eng vss vss sg13_hv_nmos w=20u l=0.6u ng=2
