@@ -62,7 +62,7 @@ xmrr vr vr vdd vdd sg13_hv_pmos w=1u l=6u ng=1
 xm1 x vr vsh vdd sg13_hv_pmos w=40u l=1u ng=4
 xmd x x vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
 xmp vsh x vdd vdd sg13_hv_pmos w=20u l=0.5u ng=2
-* 10 pF keeps the dip of one 69-unit edge near 10 mV
+* 10 pF carries the shifters' edge charge, 30 uA of 3 ns pulses dip vsh under 0.15 V
 xcsh vsh vss cap_cmim w=80u l=80u
 
 * vsh clamp in power-down
@@ -105,7 +105,7 @@ xvq vbn q vss vss sg13_hv_nmos w=2u l=0.6u ng=1
 * microseconds after the sink stops and drive vcm to vdd.
 * gate on x, which only the NMOS chain pulls down, so pu cannot latch low
 xb pu x vdd vdd sg13_hv_pmos w=2u l=1u ng=1
-* wide, so the cells stop within some 10 ns of en
+* wide, so that the cascodes turn off within tens of nanoseconds of en
 xpk k1 eng9 pu vdd sg13_hv_pmos w=8u l=0.5u ng=2
 xq1 pq pu vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
 * cascode, keeps the whole supply off xq1 while pdp is at vss
