@@ -62,7 +62,7 @@ xmrr vr vr vdd vdd sg13_hv_pmos w=1u l=6u ng=1
 xm1 x vr vsh vdd sg13_hv_pmos w=40u l=1u ng=4
 xmd x x vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
 xmp vsh x vdd vdd sg13_hv_pmos w=20u l=0.5u ng=2
-* 10 pF carries the shifters' edge charge, 30 uA of 3 ns pulses dip vsh under 0.15 V
+* 10 pF carries the shifters' edge charge, 30 uA of 3 ns pulses dip vsh under 0.2 V
 xcsh vsh vss cap_cmim w=80u l=80u
 
 * vsh clamp in power-down
