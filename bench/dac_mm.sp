@@ -70,6 +70,7 @@ write dac_mm.raw
 let cm_v = (v(dacp) + v(dacn))/2
 let cm_offset_mv = 1e3*(cm_v - (supply/2 + 0.05))
 let vdiff_park_uv = 1e6*(v(dacp) - v(dacn))
-print cm_v cm_offset_mv vdiff_park_uv
+let source_cm_mv = 1e3*(cm_v - supply/2)
+print cm_v cm_offset_mv vdiff_park_uv source_cm_mv
 .endc
 .end

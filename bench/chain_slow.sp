@@ -1,0 +1,35 @@
+mallard-sine bench, slowest clock
+.include spice/mallard_sine.spice
+.include bench/phase_to_full.inc
+.include bench/sine_supply.inc
+.include bench/sine_refs.inc
+ren en vdd 10k
+
+* The phases step at a 32 kHz clock, one step every 31.25 us, from the park state
+* up, with run high. The guard must not park a source that runs this slowly.
+.param tfirst=10u
+.param tstep=31.25u
+.csparam tfirst={tfirst}
+vrun run 0 {vddd}
+vrst rst_n 0 {vddd}
+vclk clk 0 0
+
+xdut vdd 0 vddd clk rst_n run en iref irefs trim2 trim1 trim0 outp outn mallard_sine
+
+* tissue load
+rload outp load 1k
+vsense load outn 0
+
+.control
+set num_threads=1
+save i(vsense) v(xdut.park_n) v(xdut.vsh)
+
+* lowest park_n from 2 us after the first step to the end
+let tfrom = tfirst + 2u
+tran 20n 200u 0 200n
+meas tran park_min min v(xdut.park_n) from=$&tfrom to=200u
+meas tran vsh_min min v(xdut.vsh) from=$&tfrom to=200u
+let false_park = park_min < 0.5*vsh_min
+print park_min vsh_min false_park
+.endc
+.end
