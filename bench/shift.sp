@@ -5,6 +5,7 @@ vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 vshh vshh 0 {vdd*4/3-1.6}
 vshl vshl 0 {vdd*4/3-1.6}
+vshs vshs 0 {vdd*4/3-1.6}
 
 * input, 1 ns edges through 100 Ohm: two pulses, then one more after park_n falls
 .csparam half={vddd/2}
@@ -12,12 +13,14 @@ vin drive 0 pwl(0 0 20n 0 21n {vddd} 120n {vddd} 121n 0 220n 0 221n {vddd} 320n 
 + 550n 0 551n {vddd} 650n {vddd} 651n 0)
 rinh drive inh 100
 rinl drive inl 100
+rins drive ins 100
 
 * park_n falls at 450 ns, after the timed edges
 vpark park_n 0 pwl(0 {vdd*4/3-1.6} 450n {vdd*4/3-1.6} 451n 0)
 
 xh vddd vshh 0 inh park_n sh sbh md_shift_h units=69
 xl vddd vshl 0 inl park_n sl sbl md_shift_l units=69
+xs vddd vshs 0 ins park_n ss sbs md_shift_h units=7
 
 * switch pair of the largest cell on each shifter
 .csparam vcm={vdd/2+0.05}
@@ -37,13 +40,22 @@ vdnl dnl dnl1 0
 rdpl dpl1 cm 1k
 rdnl dnl1 cm 1k
 
+* smallest cell, for the spread of delay between cells
+ics vdd cs 1.974u
+xswps dps ss cs cs sg13_hv_pmos w=3.5u l=0.5u ng=7
+xswns dns sbs cs cs sg13_hv_pmos w=3.5u l=0.5u ng=7
+vdps dps dps1 0
+vdns dns dns1 0
+rdps dps1 cm 1k
+rdns dns1 cm 1k
+
 * The 69-finger gates switch in about a nanosecond at ff_hot, where the default
 * truncation error bound lost the step on the switches' common node.
 .option trtol=1
 
 .control
 set num_threads=1
-save v(inh) v(inl) v(sh) v(sbh) v(sl) v(sbl) i(vdph) i(vdnh) i(vdpl) i(vdnl) i(vshh) i(vshl)
+save v(inh) v(inl) v(sh) v(sbh) v(sl) v(sbl) i(vdph) i(vdnh) i(vdpl) i(vdnl) i(vdps) i(vdns) i(vshh) i(vshl)
 tran 20p 800n 0 0.2n
 
 * second rising and falling edges of in, against the switch currents at half
@@ -57,6 +69,8 @@ meas tran dacp_h when i(vdph)=9.75u rise=last from=220n to=300n
 meas tran dacn_h when i(vdnh)=9.75u rise=last from=320n to=400n
 meas tran dacp_l when i(vdpl)=9.75u rise=last from=220n to=300n
 meas tran dacn_l when i(vdnl)=9.75u rise=last from=320n to=400n
+meas tran dacp_s when i(vdps)=0.987u rise=last from=220n to=300n
+meas tran dacn_s when i(vdns)=0.987u rise=last from=320n to=400n
 let delay_dacp_h_ns = (dacp_h - in_rise_h)*1e9
 let delay_dacn_h_ns = (dacn_h - in_fall_h)*1e9
 let delay_dacp_l_ns = (dacp_l - in_rise_l)*1e9
@@ -64,6 +78,12 @@ let delay_dacn_l_ns = (dacn_l - in_fall_l)*1e9
 let asym_h_ns = abs(delay_dacp_h_ns - delay_dacn_h_ns)
 let asym_l_ns = abs(delay_dacp_l_ns - delay_dacn_l_ns)
 print delay_dacp_h_ns delay_dacn_h_ns asym_h_ns delay_dacp_l_ns delay_dacn_l_ns asym_l_ns
+
+* smallest cell against the largest, same variant
+let delay_dacp_7_ns = (dacp_s - in_rise_h)*1e9
+let delay_dacn_7_ns = (dacn_s - in_fall_h)*1e9
+let spread_ns = max(abs(delay_dacp_7_ns - delay_dacp_h_ns), abs(delay_dacn_7_ns - delay_dacn_h_ns))
+print delay_dacp_7_ns delay_dacn_7_ns spread_ns
 
 * static supply current after the last timed edge
 meas tran ish_h avg i(vshh) from=400n to=440n

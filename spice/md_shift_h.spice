@@ -38,4 +38,11 @@ xosp s p1 vsh vsh sg13_hv_pmos w={0.2u*units} l=0.5u ng=1
 xobn sb q1 vss vss sg13_hv_nmos w={0.1u*units} l=0.6u ng=1
 xobp sb q1 vsh vsh sg13_hv_pmos w={0.2u*units} l=0.5u ng=1
 
+* Gate loads that top the output inverters up to 71 units, so that the buffers
+* above see the same load in every cell and the delay does not depend on units.
+xdsn vss p1 vss vss sg13_hv_nmos w={0.1u*(71-units)} l=0.6u ng=1
+xdsp vsh p1 vsh vsh sg13_hv_pmos w={0.2u*(71-units)} l=0.5u ng=1
+xdbn vss q1 vss vss sg13_hv_nmos w={0.1u*(71-units)} l=0.6u ng=1
+xdbp vsh q1 vsh vsh sg13_hv_pmos w={0.2u*(71-units)} l=0.5u ng=1
+
 .ends md_shift_h
