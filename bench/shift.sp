@@ -25,7 +25,10 @@ xs vddd vshs 0 ins park_n ss sbs md_shift_h units=7
 * switch pair of the largest cell on each shifter
 .csparam vcm={vdd/2+0.05}
 vcm cm 0 {vdd/2+0.05}
+* The current sources' nodes carry the cascodes' drain capacitance, without which
+* the step control stalled there at ff_hot.
 ich vdd ch 19.5u
+cch ch 0 100f
 xswph dph sh ch ch sg13_hv_pmos w=34.5u l=0.5u ng=69
 xswnh dnh sbh ch ch sg13_hv_pmos w=34.5u l=0.5u ng=69
 vdph dph dph1 0
@@ -33,6 +36,7 @@ vdnh dnh dnh1 0
 rdph dph1 cm 1k
 rdnh dnh1 cm 1k
 icl vdd cl 19.5u
+ccl cl 0 100f
 xswpl dpl sl cl cl sg13_hv_pmos w=34.5u l=0.5u ng=69
 xswnl dnl sbl cl cl sg13_hv_pmos w=34.5u l=0.5u ng=69
 vdpl dpl dpl1 0
@@ -42,6 +46,7 @@ rdnl dnl1 cm 1k
 
 * smallest cell, for the spread of delay between cells
 ics vdd cs 1.974u
+ccs cs 0 10f
 xswps dps ss cs cs sg13_hv_pmos w=3.5u l=0.5u ng=7
 xswns dns sbs cs cs sg13_hv_pmos w=3.5u l=0.5u ng=7
 vdps dps dps1 0

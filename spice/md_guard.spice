@@ -8,14 +8,23 @@ xren en eng vss rhigh w=0.5u l=240u
 xrg eng vss vss rhigh w=0.5u l=960u
 
 * edge detector
-xtip tb tick_hv vsh vsh sg13_hv_pmos w=0.5u l=0.5u ng=1
-xtin tb tick_hv vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
+* Each inverter drives the gates below through an RC of about 6 ns. With the sharp
+* edges of tick_hv at those gates, the gate-drain charge pulled the pulse nodes
+* 0.15 V below vss, past the gate rating of the reset devices at ff_hot.
+xtip tb0 tick_hv vsh vsh sg13_hv_pmos w=0.5u l=0.5u ng=1
+xtin tb0 tick_hv vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
+xtbr tb0 tb vss rhigh w=0.5u l=40u
+xtbc tb vss cap_cmim w=6u l=6u
+xtkp tk0 tb vsh vsh sg13_hv_pmos w=0.5u l=0.5u ng=1
+xtkn tk0 tb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
+xtkr tk0 tk vss rhigh w=0.5u l=40u
+xtkc tk vss cap_cmim w=6u l=6u
 
 * One-shot for each edge: a node precharged while its input is low, then drained
 * by a current from vbn. The starved sink keeps the current low when tick_hv runs
 * faster than the pulse.
-xrpc rd tick_hv vsh vsh sg13_hv_pmos w=0.5u l=0.5u ng=1
-xrsw rd tick_hv rs vss sg13_hv_nmos w=0.5u l=0.6u ng=1
+xrpc rd tk vsh vsh sg13_hv_pmos w=0.5u l=0.5u ng=1
+xrsw rd tk rs vss sg13_hv_nmos w=0.5u l=0.6u ng=1
 xrsk rs vbn vss vss sg13_hv_nmos w=0.5u l=4u ng=1
 xrdc rd vss cap_cmim w=5u l=5u
 xfpc fd tb vsh vsh sg13_hv_pmos w=0.5u l=0.5u ng=1
@@ -23,18 +32,18 @@ xfsw fd tb fs vss sg13_hv_nmos w=0.5u l=0.6u ng=1
 xfsk fs vbn vss vss sg13_hv_nmos w=0.5u l=4u ng=1
 xfdc fd vss cap_cmim w=5u l=5u
 
-* rising edge: tick_hv high while rd is still high
+* rising edge: tk high while rd is still high
 * Long devices on rd, which passes its threshold slowly.
-xrap rr tick_hv vsh vsh sg13_hv_pmos w=0.5u l=0.5u ng=1
+xrap rr tk vsh vsh sg13_hv_pmos w=0.5u l=0.5u ng=1
 xrbp rr rd vsh vsh sg13_hv_pmos w=0.5u l=2u ng=1
-xran rr tick_hv ra vss sg13_hv_nmos w=1u l=0.6u ng=1
-xrbn ra rd vss vss sg13_hv_nmos w=1u l=2u ng=1
+xran rr tk ra vss sg13_hv_nmos w=0.5u l=0.6u ng=1
+xrbn ra rd vss vss sg13_hv_nmos w=0.5u l=2u ng=1
 
 * falling edge: tb high while fd is still high
 xfap rf tb vsh vsh sg13_hv_pmos w=0.5u l=0.5u ng=1
 xfbp rf fd vsh vsh sg13_hv_pmos w=0.5u l=2u ng=1
-xfan rf tb fa vss sg13_hv_nmos w=1u l=0.6u ng=1
-xfbn fa fd vss vss sg13_hv_nmos w=1u l=2u ng=1
+xfan rf tb fa vss sg13_hv_nmos w=0.5u l=0.6u ng=1
+xfbn fa fd vss vss sg13_hv_nmos w=0.5u l=2u ng=1
 
 * timer
 xmt tn vbn vss vss sg13_hv_nmos w=0.5u l=25u ng=1
@@ -43,8 +52,10 @@ xmrr tn rr vsh vsh sg13_hv_pmos w=2u l=0.5u ng=1
 xmrf tn rf vsh vsh sg13_hv_pmos w=2u l=0.5u ng=1
 
 * threshold, with feedback that snaps tn down once it is crossed
-xt1p x1 tn vsh vsh sg13_hv_pmos w=0.5u l=4u ng=1
-xt1n x1 tn vss vss sg13_hv_nmos w=0.5u l=4u ng=1
+* The capacitor keeps x1 within vsh when a reset lifts tn in a few ns.
+xt1p x1 tn vsh vsh sg13_hv_pmos w=0.5u l=1u ng=1
+xt1n x1 tn vss vss sg13_hv_nmos w=0.5u l=1u ng=1
+xt1c x1 vss cap_cmim w=6u l=6u
 xmh tn x1 vss vss sg13_hv_nmos w=0.3u l=2u ng=1
 xt2p x2 x1 vsh vsh sg13_hv_pmos w=0.5u l=0.5u ng=1
 xt2n x2 x1 vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
