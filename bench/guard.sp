@@ -92,7 +92,7 @@ meas tran en_fall when v(park3)=half fall=last from=50u to=60u
 let en_park_us = (en_fall - 50u)*1e6
 print en_park_us
 
-* supply current of one guard, running and with en low
+* supply current of one guard, running and with en low, half of ven1 as it feeds two
 meas tran run_vsh avg i(vsh1) from=5u to=20u
 meas tran run_en avg i(ven1) from=5u to=20u
 let idd_run_ua = -(run_vsh + run_en/2)*1e6

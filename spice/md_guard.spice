@@ -2,6 +2,8 @@
 
 .subckt md_guard vdd vss vsh en tick_hv park_n vbn
 
+* vdd reaches no device. The cell runs on vsh, which stops with en.
+
 * Divider on en to 0.8 of its level, so that no gate sees more than 2.9 V.
 * About 1 uA from en when high.
 xren en eng vss rhigh w=0.5u l=240u
