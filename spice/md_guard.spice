@@ -10,17 +10,16 @@ xren en eng vss rhigh w=0.5u l=240u
 xrg eng vss vss rhigh w=0.5u l=960u
 
 * edge detector
-* Each inverter drives the gates below through an RC of about 6 ns. With the sharp
-* edges of tick_hv at those gates, the gate-drain charge pulled the pulse nodes
-* 0.15 V below vss, past the gate rating of the reset devices at ff_hot.
+* Each inverter drives the gates below through about 100 kOhm, which slows their
+* edges. With the sharp edges of tick_hv at those gates, the gate-drain charge
+* pulled the pulse nodes 0.15 V below vss, past the gate rating of the reset
+* devices at ff_hot. Slower edges would cost crowbar current at a 32 MHz clock.
 xtip tb0 tick_hv vsh vsh sg13_hv_pmos w=0.5u l=0.5u ng=1
 xtin tb0 tick_hv vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
-xtbr tb0 tb vss rhigh w=0.5u l=40u
-xtbc tb vss cap_cmim w=6u l=6u
+xtbr tb0 tb vss rhigh w=0.5u l=37u
 xtkp tk0 tb vsh vsh sg13_hv_pmos w=0.5u l=0.5u ng=1
 xtkn tk0 tb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
-xtkr tk0 tk vss rhigh w=0.5u l=40u
-xtkc tk vss cap_cmim w=6u l=6u
+xtkr tk0 tk vss rhigh w=0.5u l=37u
 
 * One-shot for each edge: a node precharged while its input is low, then drained
 * by a current from vbn. The starved sink keeps the current low when tick_hv runs
