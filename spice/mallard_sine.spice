@@ -24,8 +24,10 @@ xshift13 vddd vsh vss ph13 park_n s13 sb13 md_shift_l units=33
 xshift14 vddd vsh vss ph14 park_n s14 sb14 md_shift_l units=20
 xshift15 vddd vsh vss ph15 park_n s15 sb15 md_shift_l units=7
 
-* tick for the guard, parked low
-xshifttick vddd vsh vss tick park_n tick_hv tick_hvb md_shift_l units=7
+* tick for the guard
+* Its force input stays at vsh, because a tick held by the guard's own park could
+* never release it.
+xshifttick vddd vsh vss tick vsh tick_hv tick_hvb md_shift_l units=7
 
 * missing-tick guard
 xguard vdd vss vsh en tick_hv park_n vbn md_guard
