@@ -97,6 +97,25 @@ model:
 	iverilog -g2012 -Wall -o build/model/mallard_drive_tb.vvp model/mallard_drive.sv model/mallard_drive_tb.sv
 	vvp -n build/model/mallard_drive_tb.vvp
 
+# md_phase synthesised to the kit's typical standard cells, flat, then converted to a
+# subcircuit of the cells' SPICE netlists for the transistor-level benches
+STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+PHASE_SPICE := build/spice/md_phase.spice
+.PHONY: phase
+phase: $(PHASE_SPICE)
+
+build/rtl/md_phase.v: rtl/md_phase.sv
+	@mkdir -p $(@D)
+	yosys -q -l build/rtl/md_phase.yosys.log -p "read_liberty -lib $(STDCELL_LIB); \
+	  read_slang $< --top md_phase; synth -flatten -top md_phase; \
+	  dfflibmap -liberty $(STDCELL_LIB); abc -liberty $(STDCELL_LIB); \
+	  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean -purge; \
+	  check -assert; select -assert-none t:sg13g2_dl*; tee -o build/rtl/md_phase.stat stat -liberty $(STDCELL_LIB); \
+	  write_verilog -noattr -noexpr $@"
+
+$(PHASE_SPICE): build/rtl/md_phase.v bench/phase_spice.py
+	python3 bench/phase_spice.py $< $@
+
 # measurement tests, the model testbench, every sign-off configuration, then the open list
 test: pytest model signoff
 	@echo "== signoff/pending"
