@@ -113,7 +113,17 @@ build/rtl/md_phase.v: rtl/md_phase.sv
 	  check -assert; select -assert-none t:sg13g2_dl*; tee -o build/rtl/md_phase.stat stat -liberty $(STDCELL_LIB); \
 	  write_verilog -noattr -noexpr $@"
 
-$(PHASE_SPICE): build/rtl/md_phase.v bench/phase_spice.py
+# The netlist must match the RTL before it is converted. async2sync lets the induction
+# treat the asynchronous reset as a clocked input.
+build/rtl/md_phase.equiv: rtl/md_phase.sv build/rtl/md_phase.v
+	yosys -q -l $@.log -p "read_slang rtl/md_phase.sv --top md_phase; proc; rename md_phase gold; design -stash gold; \
+	  read_liberty -ignore_miss_func $(STDCELL_LIB); read_verilog build/rtl/md_phase.v; hierarchy -top md_phase; \
+	  flatten; rename md_phase gate; design -stash gate; \
+	  design -copy-from gold -as gold gold; design -copy-from gate -as gate gate; async2sync; \
+	  equiv_make gold gate equiv; hierarchy -top equiv; equiv_simple -seq 5; equiv_induct -seq 5; equiv_status -assert"
+	touch $@
+
+$(PHASE_SPICE): build/rtl/md_phase.v build/rtl/md_phase.equiv bench/phase_spice.py
 	python3 bench/phase_spice.py $< $@
 
 # measurement tests, the model testbench, every sign-off configuration, then the open list
