@@ -174,7 +174,7 @@ module phase_tb;
       repeat (offset) clock();
       run = 1'b0;
       clocks = 0;
-      while (ph !== PARK && clocks <= STEPS) begin
+      while (ph !== PARK && clocks < STEPS) begin
         clock();
         clocks++;
       end
@@ -213,7 +213,7 @@ module phase_tb;
       run = value[0] ^ value[15];
       dut.ph = value[15:0];
       clocks = 0;
-      while (!legal(ph) && clocks <= CORRECTION_CLOCKS) begin
+      while (!legal(ph) && clocks < CORRECTION_CLOCKS) begin
         clock();
         clocks++;
       end
