@@ -128,14 +128,23 @@ def convert(text, cells_text, include=None):
         kept, dropped = (target, source) if target in ports else (source, target)
         joined[dropped] = kept
 
-    def node(net):
+    def resolve(net):
         seen = set()
         while net in joined and net not in seen:
             seen.add(net)
             net = joined[net]
-        return spice_name(net)
+        return net
 
-    names = {}
+    # Two nets must not meet under one SPICE name, nor take a supply's.
+    names = {supply: f"the supply {supply}" for supply in SUPPLIES.values()} | dict(zip(port_names, ports))
+
+    def node(net):
+        net = resolve(net)
+        name = spice_name(net)
+        if names.setdefault(name, net) != net:
+            raise ConversionError(f"nets {names[name]} and {net} both become {name}")
+        return name
+
     lines = [f"* {module.name}, converted from gate-level Verilog by bench/phase_spice.py"]
     if include:
         lines.append(f".include {include}")
@@ -149,9 +158,6 @@ def convert(text, cells_text, include=None):
                 nodes.append(SUPPLIES[pin.lower()])
             elif pin in pins:
                 nodes.append(node(pins[pin]))
-                names.setdefault(nodes[-1], pins[pin])
-                if names[nodes[-1]] != pins[pin] and node(names[nodes[-1]]) != node(pins[pin]):
-                    raise ConversionError(f"nets {names[nodes[-1]]} and {pins[pin]} both become {nodes[-1]}")
             elif pin.lower() in OUTPUT_PINS:
                 nodes.append(f"{spice_name(instance)}_{pin.lower()}")
             else:

@@ -64,6 +64,9 @@ def test_pin_order_follows_cell_netlist():
     ("sg13g2_nand2_1 u (.A(a), .B(1'h0), .Y(y));", "tie cells"),
     ("sg13g2_nand2_1 u (.A(a), .B(a), .C(a), .Y(y));", "does not have: C"),
     ("assign y = ~a;", "plain net assignments"),
+    ("wire [1:0] n; wire n1; sg13g2_nand2_1 u (.A(n[1]), .B(a), .Y(n1)); sg13g2_nand2_1 v (.A(n1), .B(a), .Y(y));",
+     "both become n1"),
+    ("wire vss; sg13g2_nand2_1 u (.A(vss), .B(a), .Y(y));", "both become vss"),
 ])
 def test_malformed_netlist_raises(body, message):
     cells = ".subckt sg13g2_nand2_1 Y A B VDD VSS\n.ends\n"
