@@ -97,6 +97,35 @@ model:
 	iverilog -g2012 -Wall -o build/model/mallard_drive_tb.vvp model/mallard_drive.sv model/mallard_drive_tb.sv
 	vvp -n build/model/mallard_drive_tb.vvp
 
+# md_phase synthesised to the kit's typical standard cells, flat, then converted to a
+# subcircuit of the cells' SPICE netlists for the transistor-level benches
+STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+PHASE_SPICE := build/spice/md_phase.spice
+.PHONY: phase
+phase: $(PHASE_SPICE)
+
+build/rtl/md_phase.v: rtl/md_phase.sv
+	@mkdir -p $(@D)
+	yosys -q -l build/rtl/md_phase.yosys.log -p "read_liberty -lib $(STDCELL_LIB); \
+	  read_slang $< --top md_phase; synth -flatten -top md_phase; \
+	  dfflibmap -liberty $(STDCELL_LIB); abc -liberty $(STDCELL_LIB); \
+	  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean -purge; \
+	  check -assert; select -assert-none t:sg13g2_dl*; tee -o build/rtl/md_phase.stat stat -liberty $(STDCELL_LIB); \
+	  write_verilog -noattr -noexpr $@"
+
+# The netlist must match the RTL before it is converted. async2sync lets the induction
+# treat the asynchronous reset as a clocked input.
+build/rtl/md_phase.equiv: rtl/md_phase.sv build/rtl/md_phase.v
+	yosys -q -l $@.log -p "read_slang rtl/md_phase.sv --top md_phase; proc; rename md_phase gold; design -stash gold; \
+	  read_liberty -ignore_miss_func $(STDCELL_LIB); read_verilog build/rtl/md_phase.v; hierarchy -top md_phase; \
+	  flatten; rename md_phase gate; design -stash gate; \
+	  design -copy-from gold -as gold gold; design -copy-from gate -as gate gate; async2sync; \
+	  equiv_make gold gate equiv; hierarchy -top equiv; equiv_simple -seq 5; equiv_induct -seq 5; equiv_status -assert"
+	touch $@
+
+$(PHASE_SPICE): build/rtl/md_phase.v build/rtl/md_phase.equiv bench/phase_spice.py
+	python3 bench/phase_spice.py $< $@
+
 # measurement tests, the model testbench, every sign-off configuration, then the open list
 test: pytest model signoff
 	@echo "== signoff/pending"
