@@ -1,7 +1,9 @@
 mallard-sine chain bench, 100 kHz
 .include spice/mallard_sine.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include build/spice/md_phase.spice
 .include bench/sine_supply.inc
+.include bench/sine_nodeset.inc
 .include bench/sine_refs.inc
 ren en vdd 10k
 
@@ -22,6 +24,10 @@ xdut vdd 0 vddd clk rst_n run en iref irefs trim2 trim1 trim0 outp outn mallard_
 * tissue load
 rload outp load 1k
 vsense load outn 0
+
+* First-order integration, because with the second order the step control lost
+* its step at the standard cells' clock edges.
+.option maxord=1
 
 .control
 set num_threads=1

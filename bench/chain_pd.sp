@@ -2,6 +2,7 @@ mallard-sine power-down bench
 .include spice/mallard_sine.spice
 .include bench/phase_to_full.inc
 .include bench/sine_supply.inc
+.include bench/sine_nodeset.inc
 
 * The source and driver draw from vdd through their own pin. The references come
 * from kit PMOS copies on their own supply, so that each pin can stop.

@@ -2,6 +2,7 @@ mallard-sine bench, slowest clock
 .include spice/mallard_sine.spice
 .include bench/phase_to_full.inc
 .include bench/sine_supply.inc
+.include bench/sine_nodeset.inc
 .include bench/sine_refs.inc
 ren en vdd 10k
 
