@@ -1,23 +1,22 @@
 mallard-sine chain bench, 100 kHz
 .include spice/mallard_sine.spice
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include build/spice/md_phase.spice
+.include bench/phase_running.inc
 .include bench/sine_supply.inc
 .include bench/sine_nodeset.inc
 .include bench/sine_refs.inc
 ren en vdd 10k
 
-* clock at 32 times the sine frequency, reset for the first 200 ns, run high
+* The phases run from the park state, one step a clock at 32 times the sine
+* frequency from 1 us on, with run high.
 .param fsine=100k
-.param tclk={1/(32*fsine)}
+.param tstep={1/(32*fsine)}
+.param tfirst=1u
 .csparam fsine={fsine}
+.csparam tfirst={tfirst}
 .csparam supply={vdd}
-vclk clk_src 0 pulse(0 {vddd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
-rclk clk_src clk 100
-vrst rst_src 0 pwl(0 0 200n 0 201n {vddd})
-rrst rst_src rst_n 100
-vrun run_src 0 {vddd}
-rrun run_src run 100
+vrun run 0 {vddd}
+vrst rst_n 0 {vddd}
+vclk clk 0 0
 
 xdut vdd 0 vddd clk rst_n run en iref irefs trim2 trim1 trim0 outp outn mallard_sine
 
@@ -25,17 +24,13 @@ xdut vdd 0 vddd clk rst_n run en iref irefs trim2 trim1 trim0 outp outn mallard_
 rload outp load 1k
 vsense load outn 0
 
-* First-order integration, because with the second order the step control lost
-* its step at the standard cells' clock edges.
-.option maxord=1
-
 .control
 set num_threads=1
 save i(vsense) i(vdd) v(xdut.dacp) v(xdut.dacn)
 
 * one period to settle and one to measure
 let period = 1/fsine
-let tstop = 2*period + 200n
+let tstop = 2*period + tfirst
 tran 2n $&tstop 0 5n
 write chain.raw i(vsense)
 let tfrom = tstop - period

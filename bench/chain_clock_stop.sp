@@ -22,6 +22,8 @@ xdut vdd 0 vddd clk rst_n run en iref irefs trim2 trim1 trim0 outp outn mallard_
 rload outp load 1k
 vsense load outn 0
 
+.option trtol=1
+
 .control
 set num_threads=1
 save i(vsense) v(xdut.park_n)

@@ -30,7 +30,7 @@ let tfrom = tfirst + 2u
 tran 20n 200u 0 200n
 meas tran park_min min v(xdut.park_n) from=$&tfrom to=200u
 meas tran vsh_min min v(xdut.vsh) from=$&tfrom to=200u
-let false_park = park_min < 0.5*vsh_min
+let false_park = park_min lt 0.5*vsh_min
 print park_min vsh_min false_park
 .endc
 .end

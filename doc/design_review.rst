@@ -17,8 +17,11 @@ The plan for the rated gate lengths and the drawn top level was read in the same
 way against the netlists, scripts and configurations of the five drawn cells,
 with schematic probes of resized copies of md_cmfb and md_mirror_n, DRC and
 extraction of the cells, and a two-line ngspice deck, which added R20 to R24.
-The last column names the row or run that now covers each case, or says that
-the case is still open.
+The plan of the sine source was read in the same way by three reviewers, each
+hunting one kind of failure, with small decks of a plain level shifter, of the
+bias copies and of a stand-in chain, and exact sums of the weighted square
+waves, which added R25 to R34. The last column names the row or run that now
+covers each case, or says that the case is still open.
 
 .. list-table::
    :header-rows: 1
@@ -272,3 +275,94 @@ the case is still open.
        the largest part, raised the powered-down output leakage over its row
        and were not kept (see the design failure notes).
      - row dm_dc (bench dm_error, 30 samples); ``make dm-shares``
+   * - R25
+     - A plain shifter whose outputs swing from vss to vdd puts 3.6 V on the
+       gates of its latch, its output inverters and its input device at ff_hot,
+       and with vddd at 0 V both latch nodes sit at 3.56 V. md_sine's enable
+       switch driven from en would be the same.
+     - blocking
+     - s and sb swing from vss to the rail vsh (2.4 V to 3.2 V over the supply),
+       md_sine's enable takes a divided en, and md_guard divides en too.
+     - row shift_gate_stress (both shifters and the guard, vddd present and
+       absent, both modes and both edges of en); md_sine's devices have no row
+       yet (signoff/pending, sine_source_stress)
+   * - R26
+     - With vddd at 0 V the shifters' latches hold whatever they held, so
+       losing vddd at full scale leaves about 200 uA DC in the tissue, and an
+       operating point hides it by settling on the symmetric solution.
+     - serious
+     - The bench drops vddd at full scale in a transient with run high. Two
+       shifter variants park high and low, each with a force input from the
+       guard that works with vddd at 0 V.
+     - row sine_vddd_off_dc (bench chain_vddd_off)
+   * - R27
+     - A stopped clock holds a step: 30 of the 32 legal states hold more than
+       10 uA if clk is lost while run is high, and a random state at vddd's
+       rise can hold up to 200 uA.
+     - serious
+     - md_guard times the edges of tick, the parity of ph, and forces every
+       shifter to its park level after 60 us to 150 us or while en is low.
+     - rows sine_clock_stop_dc (bench chain_clock_stop), sine_slow_clock
+       (bench chain_slow), guard_timeout, guard_slow_clock, guard_fast_clock,
+       guard_release and guard_enable
+   * - R28
+     - en did not stop the shifters, which toggled at about 2 uA at 100 kHz
+       in power-down against the 0.6 uA that the driver leaves of 1.0 uA.
+     - serious
+     - en low forces park through md_guard and stops vsh.
+     - row sine_pd_idd (bench chain_pd, run high and the phases stepping
+       while en falls); row guard_pd_idd
+   * - R29
+     - The fixed image filter works only near 1 MHz. At 100 kHz the 31st and
+       33rd harmonics stand near -31 dBc, and an ADC sampling at 32 f would
+       alias them onto the fundamental.
+     - moderate
+     - Kept, because a filter for every band needs about 260 pF for 100 kHz
+       alone. The README states the images and what the system needs.
+     - row sine_image_1meg; the images at 100 kHz printed by bench chain
+   * - R30
+     - Uncascoded bias copies run 3.6 % to 5.7 % high at ff_hot, so the
+       divider takes 4.2 uA and vcm rises 42 mV, and with mismatch the
+       source's common mode leaves the driver's input range.
+     - moderate
+     - The copy and the sink are cascoded from vcm, so both see the cells'
+       drain voltage.
+     - rows sine_source_cm (bench chain, every corner) and
+       sine_source_cm_mismatch (bench dac_mm, 30 samples)
+   * - R31
+     - The 544-unit weight set left quantization at -71.0 dBc, which with the
+       driver put the stretch row out of reach.
+     - minor
+     - The 710-unit set 7 20 33 44 54 61 67 69 (mirrored), -75.4 dBc from
+       quantization, found and checked by model/weights.py.
+     - rows sine_thd_100k_stretch and sine_thd_mismatch;
+       tests/test_weights.py
+   * - R32
+     - No bench fitted the CI time. With the counter at transistor level a
+       clock edge cost about 10 s, a sine period about 11 minutes, and the
+       power-down bench with a running clock about 18 hours.
+     - blocking
+     - Each cell is one device a part with as many fingers as units, the chain
+       benches run one period to settle and one to measure, dac_mm reads one
+       operating point a sample, chain_pd holds the phases after a few steps,
+       and each bench was timed at one corner first.
+     - CI's time with the sine source's configuration beside the driver's
+       (doc/failures.rst); the counter at transistor level is open
+       (signoff/pending, sine_logic_in_chain)
+   * - R33
+     - A shifter whose second leg comes through one extra inverter takes
+       4.9 ns longer towards dacp than towards dacn at ss_cold, an H2 of
+       -43.8 dBc at 1 MHz.
+     - serious
+     - Both legs are driven through matched paths, one inverter against a
+       two-stage buffer of equal delay, and every cell's buffer sees the
+       same load.
+     - rows shift_asymmetry_h, shift_asymmetry_l and shift_spread (bench
+       shift, every corner); rows sine_thd_1meg and sine_thd_100k
+   * - R34
+     - The budget summed the third harmonics of the weights and of the driver
+       in power, but both are compressive and add in amplitude.
+     - moderate
+     - The budget adds them in amplitude.
+     - rows sine_thd_100k and sine_thd_100k_stretch
+
