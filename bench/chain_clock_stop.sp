@@ -22,6 +22,8 @@ xdut vdd 0 vddd clk rst_n run en iref irefs trim2 trim1 trim0 outp outn mallard_
 rload outp load 1k
 vsense load outn 0
 
+* Hold the truncation error tighter than ngspice's default, which lost its step
+* when the guard parked the shifters.
 .option trtol=1
 
 .control

@@ -33,7 +33,7 @@ save i(vsense)
 * differential current two periods after run falls, and its peak before
 let tpark = tfall + 2/fsine
 let tpark_end = tpark + 1u
-tran 5n $&tpark_end 0 20n
+tran 10n $&tpark_end 0 20n
 meas tran peak_a max i(vsense) from=1u to=$&tfall
 meas tran dc_a avg i(vsense) from=$&tpark to=$&tpark_end
 let peak_ua = peak_a*1e6

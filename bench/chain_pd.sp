@@ -32,6 +32,10 @@ xdut vdd_pin 0 vddd clk rst_n run en iref_copy irefs_copy trim2 trim1 trim0 outp
 * tissue load
 rload outp outn 1k
 
+* Hold the truncation error tighter than ngspice's default, which lost its step
+* when the guard parked the shifters or the phases stepped.
+.option trtol=1
+
 .control
 set num_threads=1
 save i(vpin) v(outp) v(outn)

@@ -24,6 +24,10 @@ xdut vdd 0 vddd_on clk rst_n run en iref irefs trim2 trim1 trim0 outp outn malla
 rload outp load 1k
 vsense load outn 0
 
+* Hold the truncation error tighter than ngspice's default, which lost its step
+* when the guard parked the shifters or the phases stepped.
+.option trtol=1
+
 .control
 set num_threads=1
 save i(vsense) v(xdut.park_n)

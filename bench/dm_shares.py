@@ -127,14 +127,14 @@ def run_group(group, cores):
     folder = write_group(group) if group != "all" else None
     config = str((folder / "config.toml").relative_to(ROOT)) if folder else "signoff/mallard_drive.toml"
     out = RUN / group / "signoff"
-    command = ["signoff", "sim", config, "dm_error", "--corner", "tt", "--schematic",
+    command = ["signoff", "sim", config, "cm_error", "--corner", "tt", "--schematic",
                "--samples", str(SAMPLES), "-j", str(cores), "--out", str(out.relative_to(ROOT))]
     (RUN / group).mkdir(parents=True, exist_ok=True)
     with open(RUN / group / "signoff.log", "w") as log:
         status = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
     if status != 0:
         raise MallardError(f"group {group}: signoff sim exited {status}, see {RUN / group / 'signoff.log'}")
-    return read_samples(out / "spec" / "dm_error")
+    return read_samples(out / "spec" / "cm_error")
 
 
 def main():
@@ -153,7 +153,7 @@ def main():
             sigmas[group] = sigma
         else:
             whole = (mean, sigma)
-    table = [f"dm_error at tt, schematic, {SAMPLES} samples a group (fixed seeds)",
+    table = [f"cm_error at tt, schematic, {SAMPLES} samples a group (fixed seeds)",
              f"all devices: mean {whole[0]:+.2f} uA, sigma {whole[1]:.2f} uA",
              f"root sum of the groups' variances: {math.sqrt(sum(s**2 for s in sigmas.values())):.2f} uA",
              "group          sigma uA  share"]

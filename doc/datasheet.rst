@@ -157,7 +157,7 @@ mirror mismatch alone sets a differential DC current of a few microamperes
 (row dm_dc). Behind a DC-blocking capacitor that current charges the capacitor
 until an output reaches its compliance limit, for example at 2 V/s with 2 uA
 into 1 uF. If your electrodes block DC, the system must null the current with a
-differential input offset of I/Gm. Bench dm_error prints that offset
+differential input offset of I/Gm. Bench cm_error prints that offset
 (null_offset_mv) for each mismatch sample. Over the 30 samples of run *ext* at tt
 it ranged from -3.9 mV to +4.3 mV, and the offset that your system applies must
 cover at least that range.
@@ -405,10 +405,11 @@ md_bias, with 26.6 uA/um (4.43 %) at ff_hot.
 Differential DC current by device group
 ---------------------------------------
 
-``make dm-shares`` runs bench dm_error at tt on the schematics once for each
-group of devices, with 60 fixed-seed samples and every device outside the group
-at its nominal size (the kit's mm_ok=0), and once with every device drawn. The
-table is its run on commit b83a146 (ended 17:34 UTC). The share is each group's
+``make dm-shares`` runs the differential DC current bench at tt on the
+schematics once for each group of devices, with 60 fixed-seed samples and every
+device outside the group at its nominal size (the kit's mm_ok=0), and once with
+every device drawn. The table is its run on commit b83a146 (ended 17:34 UTC),
+when that bench was dm_error; cm_error now measures the same current. The share is each group's
 part of the sum of the groups' variances. The whole driver's sigma there is
 2.09 uA, and the root sum of the groups is 2.24 uA, the difference being the
 spread of 60 samples.

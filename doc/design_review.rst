@@ -100,7 +100,7 @@ covers each case, or says that the case is still open.
        system nulls the differential DC current through an input offset. The
        DC current and the offset that nulls it are measured over mismatch. The
        driver itself has no differential DC servo, so this case stays listed.
-     - row dm_dc (bench dm_error, 30 samples); pending key dc_blocked_load
+     - row dm_dc (bench cm_error, 30 samples); pending key dc_blocked_load
    * - R9
      - The step row can't show that the regulation loops are stable, because a
        cascode passes its mirror's current while its loop rings. A loop with
@@ -274,7 +274,7 @@ covers each case, or says that the case is still open.
        mirrors' units are longer (PMOS 3.3 um, NMOS 4.8 um). Larger tails,
        the largest part, raised the powered-down output leakage over its row
        and were not kept (see the design failure notes).
-     - row dm_dc (bench dm_error, 30 samples); ``make dm-shares``
+     - row dm_dc (bench cm_error, 30 samples); ``make dm-shares``
    * - R25
      - A plain shifter whose outputs swing from vss to vdd puts 3.6 V on the
        gates of its latch, its output inverters and its input device at ff_hot,

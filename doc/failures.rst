@@ -530,3 +530,77 @@ same 3.161 V and 5.147 % in 3.8 minutes instead of over 30.
 The clean-clone CI run of commit 76dea6b (2026-12-24, 00:45 to 01:04 UTC) signed
 off all six configurations in 19 minutes, 18 of them for the driver's rows and
 faults, on cores shared with other runs.
+
+Sine source, first cut
+----------------------
+
+Level shifters and guard:
+
+- The 7-unit and the 69-unit cells differed in delay by 0.25 ns to 0.30 ns with
+  a fixed pre-driver and only the last inverter scaled. Gate loads that top
+  every cell's last inverter up to 71 units now make each buffer see the same
+  load (row shift_spread, at most 0.2 ns).
+- With vddd at 0 V the low latch node floated, and the fall of park_n pulled it
+  to -0.69 V, 3.49 V on a PMOS gate at tt. The park_n devices moved below the
+  input devices, and NMOS keepers hold the low node.
+- With vddd at 0 V the gate of one leg's input device floated and was pulled to
+  -0.13 V when park_n rose (3.32 V at ff_hot). A 4 um by 4 um cmim now holds
+  each leg's gate.
+- A clamp of the legs' sources to vss while parked let the input device pull
+  the latch and lost the park level. It was removed.
+- The sharp edges of tick_hv pulled the guard's pulse nodes 0.15 V to 0.25 V
+  below vss (3.43 V on a reset PMOS at ff_hot). Long devices made it worse, and
+  RC filters cost 13.6 uA at a 32 MHz clock. A 100 kOhm rhigh in series with
+  each pulse gate holds the stress at 3.268 V for 4.4 uA.
+- The first edge detector of the guard, a slow inverter and a cmim, drew 12 uA
+  from vsh at a 32 MHz clock. One-shots drained from vbn replaced it.
+- The tick shifter's force input must stay at vsh: forced by the guard's own
+  park, tick would stop, and the guard could never release.
+
+Weighted current source:
+
+- When en fell the sink stopped within nanoseconds while the cells ran on for
+  about 1 us, so vcm rose to 3.3 V to 3.6 V and took about 1 ms to recover.
+  The cells' bias is now pulled up from a 0.9 tap of en, the reference is
+  pulled down when the cells stop, and 10 pF on vcm takes up the rest.
+- The divider's upper switch stayed on in power-down with its gate at 2.5 V. A
+  stronger cascoded pull-up now turns it off.
+- At ff_hot the operating point found vcm low with the divider and the bias off,
+  because a pull-down cascode had its gate on vcm. The gate moved to the
+  keeper's 3/4 tap.
+- A pull-up on the vsh regulator's node latched the cell at ss_cold with the
+  output common mode at 0.78 V. It was removed, and the power-down leak that it
+  was meant to stop (1.35 uA at ff_hot) came from a well on vsh, which now sits
+  on vdd (0.09 uA).
+- With 2 uA of bias the vsh regulator carried only 20 uA, and a 20 uA load
+  pulled vsh to 1.5 V to 1.8 V. It now runs on 5 uA and carries about 50 uA.
+
+Logic:
+
+- A search for the lowest THD alone returned a set of 728 units whose 10th to
+  29th harmonics reach -66.5 dBc. The search now holds the total at 710 units
+  and that band under -71 dBc.
+- The synthesised md_phase at transistor level stopped with a time step too
+  small at its clock edges under second-order integration, whatever the
+  tolerances, pivots, loads or clock shape. First-order integration
+  (maxord=1) carries it, at about three times the points.
+
+Chain:
+
+- With the synthesised md_phase in the chain, no operating point was found at
+  tt: gmin stepping, source stepping and then the transient operating point
+  failed, the last with a time step too small. This held with the driver
+  extracted and as a schematic, with first-order integration, with starting
+  levels for md_sine, and with trtol=1. A start from a 10 us supply ramp
+  without an operating point ran, but took over 17 CPU-minutes for its first
+  30 us. The chain benches therefore take their phases
+  from stand-ins of md_phase (bench/phase_running.inc, phase_one_period.inc,
+  phase_to_full.inc), which step through the counter's sequence with its edges
+  and output resistance, and the logic is judged in Icarus and by its own
+  transistor-level deck (signoff/pending, sine_logic_in_chain).
+- With the driver's flat extraction in the chain, 30 us of a start-up took over
+  15 CPU-minutes. The sine source's configuration runs the driver's schematic,
+  and the driver's own configuration judges it extracted.
+- The clock-stop and 1 MHz chains stopped with a time step too small when the
+  phases stepped or the guard parked. Their decks hold the truncation error
+  tighter (trtol=1), as the driver's gate stress and power-down decks do.

@@ -65,7 +65,7 @@ The load must conduct DC. Nothing senses the differential output at DC, so mirro
 mismatch alone sets a differential DC current of a few microamperes (row dm_dc).
 A load behind a DC-blocking capacitor charges until an output reaches its
 compliance limit. If your electrodes block DC, the system must null the current
-through a differential input offset of I/Gm (bench dm_error prints it for each
+through a differential input offset of I/Gm (bench cm_error prints it for each
 mismatch sample). Over the 30 samples of the extracted run below, that offset
 ranged from -3.9 mV to +4.3 mV.
 
@@ -244,9 +244,52 @@ moved, and stop when a net that they need is missing.
 
 ![md_bias](doc/md_bias.png)
 
+## Sine source
+
+The specification's later release puts a sine source ahead of the driver, so
+that the impedance peripheral needs only a clock from the microcontroller. The
+source synthesises the sine by harmonic cancellation, as *Mixed-level simulation
+tool for design optimization of electrical impedance spectroscopy systems*
+(Section 2.2) describes: sixteen copies of one square wave, each delayed by 1/32
+of the period and weighted by the sine of its phase, sum to a 32-step staircase
+whose first harmonics are the 31st and the 33rd. A clock at 32 times the sine
+frequency sets the frequency, and a 20 uA reference sets the amplitude. The
+weights are 7 20 33 44 54 61 67 69 69 67 61 54 44 33 20 7 units of 0.282 uA
+(model/weights.py finds and checks them; quantization alone leaves a THD of
+-75.4 dBc from the 2nd to the 9th harmonic).
+
+```
+ clk (32 f), rst_n, run             vddd (1.2 V)
+        |
+   [md_phase]  Johnson counter, park state 16'h00ff, tick = parity of ph
+        | ph[15:0], tick
+   [md_shift_h] x8, [md_shift_l] x9   vddd to vsh, forced to park  <-- park_n
+        | s[15:0], sb[15:0] (vss to vsh), tick_hv --> [md_guard] ------^   (en)
+   [md_sine]  16 weighted PMOS cells steered to dacp or dacn, rppd loads to
+              vcm, cascoded sink, image filter, vsh, bias from irefs
+        | dacp, dacn: VDD/2 + 0.05 V, 400 mV pp differential
+   [mallard_drive]
+        | outp, outn: 400 uA pp
+```
+
+md_phase is synthesisable SystemVerilog (rtl/md_phase.sv) on the kit's standard
+cells at vddd. Its self-checking Icarus testbench (bench/phase_tb.sv) steps it
+through the legal sequence, the park after run falls, the restart at a zero
+crossing, all 65,504 illegal states and the reset. The shifters take each phase
+from vddd to the rail vsh of 2.4 V to 3.2 V, which md_sine makes from vdd, so
+that no gate faces the whole 3.6 V supply. md_guard times the edges of tick and
+forces every shifter to its park level when they stop for 60 us to 150 us (a
+lost clock or a lost vddd) or when en is low, because a held step would be a DC
+current in the tissue. In the park state the cells 0 to 7 feed dacp and 8 to 15
+feed dacn, and by the weights' symmetry the differential output is zero.
+spice/mallard_sine.spice joins the blocks and the driver; in this release the
+source is a netlist only, and its cells are schematics.
+
+RESULTS_PLACEHOLDER
+
 ## Using it
 
-You need a Linux machine with ngspice 45, KLayout, Icarus Verilog, xschem 3.4 (for the symbol test), the IHP SG13G2 kit under $PDK_ROOT,
+You need a Linux machine with ngspice 45, KLayout, Icarus Verilog, xschem 3.4 (for the symbol test), Yosys with its built-in read_slang (for `make phase` only), the IHP SG13G2 kit under $PDK_ROOT,
 Python 3.11 with venv, make, and the `signoff` command installed. `signoff` is the
 project's sign-off: it runs the benches at every corner and holds each figure to
 the specification's limits. Its last line is the verdict, and only
@@ -260,6 +303,7 @@ on the open list in signoff/pending.
 | `make schematic` | runs every bench of the driver on the schematics of every cell, with the wire load estimates, outside CI |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI |
 | `make model` | compiles the real-number model with its self-checking testbench in Icarus and runs it |
+| `make phase` | synthesises md_phase to the kit's standard cells, proves the netlist equivalent to the RTL and converts it to build/spice/md_phase.spice for `signoff sim bench/logic.toml phase_spice` (outside CI) |
 | `make mode-curves` | runs the power-down and wake benches at every corner and draws doc/mode_curves.png (outside CI) |
 | `make noise` | runs the output noise bench at every corner and the supply rejection bench at tt without and with 30 mismatch samples, on the extracted macro, and draws doc/noise.png and doc/supply_rejection.png with their record doc/noise.rst (outside CI) |
 | `make sweeps` | fits the model at tt, sweeps THD, Gm and current error on it, and sweeps Zout on the transistors at every corner, into doc/ (outside CI; doc/sweeps.rst records the run) |
@@ -282,16 +326,18 @@ CI runs `bash .ci/run`, which installs what is missing, builds the venv and the 
 
 | Folder | Contents |
 |---|---|
-| spice/ | one cell a file (md_bias, md_input, md_mirror_p, md_mirror_n, md_cmfb), the top cell mallard_drive.spice, and the wire load estimates that the schematic runs add to it (wire_loads.inc) |
+| spice/ | one cell a file (md_bias, md_input, md_mirror_p, md_mirror_n, md_cmfb, and the sine source's md_shift_h, md_shift_l, md_guard, md_sine), the top cells mallard_drive.spice and mallard_sine.spice, and the wire load estimates that the schematic runs add to the driver (wire_loads.inc) |
+| rtl/ | md_phase, the sine source's counter, in SystemVerilog |
 | layout/ | one KLayout script a cell, the drawing helpers that they share (draw.py) and the PNG writer |
-| bench/ | one ngspice deck a bench, the PMOS reference copy that the start-up, power-down, wake and gate-stress benches share, the scripts of the common-mode loop, regulation-loop, gate-stress and model benches, the sweeps, mode curves and noise curves, and the crossings and noise configurations |
-| model/ | the real-number SystemVerilog model, its testbench and the sine runner that the model bench and the sweeps use |
+| bench/ | one ngspice deck a bench, the PMOS reference copy that the start-up, power-down, wake and gate-stress benches share, the scripts of the common-mode loop, regulation-loop, gate-stress and model benches, the sweeps, mode curves and noise curves, and the crossings and noise configurations; for the sine source, the chain decks with their stand-ins of md_phase, the shifter, guard and weight benches, the logic testbench and the conversion of md_phase to SPICE, with the side configurations dac.toml and logic.toml |
+| model/ | the real-number SystemVerilog model, its testbench and the sine runner that the model bench and the sweeps use; the weight script of the sine source and the set that it writes (weights.txt); a first model of md_sine for the logic testbench |
 | mallard/ | the THD, impedance and model-fit measures that the benches run |
 | xschem/ | the macro's symbol, mallard_drive.sym, for placing the driver in an xschem schematic |
 | tests/ | pytest cases; cases/ holds inputs written here, faults/ the planted faults |
 | signoff/ | configurations, the locked limits and the open list |
 | doc/ | datasheet, design review, design failure notes, crossings and sweep records, curves and layout plots |
 
-Every configuration simulates the five cells from their extracted netlists, and
-`make schematic` runs the same benches on their schematics, whose junction areas
-come from the kit's models.
+The driver's configurations simulate it from its extraction, and `make schematic`
+runs the same benches on its schematics, whose junction areas come from the kit's
+models. The sine source's configuration runs every cell as a schematic, the
+driver's too.
