@@ -285,7 +285,60 @@ feed dacn, and by the weights' symmetry the differential output is zero.
 spice/mallard_sine.spice joins the blocks and the driver; in this release the
 source is a netlist only, and its cells are schematics.
 
-RESULTS_PLACEHOLDER
+### Results of the first cut
+
+Every figure below is from `signoff run signoff/mallard_sine.toml` on commit
+507768c (2026-12-24, started 05:20 UTC, 13 min 46 s and 97 CPU-minutes, verdict
+SIGNOFF OPEN with both planted faults caught), on the schematics of every cell,
+the driver's included. In every chain bench the phases come from a stand-in of
+md_phase that steps through the counter's sequence with 1 ns edges through
+100 Ohm at vddd, not from the synthesised counter (see the open items). The
+chain runs at 100 kHz (clock 3.2 MHz) into 1 kOhm, one period to settle and one
+to measure, and its amplitude is twice the fundamental's from the spectrum.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| sine_function_typical, output current, 100 kHz | 360 to 440 uA pp | 393.3 | | |
+| sine_function_corners, the same | 280 to 520 uA pp | 393.3 | 393.0 | 392.4 |
+| sine_idd, supply current of driver and source | at most 3.0 mA | 2.06 | | |
+| sine_thd_100k, THD 2nd to 9th, 100 kHz | at most -60 dBc | -60.7 | -63.8 | **-57.1** |
+| sine_thd_100k_stretch (stretch) | at most -70 dBc | **-60.7** | | |
+| sine_thd_1meg, THD 2nd to 9th, 1 MHz | at most -50 dBc | **-41.0** | **-44.4** | **-38.8** |
+| sine_image_1meg, larger of the 31st and 33rd, 1 MHz | at most -40 dBc | -54.9 | -56.0 | -54.4 |
+| sine_thd_mismatch, worst of 30 samples, md_sine alone | at most -60 dBc | -71.3 | | |
+| sine_park_dc, two periods after run falls | within 2 uA | -3.3e-6 | -3.1e-6 | -3.6e-6 |
+| sine_vddd_off_dc, 200 us after vddd falls at full scale | within 10 uA | -3.1e-6 | -3.0e-6 | -3.5e-6 |
+| sine_clock_stop_dc, 200 us after clk stops at full scale | within 10 uA | -3.1e-6 | -3.0e-6 | -3.5e-6 |
+| sine_pd_idd, 1 ms after en falls, phases stepping | at most 1.0 uA | 0.102 | 0.015 | 0.423 |
+| phase_bench, phase_reset, failures and unknown outputs in Icarus | 0 | 0, 0 | | |
+| sine_source_cm (project), source output CM from VDD/2 | -50 to +150 mV | +53.8 | +63.2 | +43.9 |
+| sine_source_cm_mismatch (project), the same at park, 30 samples | -50 to +150 mV | +25.9 to +100.9 | | |
+| sine_slow_clock (project), parks at a 32 kHz clock | 0 | 0 | 0 | 0 |
+| shift_asymmetry_h and _l (project), delay towards dacp less towards dacn | at most 0.4 ns | 0.067 | 0.012 | 0.043 |
+| shift_spread (project), 7-unit against 69-unit cell | at most 0.2 ns | 0.116 | 0.079 | 0.145 |
+| guard_timeout (project) | 60 to 150 us | 97.5 | 101.3 | 92.7 |
+| shift_gate_stress (project), shifters and guard | at most 3.3 V | 2.871 | 2.494 | 3.281 |
+
+Currents are in uA, except where the limit says otherwise; bold figures miss
+their limit. The guard's other rows (release, enable, slow and fast clock, its
+supply current running and powered down) are met at every corner. The third
+harmonic sets both THD figures (-61.1 dBc at 100 kHz at tt, -41.1 dBc at 1 MHz)
+and rises about 20 dB for the tenfold frequency, which points at a charge that
+follows the signal once a step rather than at the static weights, whose spread
+over 30 mismatch samples stays under -71 dBc. It is not located yet.
+
+The fixed image filter (about 16 pF across dacp and dacn) works near 1 MHz
+only. At 100 kHz the 31st and 33rd harmonics of the output current stand at
+-31.3 dBc and -33.1 dBc at tt. Your demodulator must weight by a sine or
+low-pass the signal before it samples, and your ADC must not sample at 32 times
+the sine frequency, where the 31st and 33rd alias onto the fundamental.
+
+Open items of the sine source, each in signoff/pending: the two THD rows above,
+the OpenROAD flow of md_phase (phase_route, phase_setup, phase_hold), the
+chain's real-number model (model_sine), the synthesised counter at transistor
+level inside the chain, a gate stress bench for md_sine and the whole chain, a
+dip of dacp and dacn below the driver's input range for 1 us to 2 us when en
+rises, the layouts of the four new cells, and two of the four planted faults.
 
 ## Using it
 
