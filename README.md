@@ -373,7 +373,7 @@ on the open list in signoff/pending.
 | xschem symbol | xschem/mallard_drive.sym | written by hand; `pytest tests/test_symbol.py` checks its port order against the SPICE |
 | Real-number model | model/mallard_drive.sv | written by hand; `make model` runs its testbench |
 
-CI runs `bash .ci/run`, which installs what is missing, builds the venv and the cells, and runs `make demo` beside `make test`, printing the demo's log at the end.
+CI runs `bash .ci/run`, which installs what is missing, builds the venv and the cells, and runs `make demo` beside `make test`, printing the demo's log and the CPU time of everything that it ran at the end.
 
 ## Repository
 
