@@ -65,7 +65,7 @@ The load must conduct DC. Nothing senses the differential output at DC, so mirro
 mismatch alone sets a differential DC current of a few microamperes (row dm_dc).
 A load behind a DC-blocking capacitor charges until an output reaches its
 compliance limit. If your electrodes block DC, the system must null the current
-through a differential input offset of I/Gm (bench dm_error prints it for each
+through a differential input offset of I/Gm (bench cm_error prints it for each
 mismatch sample). Over the 30 samples of the extracted run below, that offset
 ranged from -3.9 mV to +4.3 mV.
 
@@ -246,9 +246,105 @@ moved, and stop when a net that they need is missing.
 
 ![md_bias](doc/md_bias.png)
 
+## Sine source
+
+The specification's later release puts a sine source ahead of the driver, so
+that the impedance peripheral needs only a clock from the microcontroller. The
+source synthesises the sine by harmonic cancellation, as *Mixed-level simulation
+tool for design optimization of electrical impedance spectroscopy systems*
+(Section 2.2) describes: sixteen copies of one square wave, each delayed by 1/32
+of the period and weighted by the sine of its phase, sum to a 32-step staircase
+whose first harmonics are the 31st and the 33rd. A clock at 32 times the sine
+frequency sets the frequency, and a 20 uA reference sets the amplitude. The
+weights are 7 20 33 44 54 61 67 69 69 67 61 54 44 33 20 7 units of 0.282 uA
+(model/weights.py finds and checks them; quantization alone leaves a THD of
+-75.4 dBc from the 2nd to the 9th harmonic).
+
+```
+ clk (32 f), rst_n, run             vddd (1.2 V)
+        |
+   [md_phase]  Johnson counter, park state 16'h00ff, tick = parity of ph
+        | ph[15:0], tick
+   [md_shift_h] x8, [md_shift_l] x9   vddd to vsh, forced to park  <-- park_n
+        | s[15:0], sb[15:0] (vss to vsh), tick_hv --> [md_guard] ------^   (en)
+   [md_sine]  16 weighted PMOS cells steered to dacp or dacn, rppd loads to
+              vcm, cascoded sink, image filter, vsh, bias from irefs
+        | dacp, dacn: VDD/2 + 0.05 V, 400 mV pp differential
+   [mallard_drive]
+        | outp, outn: 400 uA pp
+```
+
+md_phase is synthesisable SystemVerilog (rtl/md_phase.sv) on the kit's standard
+cells at vddd. Its self-checking Icarus testbench (bench/phase_tb.sv) steps it
+through the legal sequence, the park after run falls, the restart at a zero
+crossing, all 65,504 illegal states and the reset. The shifters take each phase
+from vddd to the rail vsh of 2.4 V to 3.2 V, which md_sine makes from vdd, so
+that no gate faces the whole 3.6 V supply. md_guard times the edges of tick and
+forces every shifter to its park level when they stop for 60 us to 150 us (a
+lost clock or a lost vddd) or when en is low, because a held step would be a DC
+current in the tissue. In the park state the cells 0 to 7 feed dacp and 8 to 15
+feed dacn, and by the weights' symmetry the differential output is zero.
+spice/mallard_sine.spice joins the blocks and the driver; in this release the
+source is a netlist only, and its cells are schematics.
+
+### Results of the first cut
+
+Every figure below is from `signoff run signoff/mallard_sine.toml` on commit
+507768c (2026-12-24, started 05:20 UTC, 13 min 46 s and 97 CPU-minutes, verdict
+SIGNOFF OPEN with both planted faults caught), on the schematics of every cell,
+the driver's included. In every chain bench the phases come from a stand-in of
+md_phase that steps through the counter's sequence with 1 ns edges through
+100 Ohm at vddd, not from the synthesised counter (see the open items). The
+chain runs at 100 kHz (clock 3.2 MHz) into 1 kOhm, one period to settle and one
+to measure, and its amplitude is twice the fundamental's from the spectrum.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| sine_function_typical, output current, 100 kHz | 360 to 440 uA pp | 393.3 | | |
+| sine_function_corners, the same | 280 to 520 uA pp | 393.3 | 393.0 | 392.4 |
+| sine_idd, supply current of driver and source | at most 3.0 mA | 2.06 | | |
+| sine_thd_100k, THD 2nd to 9th, 100 kHz | at most -60 dBc | -60.7 | -63.8 | **-57.1** |
+| sine_thd_100k_stretch (stretch) | at most -70 dBc | **-60.7** | | |
+| sine_thd_1meg, THD 2nd to 9th, 1 MHz | at most -50 dBc | **-41.0** | **-44.4** | **-38.8** |
+| sine_image_1meg, larger of the 31st and 33rd, 1 MHz | at most -40 dBc | -54.9 | -56.0 | -54.4 |
+| sine_thd_mismatch, worst of 30 samples, md_sine alone | at most -60 dBc | -71.3 | | |
+| sine_park_dc, two periods after run falls | within 2 uA | -3.3e-6 | -3.1e-6 | -3.6e-6 |
+| sine_vddd_off_dc, 200 us after vddd falls at full scale | within 10 uA | -3.1e-6 | -3.0e-6 | -3.5e-6 |
+| sine_clock_stop_dc, 200 us after clk stops at full scale | within 10 uA | -3.1e-6 | -3.0e-6 | -3.5e-6 |
+| sine_pd_idd, 1 ms after en falls, phases stepping | at most 1.0 uA | 0.102 | 0.015 | 0.423 |
+| phase_bench, phase_reset, failures and unknown outputs in Icarus | 0 | 0, 0 | | |
+| sine_source_cm (project), source output CM from VDD/2 | -50 to +150 mV | +53.8 | +63.2 | +43.9 |
+| sine_source_cm_mismatch (project), the same at park, 30 samples | -50 to +150 mV | +25.9 to +100.9 | | |
+| sine_slow_clock (project), parks at a 32 kHz clock | 0 | 0 | 0 | 0 |
+| shift_asymmetry_h and _l (project), delay towards dacp less towards dacn | at most 0.4 ns | 0.067 | 0.012 | 0.043 |
+| shift_spread (project), 7-unit against 69-unit cell | at most 0.2 ns | 0.116 | 0.079 | 0.145 |
+| guard_timeout (project) | 60 to 150 us | 97.5 | 101.3 | 92.7 |
+| shift_gate_stress (project), shifters and guard | at most 3.3 V | 2.871 | 2.494 | 3.281 |
+
+Currents are in uA, except where the limit says otherwise; bold figures miss
+their limit. The guard's other rows (release, enable, slow and fast clock, its
+supply current running and powered down) are met at every corner. The third
+harmonic sets both THD figures (-61.1 dBc at 100 kHz at tt, -41.1 dBc at 1 MHz)
+and rises about 20 dB for the tenfold frequency, which points at a charge that
+follows the signal once a step rather than at the static weights, whose spread
+over 30 mismatch samples stays under -71 dBc. It is not located yet.
+
+The fixed image filter (about 16 pF across dacp and dacn) works near 1 MHz
+only. At 100 kHz the 31st and 33rd harmonics of the output current stand at
+-31.3 dBc and -33.1 dBc at tt. Your demodulator must weight by a sine or
+low-pass the signal before it samples, and your ADC must not sample at 32 times
+the sine frequency, where the 31st and 33rd alias onto the fundamental.
+
+Open items of the sine source, each in signoff/pending: the two THD rows above,
+the OpenROAD flow of md_phase (phase_route, phase_setup, phase_hold), the
+chain's real-number model (model_sine), the synthesised counter at transistor
+level inside the chain, a gate stress bench for md_sine and the whole chain, a
+dip of dacp and dacn below the driver's input range for 1 us to 2 us when en
+rises, the layouts of the four new cells, and two of the four planted faults.
+
 ## Using it
 
-You need a Linux machine with ngspice 45, KLayout, Icarus Verilog, xschem 3.4 (for the symbol test), the IHP SG13G2 kit under $PDK_ROOT,
+You need a Linux machine with ngspice 45, KLayout, Icarus Verilog, xschem 3.4 (for the symbol test), Yosys with its built-in read_slang (for `make phase` only), the IHP SG13G2 kit under $PDK_ROOT,
 Python 3.11 with venv, make, and the `signoff` command installed. `signoff` is the
 project's sign-off: it runs the benches at every corner and holds each figure to
 the specification's limits. Its last line is the verdict, and only
@@ -262,6 +358,7 @@ on the open list in signoff/pending.
 | `make schematic` | runs every bench of the driver on the schematics of every cell, with the wire load estimates, outside CI |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI |
 | `make model` | compiles the real-number model with its self-checking testbench in Icarus and runs it |
+| `make phase` | synthesises md_phase to the kit's standard cells, proves the netlist equivalent to the RTL and converts it to build/spice/md_phase.spice for `signoff sim bench/logic.toml phase_spice` (outside CI) |
 | `make mode-curves` | runs the power-down and wake benches at every corner and draws doc/mode_curves.png (outside CI) |
 | `make noise` | runs the output noise bench at every corner and the supply rejection bench at tt without and with 30 mismatch samples, on the extracted macro, and draws doc/noise.png and doc/supply_rejection.png with their record doc/noise.rst (outside CI) |
 | `make sweeps` | fits the model at tt, sweeps THD, Gm and current error on it, and sweeps Zout on the transistors at every corner, into doc/ (outside CI; doc/sweeps.rst records the run) |
@@ -278,22 +375,24 @@ on the open list in signoff/pending.
 | xschem symbol | xschem/mallard_drive.sym | written by hand; `pytest tests/test_symbol.py` checks its port order against the SPICE |
 | Real-number model | model/mallard_drive.sv | written by hand; `make model` runs its testbench |
 
-CI runs `bash .ci/run`, which installs what is missing, builds the venv and the cells, and runs `make demo` beside `make test`, printing the demo's log at the end.
+CI runs `bash .ci/run`, which installs what is missing, builds the venv and the cells, and runs `make demo` beside `make test`, printing the demo's log and the CPU time of everything that it ran at the end.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| spice/ | one cell a file (md_bias, md_input, md_mirror_p, md_mirror_n, md_cmfb), the top cell mallard_drive.spice, and the wire load estimates that the schematic runs add to it (wire_loads.inc) |
+| spice/ | one cell a file (md_bias, md_input, md_mirror_p, md_mirror_n, md_cmfb, and the sine source's md_shift_h, md_shift_l, md_guard, md_sine), the top cells mallard_drive.spice and mallard_sine.spice, and the wire load estimates that the schematic runs add to the driver (wire_loads.inc) |
+| rtl/ | md_phase, the sine source's counter, in SystemVerilog |
 | layout/ | one KLayout script a cell, the drawing helpers that they share (draw.py) and the PNG writer |
-| bench/ | one ngspice deck a bench, the PMOS reference copy that the start-up, power-down, wake and gate-stress benches share, the scripts of the common-mode loop, regulation-loop, gate-stress and model benches, the sweeps, mode curves and noise curves, and the crossings and noise configurations |
-| model/ | the real-number SystemVerilog model, its testbench and the sine runner that the model bench and the sweeps use |
+| bench/ | one ngspice deck a bench, the PMOS reference copy that the start-up, power-down, wake and gate-stress benches share, the scripts of the common-mode loop, regulation-loop, gate-stress and model benches, the sweeps, mode curves and noise curves, and the crossings and noise configurations; for the sine source, the chain decks with their stand-ins of md_phase, the shifter, guard and weight benches, the logic testbench and the conversion of md_phase to SPICE, with the side configurations dac.toml and logic.toml |
+| model/ | the real-number SystemVerilog model, its testbench and the sine runner that the model bench and the sweeps use; the weight script of the sine source and the set that it writes (weights.txt); a first model of md_sine for the logic testbench |
 | mallard/ | the THD, impedance and model-fit measures that the benches run |
 | xschem/ | the macro's symbol, mallard_drive.sym, for placing the driver in an xschem schematic |
 | tests/ | pytest cases; cases/ holds inputs written here, faults/ the planted faults |
 | signoff/ | configurations, the locked limits and the open list |
 | doc/ | datasheet, design review, design failure notes, crossings and sweep records, curves and layout plots |
 
-Every configuration simulates the five cells from their extracted netlists, and
-`make schematic` runs the same benches on their schematics, whose junction areas
-come from the kit's models.
+The driver's configurations simulate it from its extraction, and `make schematic`
+runs the same benches on its schematics, whose junction areas come from the kit's
+models. The sine source's configuration runs every cell as a schematic, the
+driver's too.
