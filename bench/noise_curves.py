@@ -4,7 +4,6 @@ import math
 import subprocess
 import sys
 import time
-from datetime import datetime, timezone
 from pathlib import Path
 
 import matplotlib
@@ -18,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from mallard.errors import MallardError  # noqa: E402
 from mallard.rawfile import read_raw  # noqa: E402
+from sweeps import relative, utc_now  # noqa: E402
 
 CONFIG = "bench/noise.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -47,17 +47,6 @@ class CurveError(Exception):
 
 def say(text):
     print(f"noise_curves: {text}", flush=True)
-
-
-def utc_now():
-    return datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M:%S UTC")
-
-
-def relative(path):
-    try:
-        return str(Path(path).relative_to(ROOT))
-    except ValueError:
-        return str(path)
 
 
 def git(*args):
