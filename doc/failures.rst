@@ -539,6 +539,21 @@ time of every process that it started). It ran on 8 cores shared with three
 design runs and the noise and mode curve runs, at a load of 15 to 28, so its
 wall time is not that of an idle machine. The driver's rows took 2236 s of it.
 
+With the sine source's configuration beside the driver's, the clean-clone CI
+run of commit cc92611 (2026-12-24, 05:38 to 06:14 UTC, nothing else running)
+was green in 35 minutes 53 seconds and 263 CPU-minutes, over the 30 minutes and
+240 CPU-minutes that CI is budgeted. The sine source's rows took 2014 s and the
+driver's 1678 s, both on all 8 cores at once. Timed at every corner in the run
+of 507768c, the sine source's benches cost 25 CPU-minutes for chain_1meg, 18
+for chain, 15 for chain_park, 9 each for chain_clock_stop and chain_vddd_off,
+7 for chain_slow, 6 for chain_pd and 6 for the rest. Every chain run spends
+about 2 minutes in gmin and source stepping that fail before the transient
+operating point succeeds, and skipping them made the transient operating point
+fail too. The merge of the common-mode and differential DC current benches of
+the driver into one run a sample, which gives the same figures for the same
+samples, is in this run. The time is still open (signoff/pending,
+ci_time).
+
 Sine source, first cut
 ----------------------
 
