@@ -30,12 +30,16 @@ vsense load outn 0
 
 .control
 set num_threads=1
+
+* Direct iteration and gmin and source stepping never find this operating point,
+* and the transient operating point finds it from vss with a 10 ns step.
+optran 0 0 0 10n 10u 0
 save i(vsense) i(vdd) v(xdut.dacp) v(xdut.dacn)
 
 * one period to settle and one to measure
 let period = 1/fsine
 let tstop = 2*period + tfirst
-tran 0.5n $&tstop 0 1n
+tran 1n $&tstop 0 2n
 write chain.raw i(vsense)
 let tfrom = tstop - period
 meas tran idd_avg avg i(vdd) from=$&tfrom to=$&tstop

@@ -28,6 +28,10 @@ vsense load outn 0
 
 .control
 set num_threads=1
+
+* Direct iteration and gmin and source stepping never find this operating point,
+* and the transient operating point finds it from vss with a 10 ns step.
+optran 0 0 0 10n 10u 0
 save i(vsense) v(xdut.park_n)
 
 * differential current 200 us after the last step, and at full scale before

@@ -1,17 +1,17 @@
 mallard-sine park bench, 100 kHz
 .include spice/mallard_sine.spice
-.include bench/phase_one_period.inc
+.include bench/phase_last_steps.inc
 .include bench/sine_supply.inc
 .include bench/sine_nodeset.inc
 .include bench/sine_refs.inc
 ren en vdd 10k
 
-* The phases run one period at a 3.2 MHz clock from the park state and back, as
-* the counter does when run falls between its 30th and 31st step, and then hold.
+* The phases take the counter's last steps into the park state at a 3.2 MHz clock,
+* as the counter does when run falls two steps before park, and then hold.
 .param fsine=100k
 .param tstep={1/(32*fsine)}
 .param tfirst=1u
-.param tfall={tfirst + 29.5*tstep}
+.param tfall={tfirst + 1.5*tstep}
 .csparam tfall={tfall}
 .csparam fsine={fsine}
 vrun run 0 {vddd}
@@ -28,13 +28,17 @@ vsense load outn 0
 
 .control
 set num_threads=1
+
+* Direct iteration and gmin and source stepping never find this operating point,
+* and the transient operating point finds it from vss with a 10 ns step.
+optran 0 0 0 10n 10u 0
 save i(vsense)
 
 * differential current two periods after run falls, and its peak before
 let tpark = tfall + 2/fsine
 let tpark_end = tpark + 1u
 tran 10n $&tpark_end 0 20n
-meas tran peak_a max i(vsense) from=1u to=$&tfall
+meas tran peak_a min i(vsense) from=1u to=$&tfall
 meas tran dc_a avg i(vsense) from=$&tpark to=$&tpark_end
 let peak_ua = peak_a*1e6
 let dc_ua = dc_a*1e6

@@ -38,6 +38,10 @@ rload outp outn 1k
 
 .control
 set num_threads=1
+
+* Direct iteration and gmin and source stepping never find this operating point,
+* and the transient operating point finds it from vss with a 10 ns step.
+optran 0 0 0 10n 10u 0
 save i(vpin) v(outp) v(outn)
 
 * supply current 1 ms after en falls
