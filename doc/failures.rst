@@ -546,13 +546,18 @@ was green in 35 minutes 53 seconds and 263 CPU-minutes, over the 30 minutes and
 driver's 1678 s, both on all 8 cores at once. Timed at every corner in the run
 of 507768c, the sine source's benches cost 25 CPU-minutes for chain_1meg, 18
 for chain, 15 for chain_park, 9 each for chain_clock_stop and chain_vddd_off,
-7 for chain_slow, 6 for chain_pd and 6 for the rest. Every chain run spends
-about 2 minutes in gmin and source stepping that fail before the transient
-operating point succeeds, and skipping them made the transient operating point
-fail too. The merge of the common-mode and differential DC current benches of
-the driver into one run a sample, which gives the same figures for the same
-samples, is in this run. The time is still open (signoff/pending,
-ci_time).
+7 for chain_slow, 6 for chain_pd and 6 for the rest. Every chain run spent
+about a minute in gmin and source stepping that fail before the transient
+operating point succeeds. Skipping them with the transient operating point's
+default 100 ns step failed, but with a 10 ns step it finds the same point (the
+outputs within 0.07 mV at tt in the vddd-off deck) in 40 s instead of 70 s, so
+the chain decks now go straight to it. The 1 MHz chain now limits its step to
+2 ns instead of 1 ns, and the park bench starts four steps before the park
+state instead of a period before it. The merge of the common-mode and
+differential DC current benches of the driver into one run a sample, which
+gives the same figures for the same samples, is in the CI run above. The time
+is still open (signoff/pending, ci_time) until a clean-clone run shows it
+within budget.
 
 Sine source, first cut
 ----------------------
