@@ -290,8 +290,8 @@ source is a netlist only, and its cells are schematics.
 ### Results of the first cut
 
 Every figure below is from `signoff run signoff/mallard_sine.toml` on commit
-507768c (2026-12-24, started 05:20 UTC, 13 min 46 s and 97 CPU-minutes, verdict
-SIGNOFF OPEN with both planted faults caught), on the schematics of every cell,
+5e86214 (2026-12-24, started 06:42 UTC, 14 min 8 s and 85 CPU-minutes beside
+other runs, verdict SIGNOFF OPEN with both planted faults caught), on the schematics of every cell,
 the driver's included. In every chain bench the phases come from a stand-in of
 md_phase that steps through the counter's sequence with 1 ns edges through
 100 Ohm at vddd, not from the synthesised counter (see the open items). The
@@ -308,10 +308,10 @@ to measure, and its amplitude is twice the fundamental's from the spectrum.
 | sine_thd_1meg, THD 2nd to 9th, 1 MHz | at most -50 dBc | **-41.0** | **-44.4** | **-38.8** |
 | sine_image_1meg, larger of the 31st and 33rd, 1 MHz | at most -40 dBc | -54.9 | -56.0 | -54.4 |
 | sine_thd_mismatch, worst of 30 samples, md_sine alone | at most -60 dBc | -71.3 | | |
-| sine_park_dc, two periods after run falls | within 2 uA | -3.3e-6 | -3.1e-6 | -3.6e-6 |
-| sine_vddd_off_dc, 200 us after vddd falls at full scale | within 10 uA | -3.1e-6 | -3.0e-6 | -3.5e-6 |
-| sine_clock_stop_dc, 200 us after clk stops at full scale | within 10 uA | -3.1e-6 | -3.0e-6 | -3.5e-6 |
-| sine_pd_idd, 1 ms after en falls, phases stepping | at most 1.0 uA | 0.102 | 0.015 | 0.423 |
+| sine_park_dc, two periods after run falls | within 2 uA | -1.8e-8 | -2.1e-7 | 4e-10 |
+| sine_vddd_off_dc, 200 us after vddd falls at full scale | within 10 uA | -6.9e-8 | 8.2e-8 | 2.3e-8 |
+| sine_clock_stop_dc, 200 us after clk stops at full scale | within 10 uA | -7.2e-8 | 8.6e-8 | 2.4e-8 |
+| sine_pd_idd, 1 ms after en falls, phases stepping | at most 1.0 uA | 0.099 | 0.012 | 0.419 |
 | phase_bench, phase_reset, failures and unknown outputs in Icarus | 0 | 0, 0 | | |
 | sine_source_cm (project), source output CM from VDD/2 | -50 to +150 mV | +53.8 | +63.2 | +43.9 |
 | sine_source_cm_mismatch (project), the same at park, 30 samples | -50 to +150 mV | +25.9 to +100.9 | | |
