@@ -126,6 +126,11 @@ build/rtl/md_phase.equiv: rtl/md_phase.sv build/rtl/md_phase.v
 $(PHASE_SPICE): build/rtl/md_phase.v build/rtl/md_phase.equiv bench/phase_spice.py
 	python3 bench/phase_spice.py $< $@
 
+# md_phase through the kit's stock OpenROAD flow at 32 MHz, routing and both corners' slack
+.PHONY: phase-flow
+phase-flow:
+	SIGNOFF_DIR=$(CURDIR)/build/phase_flow python3 bench/phase_flow.py
+
 # measurement tests, the model testbench, every sign-off configuration, then the open list
 test: pytest model signoff
 	@echo "== signoff/pending"
