@@ -320,4 +320,5 @@ def main():
     bench.report(results, digits=6)
 
 
-main()
+if __name__ == "__main__":
+    main()

@@ -14,19 +14,23 @@ class IcarusError(Exception):
     pass
 
 
-def overrides(values):
+def overrides(values, runner=RUNNER):
     # A plus sign ends an Icarus command-file argument, so a positive exponent is written without it.
-    return [f"+parameter+{RUNNER}.{name}={value:.9g}".replace("e+", "e") for name, value in values.items()]
+    return [f"+parameter+{runner}.{name}={value:.9g}".replace("e+", "e") for name, value in values.items()]
 
 
-def run_sine(folder, stimulus):
-    """Compile and run the sine runner in folder, whose model.cf holds the parameters."""
+def run_sine(folder, stimulus, runner=RUNNER, sources=SOURCES, plusargs=()):
+    """Compile and run a sine runner in folder, whose model.cf holds the parameters."""
     if not (folder / "model.cf").exists():
         raise IcarusError(f"{folder / 'model.cf'} is missing")
-    (folder / "stimulus.cf").write_text("\n".join(overrides(stimulus)) + "\n")
+    missing = [str(source) for source in sources if not Path(source).is_file()]
+    if missing:
+        raise IcarusError(f"model sources missing: {', '.join(missing)}")
+    (folder / "stimulus.cf").write_text("\n".join(overrides(stimulus, runner)) + "\n")
     commands = [
-        ["iverilog", "-g2012", "-o", "model.vvp", "-c", "model.cf", "-c", "stimulus.cf", *map(str, SOURCES)],
-        ["vvp", "-n", "model.vvp", "+out=model.txt"],
+        ["iverilog", "-g2012", "-s", runner, "-o", "model.vvp", "-c", "model.cf", "-c", "stimulus.cf",
+         *map(str, sources)],
+        ["vvp", "-n", "model.vvp", "+out=model.txt", *plusargs],
     ]
     log = folder / "icarus.log"
     with open(log, "w") as stream:
