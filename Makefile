@@ -126,6 +126,11 @@ build/rtl/md_phase.equiv: rtl/md_phase.sv build/rtl/md_phase.v
 $(PHASE_SPICE): build/rtl/md_phase.v build/rtl/md_phase.equiv bench/phase_spice.py
 	python3 bench/phase_spice.py $< $@
 
+# the 100 kHz chain at tt with md_phase at transistor level, outside CI (about 25 CPU-minutes)
+.PHONY: chain-logic
+chain-logic: venv phase
+	signoff sim bench/chain_logic.toml chain_logic --corner tt
+
 # md_phase through the kit's stock OpenROAD flow at 32 MHz, routing and both corners' slack
 .PHONY: phase-flow
 phase-flow:

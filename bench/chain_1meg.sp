@@ -36,9 +36,11 @@ set num_threads=1
 optran 0 0 0 10n 10u 0
 save i(vsense) i(vdd) v(xdut.dacp) v(xdut.dacn)
 
-* one period to settle and one to measure
+* Half a period to settle and one to measure. At tt this gives the figures of a
+* whole period's settling within 0.01 dB and 0.01 uA, and a quarter period's
+* settling moved the THD by 0.1 dB.
 let period = 1/fsine
-let tstop = 2*period + tfirst
+let tstop = 1.5*period + tfirst
 tran 1n $&tstop 0 2n
 write chain.raw i(vsense)
 let tfrom = tstop - period

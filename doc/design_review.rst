@@ -284,8 +284,10 @@ covers each case, or says that the case is still open.
      - s and sb swing from vss to the rail vsh (2.4 V to 3.2 V over the supply),
        md_sine's enable takes a divided en, and md_guard divides en too.
      - row shift_gate_stress (both shifters and the guard, vddd present and
-       absent, both modes and both edges of en); md_sine's devices have no row
-       yet (signoff/pending, sine_source_stress)
+       absent, both modes and both edges of en, every corner); row
+       source_gate_stress (bench chain_stress: md_sine, the shifters and the
+       guard in the whole source, the same cases and en rising before the
+       reference, at ff_hot)
    * - R26
      - With vddd at 0 V the shifters' latches hold whatever they held, so
        losing vddd at full scale leaves about 200 uA DC in the tissue, and an

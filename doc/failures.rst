@@ -632,3 +632,57 @@ Chain:
 - The clock-stop and 1 MHz chains stopped with a time step too small when the
   phases stepped or the guard parked. Their decks hold the truncation error
   tighter (trtol=1), as the driver's gate stress and power-down decks do.
+
+Chain model:
+
+- The DC operating point of md_sine at the park state, from which bench
+  model_sine reads each cell's current, was not found by gmin or source
+  stepping. The bench takes it from the transient operating point, as the
+  chain decks do.
+- The short transistor chain that model_sine compares with the model took
+  about as long with a larger step limit; letting it settle for four steps
+  instead of a whole period before the measured period halved its time.
+  A relative tolerance of 1e-3 to shorten it further stopped it with a time
+  step too small, and it runs at the configuration's 1e-4.
+- bench/model.py ran the driver's whole model fit when model_sine imported its
+  fit functions. Its run now stands under its main guard.
+- Icarus 13 takes no unpacked array as a module parameter, so the model reads
+  the sixteen cell currents from a file that the bench writes.
+
+Gate stress of the whole source:
+
+- The first decks of bench chain_stress stopped with a time step too small
+  near the guard's park and after vddd returned, with 1 ns edges on vddd, an
+  ideal edge on en, and a relative tolerance of 1e-3. vddd now ramps in 1 us
+  and en comes through 10 kOhm and 1 pF with 10 ns edges, as from a pin.
+- With a 100 ns step limit the run still stopped at a step of the phases 6 us
+  after vddd had returned, with trapezoidal and with Gear integration alike;
+  a 20 ns limit carries it.
+- An ideal 20 uA source on irefs drove md_sine's reference pin to 17 V while
+  en was low, because the path device opens in power-down and an ideal source
+  has no compliance. The bench takes irefs from a kit PMOS copy on its own
+  supply, as the driver's stress bench does, which stops at the supply.
+
+The counter at transistor level in the chain:
+
+- With reset held low through the operating point and released at 200 ns, the
+  transient operating point finds the chain with the synthesised md_phase at
+  transistor level, and the 100 kHz chain runs at tt under the sine source's
+  own options (second-order Gear integration). A run of two periods took
+  25 CPU-minutes and gave 393.34 uA and -60.73 dBc, the stand-in's figures
+  within 0.01 uA and 0.01 dB. Three corners of the three chain benches would
+  take several CPU-hours, so CI keeps the stand-ins, and ``make chain-logic``
+  runs the chain with the counter at tt.
+
+CI time with the sine source:
+
+- Settling the chain for half a period instead of a whole one gives the 1 MHz
+  figures within 0.01 dB and saves about 30 % of its time; a quarter period
+  moved the 1 MHz THD by 0.1 dB and was not kept.
+- A 5 ns step limit in place of 2 ns at 1 MHz saved 2 % (372 s against 364 s
+  at tt) and moved the image by 0.2 dB, so it was not kept. About 80 % of a
+  chain run is the evaluation of the device models at each iteration, so the
+  time follows the number of iterations and not the step limit.
+- A 500 ns step limit in the quiet 200 us of the clock-stop and vddd-off
+  benches took them from 122 s to 92 s and from 102 s to 88 s at tt, with
+  their DC currents still under 0.1 nA.

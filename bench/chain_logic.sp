@@ -1,0 +1,61 @@
+mallard-sine chain bench, 100 kHz, with md_phase at transistor level
+.include spice/mallard_sine.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include build/spice/md_phase.spice
+.include bench/sine_supply.inc
+.include bench/sine_nodeset.inc
+.include bench/sine_refs.inc
+ren en vdd 10k
+
+* md_phase synthesised to the kit's standard cells (make phase), clocked at 32 times
+* the sine frequency from 1 us on, with run high.
+.param fsine=100k
+.param tstep={1/(32*fsine)}
+.param tfirst=1u
+.csparam fsine={fsine}
+.csparam tfirst={tfirst}
+.csparam supply={vdd}
+vclk clk_src 0 pulse(0 {vddd} {tfirst} 1n 1n {tstep/2 - 1n} {tstep})
+rclk clk_src clk 100
+
+* Reset is held through the operating point, so that the counter starts from the
+* park state, and released at 200 ns. run is high throughout.
+vrst rst_src 0 pwl(0 0 200n 0 201n {vddd})
+rrst rst_src rst_n 100
+vrun run_src 0 {vddd}
+rrun run_src run 100
+
+xdut vdd 0 vddd clk rst_n run en iref irefs trim2 trim1 trim0 outp outn mallard_sine
+
+* tissue load
+rload outp load 1k
+vsense load outn 0
+
+* the sparse solver with which this deck was timed
+.option klu
+
+.control
+set num_threads=1
+
+* Direct iteration and gmin and source stepping never find this operating point,
+* and the transient operating point finds it from vss with a 10 ns step.
+optran 0 0 0 10n 10u 0
+save i(vsense) i(vdd) v(xdut.dacp) v(xdut.dacn)
+
+* Half a period to settle and one to measure. At tt, a quarter period's settling
+* already gave the figures of a whole period's within 0.05 dB and 0.1 uA.
+let period = 1/fsine
+let tstop = 1.5*period + tfirst
+tran 2n $&tstop 0 5n
+write chain.raw i(vsense)
+let tfrom = tstop - period
+meas tran idd_avg avg i(vdd) from=$&tfrom to=$&tstop
+meas tran dacp_avg avg v(xdut.dacp) from=$&tfrom to=$&tstop
+meas tran dacn_avg avg v(xdut.dacn) from=$&tfrom to=$&tstop
+let idd_ma = -idd_avg*1e3
+let source_cm_v = (dacp_avg + dacn_avg)/2
+let source_cm_mv = (source_cm_v - supply/2)*1e3
+print idd_ma source_cm_v source_cm_mv
+rusage time
+.endc
+.end

@@ -295,8 +295,8 @@ other runs, verdict SIGNOFF OPEN with both planted faults caught), on the schema
 the driver's included. In every chain bench the phases come from a stand-in of
 md_phase that steps through the counter's sequence with 1 ns edges through
 100 Ohm at vddd, not from the synthesised counter (see the open items). The
-chain runs at 100 kHz (clock 3.2 MHz) into 1 kOhm, one period to settle and one
-to measure, and its amplitude is twice the fundamental's from the spectrum.
+chain runs at 100 kHz (clock 3.2 MHz) into 1 kOhm, half a period to settle and
+one to measure, and its amplitude is twice the fundamental's from the spectrum.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -344,7 +344,7 @@ rises, the layouts of the four new cells, and two of the four planted faults.
 
 ## Using it
 
-You need a Linux machine with ngspice 45, KLayout, Icarus Verilog, xschem 3.4 (for the symbol test), Yosys with its built-in read_slang (for `make phase` only), the IHP SG13G2 kit under $PDK_ROOT,
+You need a Linux machine with ngspice 45, KLayout, Icarus Verilog, xschem 3.4 (for the symbol test), Yosys with its built-in read_slang, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME (for md_phase's flow), the IHP SG13G2 kit under $PDK_ROOT,
 Python 3.11 with venv, make, and the `signoff` command installed. `signoff` is the
 project's sign-off: it runs the benches at every corner and holds each figure to
 the specification's limits. Its last line is the verdict, and only
@@ -359,6 +359,8 @@ on the open list in signoff/pending.
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI |
 | `make model` | compiles the real-number model with its self-checking testbench in Icarus and runs it |
 | `make phase` | synthesises md_phase to the kit's standard cells, proves the netlist equivalent to the RTL and converts it to build/spice/md_phase.spice for `signoff sim bench/logic.toml phase_spice` (outside CI) |
+| `make chain-logic` | runs the 100 kHz chain at tt with that netlist of md_phase at transistor level in place of its stand-in (outside CI, about 25 CPU-minutes) |
+| `make phase-flow` | runs md_phase through the kit's stock OpenROAD flow at 32 MHz and times it at the slow and fast corners, into build/phase_flow (CI runs the same as bench phase_flow) |
 | `make mode-curves` | runs the power-down and wake benches at every corner and draws doc/mode_curves.png (outside CI) |
 | `make noise` | runs the output noise bench at every corner and the supply rejection bench at tt without and with 30 mismatch samples, on the extracted macro, and draws doc/noise.png and doc/supply_rejection.png with their record doc/noise.rst (outside CI) |
 | `make sweeps` | fits the model at tt, sweeps THD, Gm and current error on it, and sweeps Zout on the transistors at every corner, into doc/ (outside CI; doc/sweeps.rst records the run) |
@@ -383,9 +385,10 @@ CI runs `bash .ci/run`, which installs what is missing, builds the venv and the 
 |---|---|
 | spice/ | one cell a file (md_bias, md_input, md_mirror_p, md_mirror_n, md_cmfb, and the sine source's md_shift_h, md_shift_l, md_guard, md_sine), the top cells mallard_drive.spice and mallard_sine.spice, and the wire load estimates that the schematic runs add to the driver (wire_loads.inc) |
 | rtl/ | md_phase, the sine source's counter, in SystemVerilog |
+| flow/ | md_phase's configuration, constraints and track and routing settings for the kit's stock OpenROAD flow |
 | layout/ | one KLayout script a cell, the drawing helpers that they share (draw.py) and the PNG writer |
-| bench/ | one ngspice deck a bench, the PMOS reference copy that the start-up, power-down, wake and gate-stress benches share, the scripts of the common-mode loop, regulation-loop, gate-stress and model benches, the sweeps, mode curves and noise curves, and the crossings and noise configurations; for the sine source, the chain decks with their stand-ins of md_phase, the shifter, guard and weight benches, the logic testbench and the conversion of md_phase to SPICE, with the side configurations dac.toml and logic.toml |
-| model/ | the real-number SystemVerilog model, its testbench and the sine runner that the model bench and the sweeps use; the weight script of the sine source and the set that it writes (weights.txt); a first model of md_sine for the logic testbench |
+| bench/ | one ngspice deck a bench, the PMOS reference copy that the start-up, power-down, wake and gate-stress benches share, the scripts of the common-mode loop, regulation-loop, gate-stress and model benches, the sweeps, mode curves and noise curves, and the crossings and noise configurations; for the sine source, the chain decks with their stand-ins of md_phase, the shifter, guard, weight and gate stress benches, the chain model bench, the flow bench of md_phase, the logic testbench and the conversion of md_phase to SPICE, with the side configurations dac.toml, logic.toml and chain_logic.toml |
+| model/ | the real-number SystemVerilog model, its testbench and the sine runner that the model bench and the sweeps use; the weight script of the sine source and the set that it writes (weights.txt); a first model of md_sine for the logic testbench; the chain's real-number model (mallard_sine.sv) with the top that its bench runs |
 | mallard/ | the THD, impedance and model-fit measures that the benches run |
 | xschem/ | the macro's symbol, mallard_drive.sym, for placing the driver in an xschem schematic |
 | tests/ | pytest cases; cases/ holds inputs written here, faults/ the planted faults |
