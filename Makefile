@@ -137,7 +137,10 @@ phase-flow:
 	SIGNOFF_DIR=$(CURDIR)/build/phase_flow python3 bench/phase_flow.py
 
 # measurement tests, the model testbench, every sign-off configuration, then the open list
-test: pytest model signoff
+# The pytest cases and the model testbench run beside the configurations, and each
+# prints its output when it ends.
+test: venv layout
+	@$(MAKE) --no-print-directory -j3 --output-sync=target pytest model signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

@@ -38,7 +38,7 @@ save i(vsense) v(xdut.park_n)
 let tjudge = toff + 200u
 let tjudge_end = tjudge + 1u
 let tfull = toff + 0.8u
-tran 10n $&tjudge_end 0 500n
+tran 10n $&tjudge_end 0 100n
 meas tran full_a find i(vsense) at=$&tfull
 meas tran dc_a avg i(vsense) from=$&tjudge to=$&tjudge_end
 let full_ua = full_a*1e6

@@ -24,11 +24,12 @@ RLOAD = 1e3
 FIRST_STEP = 1e-6
 R_AT, C_AT = 1e3, 1e6
 
-# The chain settles for four clock steps and measures one period, with a 20 ns step
-# limit. Its amplitude at tt was within 0.01 % of that of the chain bench, which settles
-# for a whole period with a 5 ns limit, at half the CPU time.
+# The chain settles for four clock steps and measures one period, with a 5 ns step
+# limit as in the chain bench. Its amplitude at tt was within 0.01 % of that of the
+# chain bench. With a 20 ns limit the run lost its step at ss_cold with md_sine's
+# switch slip planted, and with 10 ns it lost it at ss_cold without the slip.
 SETTLE = 4 / (32 * FREQ)
-MAX_STEP = 20e-9
+MAX_STEP = 5e-9
 SAMPLES_PER_PERIOD = 1000
 
 RUNNER = "mallard_sine_run"

@@ -685,4 +685,12 @@ CI time with the sine source:
   time follows the number of iterations and not the step limit.
 - A 500 ns step limit in the quiet 200 us of the clock-stop and vddd-off
   benches took them from 122 s to 92 s and from 102 s to 88 s at tt, with
-  their DC currents still under 0.1 nA.
+  their DC currents still under 0.1 nA. In the clock-stop bench it stopped
+  the run with a time step too small at ss_cold, 116 us in, so only the
+  vddd-off bench keeps it.
+- The short chain of bench model_sine, with a 20 ns step limit, stopped with a
+  time step too small at ss_cold with md_sine's switch slip planted, so the
+  planted fault errored instead of failing its row. With 10 ns it stopped at
+  ss_cold without the slip. With trtol=1 it ran, in 2.3 times the time. It now
+  takes the chain bench's 5 ns limit, with which both runs end at ss_cold and
+  the slip reads 5.03 % there.
