@@ -93,9 +93,14 @@ def sta_figures(text):
 def make_flow(work, targets, log, minutes):
     command = ["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
                f"NUM_CORES={CORES}", *targets]
+    # The flow is a make of its own: under the project's make test, the inherited job
+    # server and output sync left it with no rule for its first floorplan step.
+    environment = {key: value for key, value in os.environ.items()
+                   if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     try:
         with open(log, "w") as stream:
-            done = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, timeout=minutes * 60)
+            done = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, timeout=minutes * 60,
+                                  env=environment)
     except subprocess.TimeoutExpired:
         fail(f"make {' '.join(targets)} ran past {minutes} minutes, see {log}")
     if done.returncode != 0:

@@ -1243,8 +1243,12 @@ every finger as its own device.
 The two stretch rows, zout_1k and thd_10k, are printed and gate nothing. Both
 are met in run *ext*, with 198.0 MOhm and -71.8 dBc.
 
-The open list, signoff/pending, holds these items. ``make test`` prints it at
-its end.
+The open list, signoff/pending, holds these items of the driver. ``make test``
+prints it at its end. Its other items belong to the sine source of the
+specification's later release (the README, section Sine source): two of its
+THD rows, the synthesised counter in CI's chain benches, a dip of its output
+common mode when en rises, the layouts of its four new cells with their planted
+layout fault, and CI's time.
 
 .. list-table::
    :header-rows: 1
@@ -1255,7 +1259,3 @@ its end.
      - The driver has no differential DC servo, so a load behind a DC-blocking
        capacitor drifts to compliance unless the system nulls the current with
        an input offset (Ports).
-   * - mallard_sine
-     - The sine source of the specification's later release (md_phase,
-       md_shift, md_guard, md_sine and the mallard_sine top) is not built yet,
-       so the rows of its locked limits have no configuration.

@@ -349,9 +349,11 @@ covers each case, or says that the case is still open.
        operating point a sample, chain_pd holds the phases after a few steps,
        and each bench was timed at one corner first.
      - CI's time with the sine source's configuration beside the driver's,
-       35.9 minutes in the clean-clone run of cc92611 and still over its
+       44.6 minutes in the clean-clone run of 90f1321 and still over its
        budget (doc/failures.rst; signoff/pending, ci_time); the counter at
-       transistor level is open (signoff/pending, sine_logic_in_chain)
+       transistor level runs in the 100 kHz chain outside CI (``make
+       chain-logic``) and is open in CI's chain benches (signoff/pending,
+       sine_logic_in_chain)
    * - R33
      - A shifter whose second leg comes through one extra inverter takes
        4.9 ns longer towards dacp than towards dacn at ss_cold, an H2 of

@@ -694,3 +694,19 @@ CI time with the sine source:
   ss_cold without the slip. With trtol=1 it ran, in 2.3 times the time. It now
   takes the chain bench's 5 ns limit, with which both runs end at ss_cold and
   the slip reads 5.03 % there.
+
+The clean-clone CI run of commit 90f1321 (2026-12-24, 09:33 to 10:18 UTC,
+nothing else running but two short flow runs near its end) took 44.6 minutes
+and 260 CPU-minutes. The driver's configuration passed after 31 minutes; the
+sine source's ran on alone for 13 more on a few cores, because its gate stress
+bench, whose row is a project row, started only after every bench of a locked
+row, and its model fault ran after its rows. Its row now comes first among the
+project rows. Packed on all 8 cores, 260 CPU-minutes still take over 32
+minutes, so the CI time stays open (signoff/pending, ci_time).
+
+In the same run bench phase_flow failed: under ``make test``, which now runs
+the configurations through a make with a job server and output sync, the flow's
+own make inherited those flags and found no rule for its first floorplan step.
+The bench now starts the flow without the make variables of its caller, and
+under the same make it routes and times md_phase as before (7.83 ns setup and
+0.27 ns hold slack).

@@ -289,14 +289,19 @@ source is a netlist only, and its cells are schematics.
 
 ### Results of the first cut
 
-Every figure below is from `signoff run signoff/mallard_sine.toml` on commit
-5e86214 (2026-12-24, started 06:42 UTC, 14 min 8 s and 85 CPU-minutes beside
-other runs, verdict SIGNOFF OPEN with both planted faults caught), on the schematics of every cell,
-the driver's included. In every chain bench the phases come from a stand-in of
-md_phase that steps through the counter's sequence with 1 ns edges through
-100 Ohm at vddd, not from the synthesised counter (see the open items). The
-chain runs at 100 kHz (clock 3.2 MHz) into 1 kOhm, half a period to settle and
-one to measure, and its amplitude is twice the fundamental's from the spectrum.
+Every figure below is from the sine source's configuration in the clean-clone
+CI run of commit 90f1321 (2026-12-24, 09:33 to 10:18 UTC, with nothing else
+running but two short flow runs near its end;
+all three planted faults of the configuration caught), on the schematics of
+every cell, the driver's included. The three rows of md_phase's flow are from
+`signoff run signoff/mallard_sine.toml` on commit b490106 (2026-12-24, 08:51
+UTC), because in the CI run the flow's own make inherited the flags of the
+project's make and stopped before its floorplan (see the design failure
+notes). In every chain bench the phases come from a stand-in of md_phase that
+steps through the counter's sequence with 1 ns edges through 100 Ohm at vddd,
+not from the synthesised counter (see the open items). The chain runs at
+100 kHz (clock 3.2 MHz) into 1 kOhm, half a period to settle and one to
+measure, and its amplitude is twice the fundamental's from the spectrum.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -305,14 +310,18 @@ one to measure, and its amplitude is twice the fundamental's from the spectrum.
 | sine_idd, supply current of driver and source | at most 3.0 mA | 2.06 | | |
 | sine_thd_100k, THD 2nd to 9th, 100 kHz | at most -60 dBc | -60.7 | -63.8 | **-57.1** |
 | sine_thd_100k_stretch (stretch) | at most -70 dBc | **-60.7** | | |
-| sine_thd_1meg, THD 2nd to 9th, 1 MHz | at most -50 dBc | **-41.0** | **-44.4** | **-38.8** |
-| sine_image_1meg, larger of the 31st and 33rd, 1 MHz | at most -40 dBc | -54.9 | -56.0 | -54.4 |
+| sine_thd_1meg, THD 2nd to 9th, 1 MHz | at most -50 dBc | **-41.0** | **-44.3** | **-38.8** |
+| sine_image_1meg, larger of the 31st and 33rd, 1 MHz | at most -40 dBc | -55.0 | -56.1 | -54.5 |
 | sine_thd_mismatch, worst of 30 samples, md_sine alone | at most -60 dBc | -71.3 | | |
-| sine_park_dc, two periods after run falls | within 2 uA | -1.8e-8 | -2.1e-7 | 4e-10 |
-| sine_vddd_off_dc, 200 us after vddd falls at full scale | within 10 uA | -6.9e-8 | 8.2e-8 | 2.3e-8 |
+| sine_park_dc, two periods after run falls | within 2 uA | -1.8e-8 | -2.1e-7 | 4.0e-10 |
+| sine_vddd_off_dc, 200 us after vddd falls at full scale | within 10 uA | -5.7e-8 | 8.3e-8 | 2.6e-8 |
 | sine_clock_stop_dc, 200 us after clk stops at full scale | within 10 uA | -7.2e-8 | 8.6e-8 | 2.4e-8 |
 | sine_pd_idd, 1 ms after en falls, phases stepping | at most 1.0 uA | 0.099 | 0.012 | 0.419 |
 | phase_bench, phase_reset, failures and unknown outputs in Icarus | 0 | 0, 0 | | |
+| phase_route, violations after detailed routing of md_phase | 0 | 0 | | |
+| phase_setup, worst setup slack at 32 MHz, slow corner, 5 % derate | at least 0 ns | 7.83 | | |
+| phase_hold, worst hold slack, fast corner, 5 % derate | at least 0 ns | 0.27 | | |
+| model_sine, model's amplitude against the transistors', 100 kHz | at most 2 % | 0.028 | 0.007 | 0.083 |
 | sine_source_cm (project), source output CM from VDD/2 | -50 to +150 mV | +53.8 | +63.2 | +43.9 |
 | sine_source_cm_mismatch (project), the same at park, 30 samples | -50 to +150 mV | +25.9 to +100.9 | | |
 | sine_slow_clock (project), parks at a 32 kHz clock | 0 | 0 | 0 | 0 |
@@ -320,6 +329,7 @@ one to measure, and its amplitude is twice the fundamental's from the spectrum.
 | shift_spread (project), 7-unit against 69-unit cell | at most 0.2 ns | 0.116 | 0.079 | 0.145 |
 | guard_timeout (project) | 60 to 150 us | 97.5 | 101.3 | 92.7 |
 | shift_gate_stress (project), shifters and guard | at most 3.3 V | 2.871 | 2.494 | 3.281 |
+| source_gate_stress (project), md_sine, shifters and guard in the whole source | at most 3.3 V | | | 3.209 |
 
 Currents are in uA, except where the limit says otherwise; bold figures miss
 their limit. The guard's other rows (release, enable, slow and fast clock, its
@@ -329,18 +339,50 @@ and rises about 20 dB for the tenfold frequency, which points at a charge that
 follows the signal once a step rather than at the static weights, whose spread
 over 30 mismatch samples stays under -71 dBc. It is not located yet.
 
+md_phase goes through the kit's stock OpenROAD flow at 32 MHz, the 1 MHz
+sine's clock, with the slow and fast corners and a 5 % derate (`make
+phase-flow`, about 1.5 minutes on 2 threads). Detailed routing leaves no
+violation. The worst setup slack, 7.83 ns at the slow corner, is set by the
+10 ns budget of the outputs into the level shifters; the worst hold slack is
+0.27 ns at the fast corner.
+
+The chain's real-number model, model/mallard_sine.sv, steps the counter, parks
+and times out as md_phase and md_guard do, sums the sixteen cell currents into
+the loads and the image filter, and drives the driver's model. Bench
+model_sine reads each cell's current, the loads and the filter from the
+transistors at each corner, fits the driver as the driver's model bench does,
+and compares the model's output current at 100 kHz with a short transistor
+chain (four steps to settle, one period measured): within 0.03 % at tt and
+0.08 % at ff_hot. A planted slip that puts one cell's dacn switch on dacp
+leaves the model's cell currents as they were and costs the transistors 5 %,
+and the row catches it at every corner.
+
+The whole source's gate stress (bench chain_stress) holds md_sine, every
+shifter and the guard, with the driver's inputs as 1 pF on dacp and dacn,
+through a period of running, vddd falling to 0 V and returning with en high
+and with en low, both edges of en, and en rising 20 us before the reference.
+It is judged at ff_hot, where the supply is highest: 3.209 V at the guard's
+path device when en rises with vddd absent. At tt the same bench read 2.970 V in a run of its
+own (`signoff sim signoff/mallard_sine.toml chain_stress --corner tt` on
+b490106).
+
+With the synthesised md_phase at transistor level in place of its stand-in,
+the 100 kHz chain (`make chain-logic`) gave 393.34 uA and -60.73 dBc at tt over
+two periods, the stand-in's figures within 0.01 uA and 0.01 dB, in 25
+CPU-minutes.
+
 The fixed image filter (about 16 pF across dacp and dacn) works near 1 MHz
 only. At 100 kHz the 31st and 33rd harmonics of the output current stand at
 -31.3 dBc and -33.1 dBc at tt. Your demodulator must weight by a sine or
 low-pass the signal before it samples, and your ADC must not sample at 32 times
 the sine frequency, where the 31st and 33rd alias onto the fundamental.
 
-Open items of the sine source, each in signoff/pending: the two THD rows above,
-the OpenROAD flow of md_phase (phase_route, phase_setup, phase_hold), the
-chain's real-number model (model_sine), the synthesised counter at transistor
-level inside the chain, a gate stress bench for md_sine and the whole chain, a
-dip of dacp and dacn below the driver's input range for 1 us to 2 us when en
-rises, the layouts of the four new cells, and two of the four planted faults.
+Open items of the sine source, each in signoff/pending: the THD rows above,
+the synthesised counter at transistor level inside CI's chain benches, a dip
+of dacp and dacn below the driver's input range for 1 us to 2 us when en
+rises, the layouts of the four new cells with the planted layout fault that
+waits for them, and CI's time: the clean-clone CI run of 90f1321 took
+44.6 minutes and 260 CPU-minutes, over its 30 minutes.
 
 ## Using it
 
