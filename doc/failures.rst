@@ -651,6 +651,9 @@ Chain model:
 
 Gate stress of the whole source:
 
+Each run in these notes is a ``signoff sim`` run at tt on the schematics,
+2026-12-24 07:52 to 08:45 UTC, on 7451cfb with the deck as described.
+
 - The first decks of bench chain_stress stopped with a time step too small
   near the guard's park and after vddd returned, with 1 ns edges on vddd, an
   ideal edge on en, and a relative tolerance of 1e-3. vddd now ramps in 1 us
@@ -665,6 +668,9 @@ Gate stress of the whole source:
 
 The counter at transistor level in the chain:
 
+The run below is a ``signoff sim`` run on the schematics, 2026-12-24
+07:52 UTC, on 7451cfb with the chain deck of the counter.
+
 - With reset held low through the operating point and released at 200 ns, the
   transient operating point finds the chain with the synthesised md_phase at
   transistor level, and the 100 kHz chain runs at tt under the sine source's
@@ -675,6 +681,9 @@ The counter at transistor level in the chain:
   runs the chain with the counter at tt.
 
 CI time with the sine source:
+
+The times below are ``signoff sim`` runs on the schematics, 2026-12-24
+07:50 to 09:30 UTC, on 7451cfb and b490106 with the decks as described.
 
 - Settling the chain for half a period instead of a whole one gives the 1 MHz
   figures within 0.01 dB and saves about 30 % of its time; a quarter period

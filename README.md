@@ -341,7 +341,8 @@ over 30 mismatch samples stays under -71 dBc. It is not located yet.
 
 md_phase goes through the kit's stock OpenROAD flow at 32 MHz, the 1 MHz
 sine's clock, with the slow and fast corners and a 5 % derate (`make
-phase-flow`, about 1.5 minutes on 2 threads). Detailed routing leaves no
+phase-flow`, about 1.5 minutes on 2 threads). In the run of b490106, on the
+routed layout, detailed routing leaves no
 violation. The worst setup slack, 7.83 ns at the slow corner, is set by the
 10 ns budget of the outputs into the level shifters; the worst hold slack is
 0.27 ns at the fast corner.
@@ -361,13 +362,15 @@ The whole source's gate stress (bench chain_stress) holds md_sine, every
 shifter and the guard, with the driver's inputs as 1 pF on dacp and dacn,
 through a period of running, vddd falling to 0 V and returning with en high
 and with en low, both edges of en, and en rising 20 us before the reference.
-It is judged at ff_hot, where the supply is highest: 3.209 V at the guard's
+It is judged at ff_hot, where the supply is highest: 3.209 V (schematics, CI
+run of 90f1321) at the guard's
 path device when en rises with vddd absent. At tt the same bench read 2.970 V in a run of its
 own (`signoff sim signoff/mallard_sine.toml chain_stress --corner tt` on
 b490106).
 
 With the synthesised md_phase at transistor level in place of its stand-in,
-the 100 kHz chain (`make chain-logic`) gave 393.34 uA and -60.73 dBc at tt over
+the 100 kHz chain (`make chain-logic`; a `signoff sim` run on the schematics,
+2026-12-24 07:52 UTC, with the deck over two periods) gave 393.34 uA and -60.73 dBc at tt over
 two periods, the stand-in's figures within 0.01 uA and 0.01 dB, in 25
 CPU-minutes.
 
