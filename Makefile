@@ -37,9 +37,12 @@ schematic: venv layout $(LOADED)
 
 # shortest bench of each block at the crossings of the ranges, schematic, outside CI
 # The start-up variants run at the locked corners. iref steps in at 110 us, 100 us after
-# the 10 us supply ramp.
+# the 10 us supply ramp. The drive bench runs on the extracted macro, as in sign-off,
+# at the two crossings that bound the transconductance before calibration; there
+# function_corners is the row, and function_typical, which judges the typical
+# transistors alone, is expected to miss.
 .PHONY: crossings
-crossings: venv $(LOADED)
+crossings: venv layout $(LOADED)
 	@failed=""; \
 	echo "== crossings of process, supply, temperature and passives"; \
 	signoff sim bench/crossings.toml mirror_n mirror_p idd drive cm_loop startup powerdown wake overstress --schematic -j 3 \
@@ -51,6 +54,13 @@ crossings: venv $(LOADED)
 	echo "== start-up with iref 100 us after the supply"; \
 	signoff sim bench/crossings.toml startup --schematic -D top_schematic=$(LOADED) -j 3 --corner tt,ss_cold,ff_hot \
 	  --at iref_at=110u --out build/signoff/crossings.iref || failed="$$failed iref"; \
+	echo "== output current at the ends of the transconductance, extracted macro"; \
+	signoff sim bench/crossings.toml drive -j 2 --corner ss_3v0_hot,ff_3v6_cold \
+	  --out build/signoff/crossings.gm > build/signoff/crossings.gm.log 2>&1; \
+	cat build/signoff/crossings.gm.log; \
+	grep -q '^row function_corners, met:' build/signoff/crossings.gm.log \
+	  && ! grep '^row ' build/signoff/crossings.gm.log | grep -v '^row function_typical,' | grep -qv ', met:' \
+	  || failed="$$failed gm"; \
 	if [ -n "$$failed" ]; then echo "crossings missed rows:$$failed"; exit 1; fi
 
 # THD, Gm and current-error sweeps on the model, output impedance sweep on the extracted mirrors, outside CI
