@@ -12,13 +12,15 @@ Running the crossings
 ---------------------
 
 You run every crossing with ``make crossings``. It is not part of CI and takes
-about two and a half minutes on eight cores (the run below took 2 min 14 s).
+about seven and a half minutes on eight cores (7 min 19 s on commit ca891ce).
 The target runs ``signoff sim`` on
 ``bench/crossings.toml``, which includes ``signoff/mallard_drive.toml`` and adds
-the four corners below and the two mirror benches. That file sits in ``bench/``
-because CI runs every configuration in ``signoff/``. Every run uses
+the four corners below, the two ends of the transconductance and the two mirror
+benches. That file sits in ``bench/``
+because CI runs every configuration in ``signoff/``. Every run but the last uses
 ``--schematic``. The logs and the tables are left in ``build/signoff/crossings``,
-``build/signoff/crossings.ramp`` and ``build/signoff/crossings.iref``.
+``build/signoff/crossings.ramp``, ``build/signoff/crossings.iref`` and
+``build/signoff/crossings.gm``.
 
 .. list-table::
    :header-rows: 1
@@ -92,7 +94,7 @@ Benches
 Results
 -------
 
-All figures come from the schematic (extracted layouts were not used), from the
+All figures in this section come from the schematic (extracted layouts were not used), from the
 ``make crossings`` run on commit a0eac3b that ended at 00:34 UTC on 2026-12-24,
 with the cells at their rated gate lengths and each mirror's load series device
 gated from the mirror input. The last column names the row that judges the
@@ -304,13 +306,68 @@ The start-up variants ran in the same ``make crossings`` run.
      - 1.81
      - startup_idd, 1.38 to 2.06
 
+Ends of the transconductance
+----------------------------
+
+The transconductance is lowest with slow transistors hot at the lowest supply
+and the resistors at their high end, and highest with fast transistors cold at
+the highest supply and the resistors at their low end. Neither point is a locked
+corner or one of the four crossings above, so ``bench/crossings.toml`` adds them
+as two more corners, and the last step of ``make crossings`` runs the drive
+bench there on the extracted macro, as sign-off runs it, not on the schematic.
+The figures come from ``make crossings`` on commit ca891ce, which ended at
+22:23 UTC on 2026-12-24 after 7 min 19 s with no row missed; its last step,
+``signoff sim bench/crossings.toml drive --corner ss_3v0_hot,ff_3v6_cold``, took
+about 1 min 20 s alone and left its log and table in ``build/signoff/crossings.gm``.
+The schematic figures of that run at the four crossings and the start-up variants
+are those of the Results table above to the digits printed. The input is the drive bench's: 400 mV
+peak-to-peak at 100 kHz through 1 kOhm on each side, into 1 kOhm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Supply
+     - Temperature
+     - Resistors, capacitors
+     - drive.iout_pp_ua
+     - Against 400 uA pp
+     - Row
+   * - ss_3v0_hot
+     - ss
+     - 3.0 V
+     - 85 C
+     - wcs
+     - 347.2
+     - -13.2 %
+     - function_corners, 280 to 520
+   * - ff_3v6_cold
+     - ff
+     - 3.6 V
+     - -40 C
+     - bcs
+     - 449.2
+     - +12.3 %
+     - function_corners, 280 to 520
+
+Both figures meet function_corners. signoff also judged function_typical there
+and reports it missed at both, as expected: that row holds the typical
+transistors alone, and the step counts only a miss of another row as a failure.
+The locked corners, where the extracted macro gives 367.8 uA at ss_cold and
+425.4 uA at ff_hot (``signoff run signoff/mallard_drive.toml`` on commit
+8a72379), lie inside these two, so the output current before calibration spans
+347.2 uA to 449.2 uA peak-to-peak over the operating range, and the system's
+calibration has to cover that span.
+
 Margins to watch
 ----------------
 
 The output current at tt_bcs (434 uA) is 1.3 % inside the typical row's 440 uA,
 because the degeneration resistor is at its low end. That row judges the tt
 corner alone, but the system's calibration must cover the resistor spread
-(366 uA to 434 uA between tt_wcs and tt_bcs).
+(366 uA to 434 uA between tt_wcs and tt_bcs), and with process, supply and
+temperature the wider span of the section above.
 
 The two tt crossings of mirror_n agree exactly, because the bench's only
 resistor is the pin resistor of md_bias, which sets no current.

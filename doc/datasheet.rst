@@ -109,7 +109,14 @@ DC, and the rule for a DC-blocked load is given under Ports.
 The absolute transconductance is not part of the budget, because the system
 calibrates it against a reference impedance. Before calibration the output
 current at the nominal input is 367.8 uA to 425.4 uA peak-to-peak over the three
-corners (row function_corners).
+corners (row function_corners), and 347.2 uA to 449.2 uA peak-to-peak (0.868 mS
+to 1.123 mS, -13.2 % to +12.3 % of 400 uA) over the whole operating range. The
+low end is slow transistors at 85 C and 3.0 V with the resistors at their high
+end, and the high end is fast transistors at -40 C and 3.6 V with the resistors
+at their low end. Both ends come from the drive bench on the extracted macro at
+those two crossings, the last step of ``make crossings`` on commit ca891ce
+(Crossings, section Ends of the transconductance). Size the calibration
+range from the wider span.
 
 Ports
 -----

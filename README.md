@@ -123,6 +123,12 @@ the sign-off.
 | cmfb_lag_50meg: md_cmfb alone, lag to vcmc at 50 MHz | at most 30 deg | 27.4 deg | 25.7 deg | ss_cold |
 | bias_wake_us: md_bias alone, vbn and vbp within 1 % after en rises | at most 5 us | 0.20 us | 0.20 us | ff_hot |
 
+Over the whole operating range, which the three corners of function_corners do
+not bound, the extracted output current before calibration is 347.2 to 449.2 uA
+pp, from slow transistors at 85 C and 3.0 V to fast ones at -40 C and 3.6 V (the
+drive bench at those two crossings, the last step of `make crossings` on commit
+ca891ce, recorded in doc/crossings.rst).
+
 The two mismatch rows draw different samples in the two runs, because the
 extraction lists every finger as its own device. dm_dc is 5.4 uA on the
 schematics (mean +0.28 uA, sigma 1.72 uA) and 6.2 uA extracted (mean -0.16 uA,
