@@ -94,8 +94,8 @@ Benches
 Results
 -------
 
-All figures in this section come from the schematic (extracted layouts were not used), from the
-``make crossings`` run on commit a0eac3b that ended at 00:34 UTC on 2026-12-24,
+All figures in this section come from the schematic (extracted layouts were not
+used), from the ``make crossings`` run on commit a0eac3b that ended at 00:34 UTC on 2026-12-24,
 with the cells at their rated gate lengths and each mirror's load series device
 gated from the mirror input. The last column names the row that judges the
 figure, from ``signoff/mallard_drive.limits.toml``, the project's rows in
@@ -316,12 +316,13 @@ corner or one of the four crossings above, so ``bench/crossings.toml`` adds them
 as two more corners, and the last step of ``make crossings`` runs the drive
 bench there on the extracted macro, as sign-off runs it, not on the schematic.
 The figures come from ``make crossings`` on commit ca891ce, which ended at
-22:23 UTC on 2026-12-24 after 7 min 19 s with no row missed; its last step,
-``signoff sim bench/crossings.toml drive --corner ss_3v0_hot,ff_3v6_cold``, took
-about 1 min 20 s alone and left its log and table in ``build/signoff/crossings.gm``.
-The schematic figures of that run at the four crossings and the start-up variants
-are those of the Results table above to the digits printed. The input is the drive bench's: 400 mV
-peak-to-peak at 100 kHz through 1 kOhm on each side, into 1 kOhm.
+22:23 UTC on 2026-12-24 after 7 min 19 s and exited without a failure; its last
+step, ``signoff sim bench/crossings.toml drive --corner ss_3v0_hot,ff_3v6_cold``,
+took about 1 min 20 s alone and left its log and table in
+``build/signoff/crossings.gm``. The schematic figures of that run at the four
+crossings and the start-up variants are those of the Results table above to the
+digits printed. The input is the drive bench's: 400 mV peak-to-peak at 100 kHz
+through 1 kOhm on each side, into 1 kOhm.
 
 .. list-table::
    :header-rows: 1
