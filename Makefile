@@ -158,16 +158,20 @@ pytest: venv
 	$(PYTHON) -m pytest -v tests
 
 # Run every configuration even when one fails, then fail at the end.
-# The cell configurations run beside the driver's, whose longest benches leave
-# cores idle, each with its own temporary folder, and each log is printed as its
-# run ends, cells first.
+# All start together, each with its own temporary folder, and each log is printed
+# as its run ends, cells first. The cores are shared out by count so that the
+# eight of the machine are not oversubscribed for long: every ngspice run keeps
+# a core to itself and stays far inside signoff's time-out of a run. The sine
+# source and the driver carry nearly all the CPU and take five and four; the macro
+# and the cells, which end within minutes, take one each.
 CELL_CONFIGS := $(filter signoff/md_%,$(CONFIGS))
 signoff: venv layout
 	@mkdir -p build/logs; rm -f build/logs/*.rc; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  echo "== signoff run $$config started"; \
-	  ( scratch=$$(mktemp -d); TMPDIR=$$scratch signoff run $$config > build/logs/$$name.log 2>&1; \
+	  case $$name in mallard_sine) cores=5;; mallard_drive) cores=4;; *) cores=1;; esac; \
+	  echo "== signoff run $$config started on $$cores cores"; \
+	  ( scratch=$$(mktemp -d); TMPDIR=$$scratch signoff run -j $$cores $$config > build/logs/$$name.log 2>&1; \
 	    echo $$? > build/logs/$$name.rc; rm -rf $$scratch ) & \
 	done; \
 	failed=""; \

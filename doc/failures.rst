@@ -713,7 +713,23 @@ row, and its model fault ran after its rows. Its row now comes first among the
 project rows. Packed on all 8 cores, 260 CPU-minutes still take over 32
 minutes, so the CI time stays open (signoff/pending, ci_time).
 
-In the same run bench phase_flow failed: under ``make test``, which now runs
+The clean-clone CI run of commit 1cc2d69 (2026-12-24, 22:24 to 23:43 UTC) ran
+on a machine whose cores simulate the chain about 2.4 times slower: bench
+chain_1meg at tt took 626 s alone there, against 264 s before. Every
+configuration started at once on every core, so in the first half hour about
+twice as many runs as cores shared the machine, and each of the three
+chain_1meg runs, which start first because their rows are locked rows, was
+still in its transient after signoff's 30 minutes and was stopped. Rows
+sine_thd_1meg and sine_image_1meg had no value, the sine source's configuration
+ended in SIGNOFF FAIL and CI failed, after 79 minutes and 449 CPU-minutes; every
+other row held, every other configuration passed and every planted fault was
+caught. The deck itself was not at fault: run alone on the same machine it gave
+the figures of earlier runs (-40.98 dBc, image -54.98 dBc). ``make signoff`` now
+shares the cores out by count, five to the sine source, four to the driver and
+one to each of the macro and the cells, so that after the first minutes every
+ngspice run has a core to itself.
+
+In the same run of 90f1321 bench phase_flow failed: under ``make test``, which now runs
 the configurations through a make with a job server and output sync, the flow's
 own make inherited those flags and found no rule for its first floorplan step.
 The bench now starts the flow without the make variables of its caller, and
