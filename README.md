@@ -391,7 +391,9 @@ the synthesised counter at transistor level inside CI's chain benches, a dip
 of dacp and dacn below the driver's input range for 1 us to 2 us when en
 rises, the layouts of the four new cells with the planted layout fault that
 waits for them, and CI's time: the clean-clone CI run of 90f1321 took
-44.6 minutes and 260 CPU-minutes, over its 30 minutes.
+44.6 minutes and 260 CPU-minutes, over its 30 minutes, and that of f14f08b,
+on a machine about 2.4 times slower at the chain, 82 minutes and 467
+CPU-minutes, with the same figures.
 
 ## Using it
 
