@@ -160,10 +160,11 @@ pytest: venv
 # Run every configuration even when one fails, then fail at the end.
 # All start together, each with its own temporary folder, and each log is printed
 # as its run ends, cells first. The cores are shared out by count so that the
-# eight of the machine are not oversubscribed for long: every ngspice run keeps
-# a core to itself and stays far inside signoff's time-out of a run. The sine
-# source and the driver carry nearly all the CPU and take five and four; the macro
-# and the cells, which end within minutes, take one each.
+# eight of the machine are not oversubscribed for long and each ngspice run stays
+# far inside signoff's time-out of a run; the project's command benches may start
+# runs of their own beyond that count. The sine source and the driver carry nearly
+# all the CPU and take five and four; the macro and the cells, which end within
+# minutes, take one each.
 CELL_CONFIGS := $(filter signoff/md_%,$(CONFIGS))
 signoff: venv layout
 	@mkdir -p build/logs; rm -f build/logs/*.rc; \

@@ -726,8 +726,9 @@ other row held, every other configuration passed and every planted fault was
 caught. The deck itself was not at fault: run alone on the same machine it gave
 the figures of earlier runs (-40.98 dBc, image -54.98 dBc). ``make signoff`` now
 shares the cores out by count, five to the sine source, four to the driver and
-one to each of the macro and the cells, so that after the first minutes every
-ngspice run has a core to itself. The clean-clone CI run of f14f08b on the same
+one to each of the macro and the cells, so that after the first minutes the
+machine is oversubscribed far less (load averages of about 8 to 14 on 8 cores in the run
+below, where it had stood near 17). The clean-clone CI run of f14f08b on the same
 machine (2026-12-24 23:54 to 2026-12-25 01:16 UTC) passed in 82 minutes and 467
 CPU-minutes: each chain_1meg run ended in about 10 minutes, the driver's
 configuration passed about 59 minutes into the run, and the sine source's ended
@@ -736,8 +737,8 @@ run of 90f1321 and its three planted faults caught. It ran on alone for the last
 23 minutes: its gate stress run, 21 CPU-minutes there, started only after the
 benches of the locked rows, and its planted faults came after it.
 
-In the same run of 90f1321 bench phase_flow failed: under ``make test``, which now runs
-the configurations through a make with a job server and output sync, the flow's
+In the same run of 90f1321 bench phase_flow failed: under ``make test``, which
+now runs the configurations through a make with a job server and output sync, the flow's
 own make inherited those flags and found no rule for its first floorplan step.
 The bench now starts the flow without the make variables of its caller, and
 under the same make it routes and times md_phase as before (7.83 ns setup and
