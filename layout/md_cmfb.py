@@ -296,6 +296,18 @@ cell.wire("vref", 1, vref_x - 0.25, vref_y - 0.19, x_vref + 0.3, vref_y + 0.19)
 cell.trunk("vref", x_vref, vref_y - 0.19, gates[1, 1].top, width=0.5)
 cell.wire("vref", 1, x_vref - 0.3, gates[1, 1].bottom, gates[1, 1].right, gates[1, 1].top)
 
+# tie the substrate in the 3 um gap between the quad's columns
+# The bottom tie and the side tie lie over 20 um from the quad's left column and
+# the sense series device (LU.b). Its vss leaves on Metal1 through the opening
+# between the row-0 gate lines, and on Metal3 down to the tails' source strap.
+gap_x = (quad[0][0].right + quad[0][1].x) / 2
+quad_tie = cell.ptap(gap_x - 0.5, Q0, 1.0, 2 * PAIR_W + 1.0)
+leg_x, leg_y, drop_x = gap_x + 0.93, bus["sn"] + 0.75, gap_x - 0.62
+cell.wire("vss", 0, quad_tie.left, quad_tie.bottom, leg_x + 0.15, quad_tie.bottom + 0.37)
+cell.wire("vss", 0, leg_x - 0.15, leg_y - 0.25, leg_x + 0.15, quad_tie.bottom + 0.37)
+cell.wire("vss", 1, drop_x - 0.25, leg_y - 0.25, leg_x + 0.15, leg_y + 0.25)
+cell.trunk("vss", drop_x, 1.0, leg_y + 0.25, width=0.5)
+
 # place the series devices above the quad
 SY = Q0 + 2 * pitch_y + 1.5
 xmsc = cell.device("nmosHV", SERIES_W, SERIES_L, SERIES_NG, QL + 0.65, SY)

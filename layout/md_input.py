@@ -44,8 +44,12 @@ def tail_row(y):
 
 
 # place the lower tail row over the bottom substrate tie
+# The ties are 1.35 um tall and 0.45 um from the tails (pSD.j1 0.4 um from the
+# tails' gates), so that the pair rows' inner edges lie within 20 um of a tie
+# (LU.b), 0.25 um inside.
+TIE_L = 1.35
 tie_y = 0.0
-lower_y = tie_y + 1.8
+lower_y = tie_y + TIE_L + 0.45
 lower = tail_row(lower_y)
 xm2bs, xm2as = lower[1], lower[2]
 width = lower[-1].right
@@ -70,11 +74,11 @@ first, last = rows[0][1], rows[0][-2]
 upper_y = pair_top + 1.3
 upper = tail_row(upper_y)
 xm2a, xm2b = upper[1], upper[2]
-top_tie_y = upper[0].top + 0.8
+top_tie_y = upper[0].top + 0.45
 
 # tie the substrate below and above
-bottom_tie = cell.ptap(0.0, tie_y, width)
-top_tie = cell.ptap(0.0, top_tie_y, width)
+bottom_tie = cell.ptap(0.0, tie_y, width, TIE_L)
+top_tie = cell.ptap(0.0, top_tie_y, width, TIE_L)
 cell.label("vss", 0, bottom_tie)
 
 # join the pair gates in the channel, one bar for each run of a letter
