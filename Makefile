@@ -1,13 +1,14 @@
 # mallard-drive
 
 VENV    := build/venv
+comma   := ,
 PYTHON  := $(VENV)/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/md_*.py))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all venv demo schematic layout model test pytest signoff clean
+.PHONY: all venv demo schematic layout latchup model test pytest signoff clean
 
 all: test
 
@@ -101,6 +102,11 @@ $(TOP): layout/mallard_drive.py layout/lef.py layout/draw.py $(LAYOUTS)
 	@echo "klayout -zz -rd output=$@ -r $<"
 	@scratch=$$(mktemp -d); TMPDIR=$$scratch klayout -zz -rd output=$@ -rd abstract=build/lef/mallard_drive.lef -r $<; status=$$?; rm -rf $$scratch; exit $$status
 
+# LU.b on every drawn cell and the macro, each part of N+Activ held to the rule: the
+# kit's deck, which sign-off runs, passes a shape of which any part is within 20 um
+latchup: layout
+	klayout -zz -rd gds=$(subst $(eval) ,$(comma),$(LAYOUTS) $(TOP)) -r layout/latchup.py
+
 # real-number model testbench in Icarus
 model:
 	@mkdir -p build/model
@@ -146,11 +152,12 @@ chain-logic: venv phase
 phase-flow:
 	SIGNOFF_DIR=$(CURDIR)/build/phase_flow python3 bench/phase_flow.py
 
-# measurement tests, the model testbench, every sign-off configuration, then the open list
-# The pytest cases and the model testbench run beside the configurations, and each
-# prints its output when it ends.
+# measurement tests, the model testbench, the latch-up check, every sign-off
+# configuration, then the open list
+# The pytest cases, the model testbench and the latch-up check run beside the
+# configurations, and each prints its output when it ends.
 test: venv layout
-	@$(MAKE) --no-print-directory -j3 --output-sync=target pytest model signoff
+	@$(MAKE) --no-print-directory -j4 --output-sync=target pytest model latchup signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

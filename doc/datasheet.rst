@@ -1227,7 +1227,8 @@ rerun.
 
    md_cmfb as drawn by ``make layout`` (214.9 um x 98.3 um): the 160 string
    units in four rows of 40 with the trim tree beside the taps, the cross-quad
-   and load row, and the keeper stacks.
+   with a substrate tie between its columns, the load row, and the keeper
+   stacks.
 
 .. figure:: md_bias.png
 
@@ -1239,6 +1240,9 @@ Netlists, stretch rows and open items
 
 Every cell is drawn and passes DRC and LVS in its own configuration, and the
 macro passes DRC, LVS and the LEF check in signoff/mallard_drive_macro.toml.
+Every part of N+Activ in the cells and the macro lies within 20 um of a
+substrate tie (LU.b), which ``make latchup`` checks part by part, as the kit's
+deck run by the DRC check does not.
 Every run of the driver's configuration simulates the whole macro extracted flat
 with capacitance only, unless it is given ``--schematic``, so every row in the
 results table is a transistor figure on the macro's extraction, except

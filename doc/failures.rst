@@ -743,3 +743,27 @@ own make inherited those flags and found no rule for its first floorplan step.
 The bench now starts the flow without the make variables of its caller, and
 under the same make it routes and times md_phase as before (7.83 ns setup and
 0.27 ns hold slack).
+
+Substrate ties out of reach (LU.b)
+----------------------------------
+
+LU.b keeps every part of an N+Activ outside an NWell within 20 um of a
+substrate tie. On the layouts of commit 36c79d5, layout/latchup.py (``make
+latchup``) found 36 parts over 20 um in md_input, 3 in md_cmfb and the same 39
+in the macro; sign-off's DRC passed all three, because the kit's deck flags a
+shape only when no part of it is within reach.
+
+- md_input. Its only ties ran along the bottom and the top, 1 um tall and
+  0.8 um from the tail rows, and the inner edges of the two 10 um pair rows lay
+  0.1 um beyond 20 um from them. Both ties now grow toward the tails to 1.35 um,
+  0.45 um from them (pSD.j1 keeps a tie's pSD 0.4 um from a gate), which brings
+  the pair rows 0.25 um within reach. The devices and every pin stay where they
+  were.
+- md_cmfb. The bottom tie and the side tie were over 20 um from the left column
+  of the cross-quad and from the sense series device. A 1 um tie now fills the
+  3 um gap between the quad's columns; its vss leaves on Metal1 through the
+  opening between the row-0 gate lines and on Metal3 to the tails' source strap.
+
+Both cells and the macro pass DRC and LVS in ``signoff run --only drc,lvs``
+after the change, and ``make latchup`` finds no part over 20 um in any of the
+six layouts.

@@ -161,6 +161,21 @@ of 40, and the reference diode with its NMOS copy. Every cell has zero DRC
 errors, matches its schematic in LVS and is extracted with capacitance only by
 its own configuration (signoff/CELL.toml), which also judges the cell's own row.
 
+Latch-up rule LU.b (SG13G2 Layout Rules, section 7.2) keeps every part of an
+N+Activ outside an NWell within 20 um of a substrate tie. The kit's KLayout
+deck, which sign-off's DRC runs, flags an N+Activ shape only when no part of it
+is within 20 um, so a long device row that reaches past 20 um passes it.
+`make latchup` (layout/latchup.py, run by `make test`) holds every part to the
+rule on the five cells and the macro, growing the ties in 0.5 um steps as the
+deck does, and fails on any part further away. md_input's two ties are 1.35 um
+tall and 0.45 um from the tail rows, which keeps the pair rows' inner edges
+0.25 um within reach, and md_cmfb has a tie in the 3 um gap between the columns
+of its cross-quad, joined to vss below the quad; `make test` fails unless none
+of the six layouts has a part over 20 um. The check's cases are in
+tests/test_latchup.py, with a planted fault (tests/faults/input_ties_short.patch)
+that draws md_input's ties 1 um tall and must be missed along the lower pair
+row.
+
 | Cell | Size | Area | Own row, limit |
 |---|---|---|---|
 | md_mirror_n | 83.4 um x 44.0 um | 3674 um2 | mirror_zout_1meg, at least 150 kOhm |
@@ -395,6 +410,14 @@ waits for them, and CI's time: the clean-clone CI run of 90f1321 took
 on a machine about 2.4 times slower at the chain, 82 minutes and 467
 CPU-minutes, with the same figures.
 
+## Known issues
+
+- Sign-off's drc check reads LU.b as the kit's KLayout deck does, which passes
+  an N+Activ shape if any part of it is within 20 um of a substrate tie; it
+  would not show a cell that misses the rule with a part of a long row. `make
+  latchup` holds every part to the rule on every drawn layout and gates `make
+  test` (section Layout). No layout misses it.
+
 ## Using it
 
 You need a Linux machine with ngspice 45, KLayout, Icarus Verilog, xschem 3.4 (for the symbol test), Yosys with its built-in read_slang, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME (for md_phase's flow), the IHP SG13G2 kit under $PDK_ROOT,
@@ -410,6 +433,7 @@ on the open list in signoff/pending.
 | `make layout` | draws the five cells and the macro into build/gds, and the macro's abstract into build/lef |
 | `make schematic` | runs every bench of the driver on the schematics of every cell, with the wire load estimates, outside CI |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI |
+| `make latchup` | checks LU.b on every part of N+Activ of the five cells and the macro (run by `make test`) |
 | `make model` | compiles the real-number model with its self-checking testbench in Icarus and runs it |
 | `make phase` | synthesises md_phase to the kit's standard cells, proves the netlist equivalent to the RTL and converts it to build/spice/md_phase.spice for `signoff sim bench/logic.toml phase_spice` (outside CI) |
 | `make chain-logic` | runs the 100 kHz chain at tt with that netlist of md_phase at transistor level in place of its stand-in (outside CI, about 25 CPU-minutes) |
@@ -417,7 +441,7 @@ on the open list in signoff/pending.
 | `make mode-curves` | runs the power-down and wake benches at every corner and draws doc/mode_curves.png (outside CI) |
 | `make noise` | runs the output noise bench at every corner and the supply rejection bench at tt without and with 30 mismatch samples, on the extracted macro, and draws doc/noise.png and doc/supply_rejection.png with their record doc/noise.rst (outside CI) |
 | `make sweeps` | fits the model at tt, sweeps THD, Gm and current error on it, and sweeps Zout on the transistors at every corner, into doc/ (outside CI; doc/sweeps.rst records the run) |
-| `make test` | sets up build/venv, runs the pytest cases, the model testbench, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make test` | sets up build/venv, runs the pytest cases, the model testbench, the latch-up check, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
 ### Views
 
