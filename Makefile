@@ -1,7 +1,6 @@
 # mallard-drive
 
 VENV    := build/venv
-comma   := ,
 PYTHON  := $(VENV)/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/md_*.py))
@@ -105,7 +104,7 @@ $(TOP): layout/mallard_drive.py layout/lef.py layout/draw.py $(LAYOUTS)
 # LU.b on every drawn cell and the macro, each part of N+Activ held to the rule: the
 # kit's deck, which sign-off runs, passes a shape of which any part is within 20 um
 latchup: layout
-	klayout -zz -rd gds=$(subst $(eval) ,$(comma),$(LAYOUTS) $(TOP)) -r layout/latchup.py
+	klayout -zz -rd gds="$(LAYOUTS) $(TOP)" -r layout/latchup.py
 
 # real-number model testbench in Icarus
 model:

@@ -1240,9 +1240,10 @@ Netlists, stretch rows and open items
 
 Every cell is drawn and passes DRC and LVS in its own configuration, and the
 macro passes DRC, LVS and the LEF check in signoff/mallard_drive_macro.toml.
-Every part of N+Activ in the cells and the macro lies within 20 um of a
-substrate tie (LU.b), which ``make latchup`` checks part by part, as the kit's
-deck run by the DRC check does not.
+Every part of N+Activ in the drawn cells and the macro lies within 20 um of a
+substrate tie (LU.b) in ``make latchup``, which checks it part by part, as the
+kit's deck run by the DRC check does not (clean-clone CI run of 49c911e,
+2026-12-25; ``make test`` runs it on every landing).
 Every run of the driver's configuration simulates the whole macro extracted flat
 with capacitance only, unless it is given ``--schematic``, so every row in the
 results table is a transistor figure on the macro's extraction, except

@@ -755,8 +755,10 @@ shape only when no part of it is within reach.
 
 - md_input. Its only ties ran along the bottom and the top, 1 um tall and
   0.8 um from the tail rows, and the inner edges of the two 10 um pair rows lay
-  0.1 um beyond 20 um from them. Both ties now grow toward the tails to 1.35 um,
-  0.45 um from them (pSD.j1 keeps a tie's pSD 0.4 um from a gate), which brings
+  0.1 um beyond 20 um from them. Both ties first grew to 1.4 um, 0.4 um from
+  the tails, and broke pSD.j1 in ``signoff run --only drc``: a tie's pSD must
+  keep 0.4 um from an NFET gate in ThickGateOx, and its 0.03 um over the Activ
+  left 0.37 um. They now grow to 1.35 um, 0.45 um from the tails, which brings
   the pair rows 0.25 um within reach. The devices and every pin stay where they
   were.
 - md_cmfb. The bottom tie and the side tie were over 20 um from the left column
@@ -764,6 +766,6 @@ shape only when no part of it is within reach.
   3 um gap between the quad's columns; its vss leaves on Metal1 through the
   opening between the row-0 gate lines and on Metal3 to the tails' source strap.
 
-Both cells and the macro pass DRC and LVS in ``signoff run --only drc,lvs``
-after the change, and ``make latchup`` finds no part over 20 um in any of the
-six layouts.
+In the clean-clone CI run of 49c911e (2026-12-25, 22:20 to 22:57 UTC) both
+cells and the macro signed off, and ``make latchup`` found no part over 20 um
+in any of the six drawn layouts.

@@ -1,6 +1,6 @@
 # Latch-up rule LU.b on drawn GDS, read as the rule is written
 #
-#   klayout -zz -rd gds=build/gds/md_input.gds,build/gds/md_cmfb.gds -r layout/latchup.py
+#   klayout -zz -rd gds="build/gds/md_input.gds build/gds/md_cmfb.gds" -r layout/latchup.py
 #
 # SG13G2 Layout Rules, section 7.2, LU.b: max. space from any portion of N+Activ
 # inside PWell to a pSD-PWell tie is 20 um. The kit's KLayout deck flags an N+Activ
@@ -54,9 +54,9 @@ def far_parts(path):
     return top.name, boxes
 
 
-paths = [path for path in globals().get("gds", "").split(",") if path]
+paths = globals().get("gds", "").split()
 if not paths:
-    sys.stderr.write("latchup: error: no GDS given (-rd gds=FILE,...)\n")
+    sys.stderr.write('latchup: error: no GDS given (-rd gds="FILE ...")\n')
     sys.exit(100)
 failed = 0
 for path in paths:

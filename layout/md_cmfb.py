@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import NWELL, PSD, Cell, bands
+from draw import NWELL, PSD, Cell, bands, snap
 
 # device sizes in um: finger width, length, fingers
 PAIR_W, PAIR_L, PAIR_NG = 6.0, 0.6, 4
@@ -298,11 +298,14 @@ cell.wire("vref", 1, x_vref - 0.3, gates[1, 1].bottom, gates[1, 1].right, gates[
 
 # tie the substrate in the 3 um gap between the quad's columns
 # The bottom tie and the side tie lie over 20 um from the quad's left column and
-# the sense series device (LU.b). Its vss leaves on Metal1 through the opening
-# between the row-0 gate lines, and on Metal3 down to the tails' source strap.
+# the sense series device (LU.b). Its vss leaves on a Metal1 leg down the middle
+# of the 1.3 um opening between the row-0 gate lines, turns on Metal2 0.3 um above
+# the sn bus, and drops on Metal3 to the tails' source strap, 0.8 um left of tail
+# 2's riser.
 gap_x = (quad[0][0].right + quad[0][1].x) / 2
 quad_tie = cell.ptap(gap_x - 0.5, Q0, 1.0, 2 * PAIR_W + 1.0)
-leg_x, leg_y, drop_x = gap_x + 0.93, bus["sn"] + 0.75, gap_x - 0.62
+leg_x = snap((gates[0, 0].right + gates[0, 1].left) / 2)
+leg_y, drop_x = bus["sn"] + 0.75, gap_x - 0.62
 cell.wire("vss", 0, quad_tie.left, quad_tie.bottom, leg_x + 0.15, quad_tie.bottom + 0.37)
 cell.wire("vss", 0, leg_x - 0.15, leg_y - 0.25, leg_x + 0.15, quad_tie.bottom + 0.37)
 cell.wire("vss", 1, drop_x - 0.25, leg_y - 0.25, leg_x + 0.15, leg_y + 0.25)

@@ -24,7 +24,7 @@ def cases(tmp_path_factory):
 
 
 def check(*paths):
-    completed = subprocess.run(["klayout", "-zz", "-rd", "gds=" + ",".join(map(str, paths)), "-r", SCRIPT],
+    completed = subprocess.run(["klayout", "-zz", "-rd", "gds=" + " ".join(map(str, paths)), "-r", SCRIPT],
                                capture_output=True, text=True, timeout=120)
     verdicts, boxes = {}, []
     for line in completed.stdout.splitlines():
@@ -99,7 +99,7 @@ def test_a_file_that_is_no_layout_fails(tmp_path):
 def test_no_file_given_fails():
     completed = subprocess.run(["klayout", "-zz", "-r", SCRIPT], capture_output=True, text=True, timeout=120)
     assert completed.returncode != 0 and completed.stdout == ""
-    assert completed.stderr.strip() == "latchup: error: no GDS given (-rd gds=FILE,...)"
+    assert completed.stderr.strip() == "latchup: error: no GDS given (-rd gds=\"FILE ...\")"
 
 
 def test_the_planted_short_ties_of_md_input_are_missed(tmp_path):
